@@ -1,0 +1,104 @@
+# =============================================================================
+# test_readers.py  Tests of the S-parameter and noise-figure readers
+# =============================================================================
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rf import noise, sparams
+from rf.sparams import ReaderError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ---- matched 6 dB pad through ngspice ----------------------------------------
+@pytest.fixture(scope="module")
+def pad(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("pad")
+    shutil.copy(CASES / "pad6db.cir", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "pad6db.cir"], cwd=folder, capture_output=True,
+                         text=True, timeout=120, env={**os.environ, "HOME": str(folder)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
+def test_pad_gain(pad):
+    network = sparams.check_forward(sparams.read_touchstone(pad / "pad6db.s2p"))
+    assert sparams.gain_db(network, 28e9) == pytest.approx(-6.02, abs=0.005)
+    assert sparams.s11_max_db(network, 24.25e9, 29.5e9) < -60
+
+
+def test_pad_noise_figure(pad):
+    assert noise.nf_at(pad / "pad6db_noise.txt", 28e9) == pytest.approx(6.02, abs=0.01)
+
+
+def test_nf_of_source_alone_is_zero():
+    assert noise.nf_db(0.0) == 0.0
+    # a noise density equal to the source's own doubles the noise power
+    source = (4 * noise.BOLTZMANN * 290 * 50) ** 0.5
+    assert noise.nf_db(source) == pytest.approx(3.0103, abs=1e-3)
+
+
+# ---- port order ---------------------------------------------------------------
+def test_forward_amplifier_read_right():
+    network = sparams.check_forward(sparams.read_touchstone(CASES / "amplifier.s2p"))
+    assert sparams.gain_db(network, 28e9) == pytest.approx(10.0, abs=1e-3)
+    assert sparams.s11_max_db(network, 24.25e9, 29.5e9) == pytest.approx(-13.98, abs=0.01)
+
+
+def test_swapped_ports_refused():
+    network = sparams.read_touchstone(CASES / "amplifier_swapped.s2p")
+    with pytest.raises(ReaderError, match="swapped"):
+        sparams.check_forward(network)
+
+
+def test_rejection_sign():
+    network = sparams.read_touchstone(CASES / "amplifier.s2p")
+    assert sparams.gain_db(network, 39e9) == pytest.approx(4.0, abs=1e-3)
+    assert sparams.rejection_db(network, 28e9, 39e9) == pytest.approx(6.0, abs=1e-3)
+    assert sparams.rejection_db(network, 39e9, 28e9) == pytest.approx(-6.0, abs=1e-3)
+
+
+# ---- broken inputs --------------------------------------------------------------
+@pytest.mark.parametrize("name, message", [
+    ("truncated.s2p", "truncated"),
+    ("garbled.s2p", "not numeric"),
+    ("no_such_file.s2p", "no such"),
+])
+def test_broken_touchstone_fails(name, message):
+    with pytest.raises(ReaderError, match=message):
+        sparams.read_touchstone(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_garbled.txt", "not numeric"),
+    ("no_such_noise.txt", "no such"),
+])
+def test_broken_noise_file_fails(name, message):
+    with pytest.raises(ReaderError, match=message):
+        noise.nf_at(CASES / name, 28e9)
+
+
+def test_frequency_outside_sweep_fails():
+    network = sparams.read_touchstone(CASES / "amplifier.s2p")
+    with pytest.raises(ReaderError, match="outside"):
+        sparams.gain_db(network, 90e9)
+
+
+# ---- worst picks in both orders -------------------------------------------------
+@pytest.mark.parametrize("name", ["s11_worst_first.s2p", "s11_worst_last.s2p"])
+def test_highest_s11_found(name):
+    network = sparams.read_touchstone(CASES / name)
+    assert sparams.s11_max_db(network, 24.25e9, 29.5e9) == pytest.approx(-5.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["mu_worst_first.s2p", "mu_worst_last.s2p"])
+def test_lowest_mu_found(name):
+    network = sparams.read_touchstone(CASES / name)
+    assert sparams.mu_min(network, 1e9, 80e9) == pytest.approx(0.8, abs=1e-6)
