@@ -4,6 +4,7 @@
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from rf.sparams import ReaderError
 
@@ -41,7 +42,9 @@ def tone_amplitude(t, v, frequency, t0, t1, points_per_cycle=32):
         raise ReaderError(f"window holds {cycles:.3f} cycles, not a whole number")
     count = int(round(cycles)) * points_per_cycle
     grid = t0 + np.arange(count) * (t1 - t0) / count
-    samples = np.interp(grid, t, v)
+    # a cubic spline keeps the tone's amplitude where linear interpolation
+    # of a few steps per cycle would lose half a percent
+    samples = CubicSpline(t, v)(grid)
     return float(2 / count * np.abs(np.sum(samples * np.exp(-2j * np.pi * frequency * grid))))
 
 

@@ -23,8 +23,8 @@ def two_tones():
 
 def test_each_tone_read_alone(two_tones):
     t, v = two_tones
-    assert tone.tone_amplitude(t, v, 28e9, 2e-9, 8e-9) == pytest.approx(0.1, rel=5e-3)
-    assert tone.tone_amplitude(t, v, 39e9, 2e-9, 8e-9) == pytest.approx(0.05, rel=5e-3)
+    assert tone.tone_amplitude(t, v, 28e9, 2e-9, 8e-9) == pytest.approx(0.1, rel=1e-3)
+    assert tone.tone_amplitude(t, v, 39e9, 2e-9, 8e-9) == pytest.approx(0.05, rel=1e-3)
 
 
 def test_mean_and_extremes(two_tones):
