@@ -1,0 +1,62 @@
+# =============================================================================
+# Makefile  Netlists, bench runs and the sign-off check
+# =============================================================================
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CELLS    := lna_input lna_split band_switch bias_mirror cascode_lb cascode_hb
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+CORNERS  := typ slow slow_cold fast
+BAND     ?= lb
+CONFIG   := signoff/erraband.toml
+PYTHON   ?= python3
+
+.PHONY: netlists typ corners check test pex model clean
+
+# ---- netlists from the schematics ----
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1)
+
+# ---- one band at one or every corner ----
+typ: netlists
+	$(MAKE) --no-print-directory run-corner CORNER=typ
+
+corners: netlists
+	@for corner in $(CORNERS); do $(MAKE) --no-print-directory run-corner CORNER=$$corner || exit 1; done
+
+RUN = build/signoff/erraband.sim.sp_$(BAND)/spec/sp_$(BAND)/$(CORNER)
+OUT = build/results/$(BAND)/$(CORNER)
+
+run-corner:
+	signoff sim $(CONFIG) sp_$(BAND) --corner $(CORNER) | tee build/sp_$(BAND)_$(CORNER).txt
+	@mkdir -p $(OUT)
+	cp $(RUN)/sp_$(BAND).s2p $(RUN)/noise_$(BAND).txt $(OUT)/
+	mv build/sp_$(BAND)_$(CORNER).txt $(OUT)/figures.txt
+	$(PYTHON) -m rf.plot $(OUT)/sp_$(BAND).s2p $(OUT)/noise_$(BAND).txt \
+	  "sp_$(BAND), $(CORNER) corner, schematic" $(OUT)/sp_$(BAND).png
+	@echo "results in $(OUT)"
+
+# ---- tests and sign-off ----
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).verdict.txt; \
+	  tail -1 build/$$(basename $$config .toml).verdict.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# ---- not built yet ----
+pex:
+	@echo "error: no cell is drawn yet, so there is nothing to extract (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build
