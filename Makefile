@@ -1,7 +1,7 @@
 # =============================================================================
 # Makefile  Netlists, bench runs and the sign-off check
 # =============================================================================
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 CELLS    := lna_input lna_split band_switch bias_mirror cascode_lb cascode_hb
@@ -11,7 +11,7 @@ BAND     ?= lb
 CONFIG   := signoff/erraband.toml
 PYTHON   ?= python3
 
-.PHONY: netlists typ corners check test pex model clean
+.PHONY: netlists typ corners run-corner check test pex model clean
 
 # ---- netlists from the schematics ----
 netlists: $(NETLISTS)
@@ -52,11 +52,16 @@ check: netlists test
 	  signoff run $$config | tee build/$$(basename $$config .toml).verdict.txt; \
 	  tail -1 build/$$(basename $$config .toml).verdict.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
+	echo "== bench figures by corner, schematic"; \
+	$(PYTHON) -m benches.table build/signoff/erraband/spec function codes || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # ---- not built yet ----
 pex:
 	@echo "error: no cell is drawn yet, so there is nothing to extract (see signoff/pending)"; exit 1
+
+model:
+	@echo "error: the behavioural model is not built yet (see signoff/pending)"; exit 1
 
 clean:
 	rm -rf build

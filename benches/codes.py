@@ -12,11 +12,11 @@ from rf.sparams import ReaderError
 
 # code: (start, end) of its settled window, devices off in it
 CODES = {
-    "00": (4e-9, 6e-9, ["vce_q1", "vce_q2", "vce_q3", "vce_q4_lb", "vce_q5_lb", "vce_q4_hb",
-                        "vce_q5_hb"]),
-    "11": (9e-9, 11e-9, []),
-    "10": (14e-9, 16e-9, ["vce_q3", "vce_q4_hb", "vce_q5_hb"]),
-    "01": (19e-9, 21e-9, ["vce_q2", "vce_q4_lb", "vce_q5_lb"]),
+    "00": (27e-9, 30e-9, ["vce_q1", "vce_q2", "vce_q3", "vce_q4_lb", "vce_q5_lb", "vce_q4_hb",
+                          "vce_q5_hb"]),
+    "11": (52e-9, 55e-9, []),
+    "10": (77e-9, 80e-9, ["vce_q3", "vce_q4_hb", "vce_q5_hb"]),
+    "01": (102e-9, 105e-9, ["vce_q2", "vce_q4_lb", "vce_q5_lb"]),
 }
 
 
@@ -29,7 +29,7 @@ def figures(data):
             values[f"vce_off_max_{code}_v"] = max(tone.extreme(t, data[name], t0, t1, np.max)
                                                   for name in off)
     values["vce_off_max_v"] = max(v for k, v in values.items() if k.startswith("vce_off"))
-    values["vcc_peak_v"] = tone.extreme(t, data["vcc"], 2e-9, t[-1], np.max)
+    values["vcc_peak_v"] = tone.extreme(t, data["vcc"], 0.0, t[-1], np.max)
     return values
 
 

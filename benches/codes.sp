@@ -2,10 +2,11 @@
 .include spice/erraband.spice
 .include benches/harness.inc
 
-* ---- codes 00, 11, 10, 01, 5 ns each after a 1 ns ramp ----
-vsupply supply   0 pwl(0 0 1n {vdd})
-vlb     lb_drive 0 pwl(0 0 6n 0 6.1n {vdd} 16n {vdd} 16.1n 0)
-vhb     hb_drive 0 pwl(0 0 6n 0 6.1n {vdd} 11n {vdd} 11.1n 0 16n 0 16.1n {vdd})
+* ---- codes 00, 11, 10, 01, 25 ns each, after a 5 ns ramp ----
+* Each code's window is its last 3 ns, past the 20 ns settling budget.
+vsupply supply   0 pwl(0 0 5n {vdd})
+vlb     lb_drive 0 pwl(0 0 30n 0 30.1n {vdd} 80n {vdd} 80.1n 0)
+vhb     hb_drive 0 pwl(0 0 30n 0 30.1n {vdd} 55n {vdd} 55.1n 0 80n 0 80.1n {vdd})
 rsource  rfin 0 50
 rload_lb rfout_lb 0 50
 rload_hb rfout_hb 0 50
@@ -18,7 +19,7 @@ save i(vsupply) v(xfixture.vcc)
 + v(xfixture.xdut.split) v(xfixture.xdut.emit1) v(xfixture.xdut.pri_lb) v(xfixture.xdut.pri_hb)
 + v(xfixture.xdut.emit4_lb) v(xfixture.xdut.coll_lb) v(xfixture.xdut.xcas_lb.mid)
 + v(xfixture.xdut.emit4_hb) v(xfixture.xdut.coll_hb) v(xfixture.xdut.xcas_hb.mid)
-tran 5p 21n 0 5p
+tran 5p 105n 0 5p
 set wr_singlescale
 set wr_vecnames
 let supply_ma = -1000 * i(vsupply)

@@ -12,24 +12,31 @@ from rf.sparams import ReaderError
 
 SOURCE_AMPLITUDE = 6.325e-3
 LIMIT_DB = {"lb": 12.0, "hb": 10.0}
-WINDOWS = {"lb": (10e-9, 16e-9, 28e9), "hb": (24e-9, 30e-9, 39e9)}
+RAMP_END = 5e-9
+BAND_CHANGE = 33.05e-9
+WINDOWS = {"lb": (27e-9, 33e-9, 28e9), "hb": (55e-9, 61e-9, 39e9)}
 ON = {"lb": ["vce_q1", "vce_q2", "vce_q4_lb", "vce_q5_lb"],
       "hb": ["vce_q1", "vce_q3", "vce_q4_hb", "vce_q5_hb"]}
 OFF = {"lb": ["vce_q3", "vce_q5_hb"], "hb": ["vce_q2", "vce_q5_lb"]}
-BAND_CHANGE = 16.05e-9
-SETTLED_DB = 1.0
+SETTLED = 0.02
+SMOOTHING = 0.5e-9
 
 
-def switch_time(t, v, end):
-    """Time from the band change until the HB tone stays within 1 dB of its final value."""
-    final = tone.tone_amplitude(t, v, 39e9, end - 1e-9, end)
-    starts = np.arange(16e-9, end - 1e-9 + 1e-15, 0.25e-9)
-    within = [abs(20 * np.log10(tone.tone_amplitude(t, v, 39e9, s, s + 1e-9) / final))
-              <= SETTLED_DB for s in starts]
-    for index in range(len(starts)):
-        if all(within[index:]):
-            return starts[index] + 1e-9 - BAND_CHANGE
-    raise ReaderError("the high-band tone never settles")
+def settling_time(t, current, start, window):
+    """Time from start until the supply current stays within 2% of its value in the window.
+
+    The current is averaged over 0.5 ns first, so that the tone's ripple and the
+    supply line's ringing at a few GHz do not count as unsettled. Each average
+    stands for the centre of its span, which sets a resolution of 0.25 ns.
+    """
+    t0, t1, _ = window
+    final = tone.mean(t, current, t0, t1)
+    grid = np.arange(start, t1 - SMOOTHING + 1e-15, 0.05e-9)
+    smooth = np.array([tone.mean(t, current, s, s + SMOOTHING) for s in grid])
+    outside = np.flatnonzero(np.abs(smooth - final) > SETTLED * abs(final))
+    if outside.size == 0:
+        return 0.0
+    return grid[outside[-1]] + SMOOTHING / 2 - start
 
 
 def figures(data):
@@ -47,12 +54,25 @@ def figures(data):
         values[f"vce_off_max_{band}_v"] = max(tone.extreme(t, data[n], t0, t1, np.max)
                                               for n in OFF[band])
     values["margin_db"] = min(margins)
-    values["ic_q1_ma"] = values["ic_q1_lb_ma"]
+    values["ic_q1_ma"] = min(values["ic_q1_lb_ma"], values["ic_q1_hb_ma"])
     values["iref_v"] = max(values["iref_lb_v"], values["iref_hb_v"])
     values["vce_min_v"] = min(values["vce_min_lb_v"], values["vce_min_hb_v"])
     values["vce_off_max_v"] = max(values["vce_off_max_lb_v"], values["vce_off_max_hb_v"])
-    values["switch_ns"] = switch_time(t, data["out_hb"], WINDOWS["hb"][1]) * 1e9
+    values["vcc_peak_v"] = tone.extreme(t, data["vcc"], 0.0, t[-1], np.max)
+    values["startup_ns"] = settling_time(t, data["supply_ma"], RAMP_END, WINDOWS["lb"]) * 1e9
+    values["switch_ns"] = settling_time(t, data["supply_ma"], BAND_CHANGE, WINDOWS["hb"]) * 1e9
     return values
+
+
+def unsettled(values):
+    """Windows that open before the supply current has settled."""
+    late = []
+    if RAMP_END + values["startup_ns"] * 1e-9 > WINDOWS["lb"][0]:
+        late.append(f"low-band window opens before start-up ends ({values['startup_ns']:.1f} ns)")
+    if BAND_CHANGE + values["switch_ns"] * 1e-9 > WINDOWS["hb"][0]:
+        late.append(f"high-band window opens before the band change settles "
+                    f"({values['switch_ns']:.1f} ns)")
+    return late
 
 
 def main():
@@ -63,8 +83,12 @@ def main():
         values = figures(data)
     except (ReaderError, KeyError) as error:
         sys.exit(f"error: {error}")
+    late = unsettled(values)
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
+    # figures read from an unsettled circuit are void
+    if late:
+        sys.exit("error: " + "; ".join(late))
 
 
 if __name__ == "__main__":

@@ -7,15 +7,17 @@ vsupply supply   0 dc {vdd}
 vlb     lb_drive 0 dc {vdd}
 vhb     hb_drive 0 dc 0
 
-* ---- open-circuit amplitude: -40 to 0 dBm available in 2 dB steps of 1.5 ns ----
-vamplitude amplitude 0 pwl(0 0 0.9n 0 1.0n 0.0063246 2.4n 0.0063246 2.5n 0.0079621 3.9n 0.0079621 4.0n 0.010024
-+ 5.4n 0.010024 5.5n 0.012619 6.9n 0.012619 7.0n 0.015887 8.4n 0.015887 8.5n 0.02
-+ 9.9n 0.02 10.0n 0.025179 11.4n 0.025179 11.5n 0.031698 12.9n 0.031698 13.0n 0.039905
-+ 14.4n 0.039905 14.5n 0.050238 15.9n 0.050238 16.0n 0.063246 17.4n 0.063246 17.5n 0.079621
-+ 18.9n 0.079621 19.0n 0.10024 20.4n 0.10024 20.5n 0.12619 21.9n 0.12619 22.0n 0.15887
-+ 23.4n 0.15887 23.5n 0.2 24.9n 0.2 25.0n 0.25179 26.4n 0.25179 26.5n 0.31698
-+ 27.9n 0.31698 28.0n 0.39905 29.4n 0.39905 29.5n 0.50238 30.9n 0.50238 31.0n 0.63246)
-bsource  source 0 v = v(amplitude) * sin(2 * 3.14159265358979 * 28e9 * time)
+* ---- available power: -60 to 0 dBm in 2 dB steps of 1.5 ns ----
+* The first step sits over 20 dB below compression and sets the reference gain.
+vlevel level 0 pwl(0 -200 0.9n -200 1.0n -60 2.4n -60 2.5n -58 3.9n -58 4.0n -56 5.4n -56
++ 5.5n -54 6.9n -54 7.0n -52 8.4n -52 8.5n -50 9.9n -50 10.0n -48 11.4n -48
++ 11.5n -46 12.9n -46 13.0n -44 14.4n -44 14.5n -42 15.9n -42 16.0n -40 17.4n -40
++ 17.5n -38 18.9n -38 19.0n -36 20.4n -36 20.5n -34 21.9n -34 22.0n -32 23.4n -32
++ 23.5n -30 24.9n -30 25.0n -28 26.4n -28 26.5n -26 27.9n -26 28.0n -24 29.4n -24
++ 29.5n -22 30.9n -22 31.0n -20 32.4n -20 32.5n -18 33.9n -18 34.0n -16 35.4n -16
++ 35.5n -14 36.9n -14 37.0n -12 38.4n -12 38.5n -10 39.9n -10 40.0n -8 41.4n -8
++ 41.5n -6 42.9n -6 43.0n -4 44.4n -4 44.5n -2 45.9n -2 46.0n 0)
+bsource  source 0 v = sqrt(0.4 * pow(10, v(level) / 10)) * sin(2 * 3.14159265358979 * 28e9 * time)
 rsource  source rfin 50
 rload_lb rfout_lb 0 50
 rload_hb rfout_hb 0 50
@@ -25,7 +27,7 @@ xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply erraband_fixture
 .option method=gear reltol=1e-4
 .control
 save v(rfout_lb)
-tran 1p 32.5n 0 1p
+tran 1p 47.5n 0 1p
 set wr_singlescale
 set wr_vecnames
 let out = v(rfout_lb)

@@ -59,3 +59,18 @@ def test_window_outside_run_refused(two_tones):
 def test_broken_transient_file_fails(name, message):
     with pytest.raises(ReaderError, match=message):
         tone.read_wrdata(CASES / name)
+
+
+# ---- P1dB search ----------------------------------------------------------------
+def test_p1db_interpolates_between_steps():
+    from benches.p1db import input_p1db
+    powers = [-30.0, -28.0, -26.0, -24.0]
+    assert input_p1db(powers, [20.0, 19.8, 19.5, 18.5]) == pytest.approx(-25.0, abs=1e-9)
+    # a compression step first in the list is not mistaken for the reference
+    assert input_p1db(powers, [20.0, 18.0, 19.5, 19.5]) == pytest.approx(-29.0, abs=1e-9)
+
+
+def test_p1db_without_compression_fails():
+    from benches.p1db import input_p1db
+    with pytest.raises(ReaderError, match="fell only"):
+        input_p1db([-30.0, -28.0], [20.0, 19.9])

@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1420 480 0 1 {name=l24 sig_type=std_logic lab=gnd}
 T {Nx=1: replica diode} 1510 440 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1280 400 0 0 {name=RB1
 w=0.5u
-l=15.56u
+l=3.227u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -84,10 +84,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1280 370 0 1 {name=l25 sig_type=std_logic lab=rep_q1}
 C {devices/lab_pin.sym} 1280 430 0 1 {name=l26 sig_type=std_logic lab=base_q1}
-T {8 x (R_feed + Lsh 16.6 ohm), tracks Q1 base drop} 1390 360 0 0 0.2 0.2 {layer=8}
+T {8 x (R_feed + Lsh 20.7 ohm), tracks Q1 base drop} 1390 360 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1420 640 0 0 {name=RE1
-w=24u
-l=0.649u
+w=40u
+l=0.555u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -95,10 +95,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1420 610 0 1 {name=l27 sig_type=std_logic lab=emit_q1}
 C {devices/lab_pin.sym} 1420 670 0 1 {name=l28 sig_type=std_logic lab=gnd}
-T {8 x Le1 1.24 ohm} 1530 600 0 0 0.2 0.2 {layer=8}
+T {8 x Le1 0.66 ohm} 1530 600 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1650 320 0 0 {name=RF1
-w=0.5u
-l=1.674u
+w=2u
+l=1.29u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -106,7 +106,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1650 290 0 1 {name=l29 sig_type=std_logic lab=rep_q1}
 C {devices/lab_pin.sym} 1650 350 0 1 {name=l30 sig_type=std_logic lab=vb1}
-T {R_feed 1 kohm: isolates the bypassed pin} 1760 280 0 0 0.2 0.2 {layer=8}
+T {R_feed 200 ohm: 0.4 ns with the 2 pF pin bypass} 1760 280 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1630 800 0 0 {name=MN1
 l=0.13u
 w=1u
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 2120 480 0 1 {name=l46 sig_type=std_logic lab=gnd}
 T {Nx=1: replica diode} 2210 440 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 1980 400 0 0 {name=RB4L
 w=0.5u
-l=11.455u
+l=2.186u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -163,7 +163,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1980 370 0 1 {name=l47 sig_type=std_logic lab=rep_lb}
 C {devices/lab_pin.sym} 1980 430 0 1 {name=l48 sig_type=std_logic lab=base_lb}
-T {6 x (R_feed + Ls 4.4 ohm), tracks Q4 base drop} 2090 360 0 0 0.2 0.2 {layer=8}
+T {6 x (R_feed + Ls 6.7 ohm), tracks Q4 base drop} 2090 360 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2120 640 0 0 {name=RE4L
 w=40u
 l=0.709u
@@ -176,8 +176,8 @@ C {devices/lab_pin.sym} 2120 610 0 1 {name=l49 sig_type=std_logic lab=emit_lb}
 C {devices/lab_pin.sym} 2120 670 0 1 {name=l50 sig_type=std_logic lab=gnd}
 T {6 x Le4 1.06 ohm at 28 GHz Q} 2230 600 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2350 320 0 0 {name=RF4L
-w=0.5u
-l=1.674u
+w=2u
+l=1.29u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -185,7 +185,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 2350 290 0 1 {name=l51 sig_type=std_logic lab=rep_lb}
 C {devices/lab_pin.sym} 2350 350 0 1 {name=l52 sig_type=std_logic lab=vb4_lb}
-T {R_feed 1 kohm: isolates the bypassed pin} 2460 280 0 0 0.2 0.2 {layer=8}
+T {R_feed 200 ohm: 0.4 ns with the 2 pF pin bypass} 2460 280 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2330 800 0 0 {name=MN4L
 l=0.13u
 w=1u
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 2820 480 0 1 {name=l68 sig_type=std_logic lab=gnd}
 T {Nx=1: replica diode} 2910 440 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2680 400 0 0 {name=RB4H
 w=0.5u
-l=11.476u
+l=2.202u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -242,7 +242,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 2680 370 0 1 {name=l69 sig_type=std_logic lab=rep_hb}
 C {devices/lab_pin.sym} 2680 430 0 1 {name=l70 sig_type=std_logic lab=base_hb}
-T {6 x (R_feed + Ls 6.1 ohm), tracks Q4 base drop} 2790 360 0 0 0.2 0.2 {layer=8}
+T {6 x (R_feed + Ls 8.1 ohm), tracks Q4 base drop} 2790 360 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 2820 640 0 0 {name=RE4H
 w=40u
 l=1.089u
@@ -255,8 +255,8 @@ C {devices/lab_pin.sym} 2820 610 0 1 {name=l71 sig_type=std_logic lab=emit_hb}
 C {devices/lab_pin.sym} 2820 670 0 1 {name=l72 sig_type=std_logic lab=gnd}
 T {6 x Le4 1.47 ohm at 39 GHz Q} 2930 600 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/rppd.sym} 3050 320 0 0 {name=RF4H
-w=0.5u
-l=1.674u
+w=2u
+l=1.29u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -264,7 +264,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 3050 290 0 1 {name=l73 sig_type=std_logic lab=rep_hb}
 C {devices/lab_pin.sym} 3050 350 0 1 {name=l74 sig_type=std_logic lab=vb4_hb}
-T {R_feed 1 kohm: isolates the bypassed pin} 3160 280 0 0 0.2 0.2 {layer=8}
+T {R_feed 200 ohm: 0.4 ns with the 2 pF pin bypass} 3160 280 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3030 800 0 0 {name=MN4H
 l=0.13u
 w=1u

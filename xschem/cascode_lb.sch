@@ -182,3 +182,15 @@ value=5f}
 C {devices/lab_pin.sym} 3900 -230 0 0 {name=l35 sig_type=std_logic lab=coll}
 C {devices/lab_pin.sym} 3900 -170 0 0 {name=l36 sig_type=std_logic lab=gnd}
 T {wire load estimate} 3870 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rmid
+w=0.5u
+l=19.2u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l90 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l91 sig_type=std_logic lab=gnd}
+T {10 kohm: holds mid at gnd when off,
+else Q5's falling base drags it below gnd} 40 280 0 0 0.2 0.2 {}

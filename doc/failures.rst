@@ -1,0 +1,50 @@
+===============
+Design failures
+===============
+
+Each failure met while building the circuit and its benches is kept here with
+its cause and fix. Figures are from the schematic.
+
+1. Power read during start-up
+=============================
+
+The function bench first ramped vcc in 1 ns and read the low-band window from
+10 to 16 ns. power_lb read 10.6 mW at typ against a settled 16.2 mW, and Q1
+carried 2.1 mA instead of 5.0 mA, so the row passed on an unsettled circuit.
+The bias settles about 14 ns after the ramp, set by the PMOS mirror's gate and
+the feeds into the bias bypass capacitors. The bench now ramps vcc in 5 ns,
+opens each window 22 ns after the ramp or the band change, prints
+``startup_ns`` and ``switch_ns`` from the supply current, and voids its run
+when a window opens before the current has settled.
+
+2. P1dB reference inside compression
+====================================
+
+The P1dB benches took their reference gain from a first step at -40 dBm, only
+4 dB below the compression point of about -36 dBm, so the reference itself was
+compressed. The steps now start at -60 dBm.
+
+3. Off cascode node pumped below ground
+=======================================
+
+With Q5's base pulled low in the off path, the node between Q4 and Q5 floated
+and the falling edge of a band change pumped it to about -0.36 V, which put
+1.86 V across Q5 at typ. A 10 kOhm rppd now holds the node at gnd. Q5 then
+sees the whole supply, 1.65 V at fast, which is still above the model's
+vce_max, so the row off_device_vce stays pending until Q5's base stays biased
+in both modes.
+
+4. Slow bias feeds
+==================
+
+Each replica fed its bias pin through 1 kOhm into a 2 pF bypass, a time
+constant of 2 ns and about 8 ns to settle within 2% after a band change. The feeds are now 200 Ohm (0.4 ns),
+and each replica's base resistor was rescaled to keep its drop equal to the
+device's.
+
+5. Supply overshoot from a fast ramp
+====================================
+
+A 1 ns supply ramp rang the bench's 0.5 nH against the decoupling and
+overshot vcc by about 120 mV. This is a fault of the bench, not of a supply,
+so every transient bench now ramps vcc in 5 ns.
