@@ -47,6 +47,12 @@ yet), from the `signoff run signoff/erraband.toml` made by `make check` on
 | Input P1dB at 39 GHz (stretch) | at least -20 dBm | -31.9 dBm, missed | fast |
 | Off-device VCE in any code (own row) | at most 1.6 V | 1.65 V, missed | fast |
 
+In the same run the supply current settles within 15.6 ns of the end of the
+supply ramp (slow) and within 5.2 ns of a band change (slow_cold), against a
+budget of 20 ns. Q1 runs at 4.49 to 5.22 mA over the corners, and the iref pin
+sits at 0.81 V or less. `make check` prints these and the other figures of the
+function and codes benches at every corner.
+
 The model rows (gain error, IIP3) are not built. Every row, cell and fault that
 is not met or not built yet is listed in `signoff/pending` with its reason,
 which CI prints. The gain is well above its budget, which costs input P1dB.
