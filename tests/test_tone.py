@@ -66,7 +66,7 @@ def test_p1db_interpolates_between_steps():
     from benches.p1db import input_p1db
     powers = [-30.0, -28.0, -26.0, -24.0]
     assert input_p1db(powers, [20.0, 19.8, 19.5, 18.5]) == pytest.approx(-25.0, abs=1e-9)
-    # a compression step first in the list is not mistaken for the reference
+    # the first step past 1 dB counts, not a later recovery of the gain
     assert input_p1db(powers, [20.0, 18.0, 19.5, 19.5]) == pytest.approx(-29.0, abs=1e-9)
 
 
