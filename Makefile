@@ -11,7 +11,13 @@ BAND     ?= lb
 CONFIG   := signoff/erraband.toml
 PYTHON   ?= python3
 
-.PHONY: netlists typ corners run-corner check test pex model clean
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+NPN_SIZES    := 1 6 8 10
+PCELLS       := $(NPN_SIZES:%=build/pcells/npn13G2_nx%.gds)
+LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: netlists layouts typ corners run-corner check test crossings pex model clean
 
 # ---- netlists from the schematics ----
 netlists: $(NETLISTS)
@@ -21,6 +27,21 @@ build/netlists/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || (echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1)
+
+# ---- drawn cells ----
+# npn13G2 comes from the kit's KLayout PCell, since Magic's own npn generator
+# draws devices that the kit's DRC deck refuses.
+layouts: $(LAYOUTS)
+
+build/pcells/npn13G2_nx%.gds: layout/npn_pcell.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd nx=$* -rd out=$@ -r $<
+
+build/gds/%.gds: layout/%.tcl $(PCELLS)
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || (echo "error: $< wrote no $@"; exit 1)
 
 # ---- one band at one or every corner ----
 typ: netlists
@@ -45,7 +66,7 @@ run-corner:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists layouts test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -55,6 +76,14 @@ check: netlists test
 	echo "== bench figures by corner, schematic"; \
 	$(PYTHON) -m benches.table build/signoff/erraband/spec function codes || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# ---- crossings of the supply, temperature and passive ranges ----
+# Outside CI. doc/crossings.rst keeps each result, failures too.
+crossings: netlists
+	signoff run crossings/crossings.toml | tee build/crossings.verdict.txt
+	cp build/signoff/crossings/spec/table.md build/crossings.table.md
+	@tail -1 build/crossings.verdict.txt | grep -q '^SIGNOFF PASS'
+	@echo "table in build/crossings.table.md"
 
 # ---- not built yet ----
 pex:

@@ -10,33 +10,86 @@ import numpy as np
 from rf import tone
 from rf.sparams import ReaderError
 
-# code: (start, end) of its settled window, devices off in it
-CODES = {
-    "00": (27e-9, 30e-9, ["vce_q1", "vce_q2", "vce_q3", "vce_q4_lb", "vce_q5_lb", "vce_q4_hb",
-                          "vce_q5_hb"]),
-    "11": (52e-9, 55e-9, []),
-    "10": (77e-9, 80e-9, ["vce_q3", "vce_q4_hb", "vce_q5_hb"]),
-    "01": (102e-9, 105e-9, ["vce_q2", "vce_q4_lb", "vce_q5_lb"]),
+# ---- settled window of each code in the transient ----
+WINDOWS = {
+    "00": (27e-9, 30e-9),
+    "11": (52e-9, 55e-9),
+    "10": (77e-9, 80e-9),
+    "01": (102e-9, 105e-9),
+}
+
+# ---- HBTs that carry no current in each code ----
+OFF = {
+    "00": ["q1", "q2", "q3", "q4_lb", "q5_lb", "q4_hb", "q5_hb"],
+    "11": [],
+    "10": ["q3", "q4_hb", "q5_hb"],
+    "01": ["q2", "q4_lb", "q5_lb"],
+}
+
+# collector and emitter node of each HBT, as saved by the deck
+NODES = {
+    "q1": ("split", "emit1"),
+    "q2": ("pri_lb", "split"),
+    "q3": ("pri_hb", "split"),
+    "q4_lb": ("xcas_lb.mid", "emit4_lb"),
+    "q5_lb": ("coll_lb", "xcas_lb.mid"),
+    "q4_hb": ("xcas_hb.mid", "emit4_hb"),
+    "q5_hb": ("coll_hb", "xcas_hb.mid"),
 }
 
 
-def figures(data):
+def read_op(path):
+    """Node voltages of one operating point, written by wrdata with vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReaderError(f"{path}: no such operating-point file")
+    lines = path.read_text(errors="replace").split("\n")
+    lines = [line for line in lines if line.strip()]
+    if len(lines) != 2:
+        raise ReaderError(f"{path}: expected a line of names and one line of values")
+    names = lines[0].split()
+    try:
+        values = [float(field) for field in lines[1].split()]
+    except ValueError:
+        raise ReaderError(f"{path}: the value line is not numeric") from None
+    if len(values) != len(names):
+        raise ReaderError(f"{path}: {len(values)} values for {len(names)} names")
+    return dict(zip(names, values))
+
+
+def collector_emitter(point):
+    voltages = {}
+    for device, (collector, emitter) in NODES.items():
+        try:
+            high = point[f"v(xfixture.xdut.{collector})"]
+            low = point[f"v(xfixture.xdut.{emitter})"]
+        except KeyError as error:
+            raise ReaderError(f"operating point lacks {error}") from None
+        voltages[device] = high - low
+    return voltages
+
+
+def figures(data, points):
     t = data["time"]
     values = {}
-    for code, (t0, t1, off) in CODES.items():
+    for code, (t0, t1) in WINDOWS.items():
         values[f"supply_{code}_ma"] = tone.mean(t, data["supply_ma"], t0, t1)
+    for code, off in OFF.items():
         if off:
-            values[f"vce_off_max_{code}_v"] = max(tone.extreme(t, data[name], t0, t1, np.max)
-                                                  for name in off)
-    values["vce_off_max_v"] = max(v for k, v in values.items() if k.startswith("vce_off"))
+            vce = collector_emitter(points[code])
+            values[f"vce_off_max_{code}_v"] = max(vce[device] for device in off)
+    values["vce_off_max_v"] = max(v for k, v in values.items() if k.startswith("vce_off_max_"))
     values["vcc_peak_v"] = tone.extreme(t, data["vcc"], 0.0, t[-1], np.max)
+    values["vcc_overshoot_mv"] = 1000 * (values["vcc_peak_v"] - np.max(data["source"]))
     return values
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = figures(tone.read_wrdata(folder / "codes.txt"))
+        data = tone.read_wrdata(folder / "codes.txt")
+        points = {code: read_op(folder / f"op_{code}.txt") for code in OFF}
+        values = figures(data, points)
     except (ReaderError, KeyError) as error:
         sys.exit(f"error: {error}")
     for name, value in values.items():

@@ -13,9 +13,11 @@ rload_hb rfout_hb 0 50
 
 xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply erraband_fixture
 
-.option method=gear reltol=1e-4
+* rshunt gives the off stack's inner nodes a path at rest. Without it the
+* operating point of code 11 at full supply does not converge.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
-save i(vsupply) v(xfixture.vcc)
+save i(vsupply) v(supply) v(xfixture.vcc)
 + v(xfixture.xdut.split) v(xfixture.xdut.emit1) v(xfixture.xdut.pri_lb) v(xfixture.xdut.pri_hb)
 + v(xfixture.xdut.emit4_lb) v(xfixture.xdut.coll_lb) v(xfixture.xdut.xcas_lb.mid)
 + v(xfixture.xdut.emit4_hb) v(xfixture.xdut.coll_hb) v(xfixture.xdut.xcas_hb.mid)
@@ -24,13 +26,43 @@ set wr_singlescale
 set wr_vecnames
 let supply_ma = -1000 * i(vsupply)
 let vcc = v(xfixture.vcc)
-let vce_q1 = v(xfixture.xdut.split) - v(xfixture.xdut.emit1)
-let vce_q2 = v(xfixture.xdut.pri_lb) - v(xfixture.xdut.split)
-let vce_q3 = v(xfixture.xdut.pri_hb) - v(xfixture.xdut.split)
-let vce_q4_lb = v(xfixture.xdut.xcas_lb.mid) - v(xfixture.xdut.emit4_lb)
-let vce_q5_lb = v(xfixture.xdut.coll_lb) - v(xfixture.xdut.xcas_lb.mid)
-let vce_q4_hb = v(xfixture.xdut.xcas_hb.mid) - v(xfixture.xdut.emit4_hb)
-let vce_q5_hb = v(xfixture.xdut.coll_hb) - v(xfixture.xdut.xcas_hb.mid)
-wrdata codes.txt supply_ma vcc vce_q1 vce_q2 vce_q3 vce_q4_lb vce_q5_lb vce_q4_hb vce_q5_hb
+let source = v(supply)
+wrdata codes.txt supply_ma vcc source
+
+* ---- off-device voltages from an operating point in each code ----
+* An off Q4 under a biased Q5 charges its collector node by leakage, far slower
+* than the transient above, so its voltage is read at rest.
+* The sources get dc values only now, since a dc value would also set the
+* transient's starting point. The reset drops the transient's last state,
+* from which the operating points do not converge.
+let high = v(supply)[length(v(supply)) - 1]
+set high = "$&high"
+reset
+alter vsupply dc = $high
+alter vlb dc = $high
+alter vhb dc = $high
+op
+wrdata op_11.txt v(xfixture.xdut.split) v(xfixture.xdut.emit1) v(xfixture.xdut.pri_lb)
++ v(xfixture.xdut.pri_hb) v(xfixture.xdut.emit4_lb) v(xfixture.xdut.coll_lb)
++ v(xfixture.xdut.xcas_lb.mid) v(xfixture.xdut.emit4_hb) v(xfixture.xdut.coll_hb)
++ v(xfixture.xdut.xcas_hb.mid) i(vsupply)
+alter vhb dc = 0
+op
+wrdata op_10.txt v(xfixture.xdut.split) v(xfixture.xdut.emit1) v(xfixture.xdut.pri_lb)
++ v(xfixture.xdut.pri_hb) v(xfixture.xdut.emit4_lb) v(xfixture.xdut.coll_lb)
++ v(xfixture.xdut.xcas_lb.mid) v(xfixture.xdut.emit4_hb) v(xfixture.xdut.coll_hb)
++ v(xfixture.xdut.xcas_hb.mid) i(vsupply)
+alter vlb dc = 0
+op
+wrdata op_00.txt v(xfixture.xdut.split) v(xfixture.xdut.emit1) v(xfixture.xdut.pri_lb)
++ v(xfixture.xdut.pri_hb) v(xfixture.xdut.emit4_lb) v(xfixture.xdut.coll_lb)
++ v(xfixture.xdut.xcas_lb.mid) v(xfixture.xdut.emit4_hb) v(xfixture.xdut.coll_hb)
++ v(xfixture.xdut.xcas_hb.mid) i(vsupply)
+alter vhb dc = $high
+op
+wrdata op_01.txt v(xfixture.xdut.split) v(xfixture.xdut.emit1) v(xfixture.xdut.pri_lb)
++ v(xfixture.xdut.pri_hb) v(xfixture.xdut.emit4_lb) v(xfixture.xdut.coll_lb)
++ v(xfixture.xdut.xcas_lb.mid) v(xfixture.xdut.emit4_hb) v(xfixture.xdut.coll_hb)
++ v(xfixture.xdut.xcas_hb.mid) i(vsupply)
 .endc
 .end

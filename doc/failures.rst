@@ -48,3 +48,23 @@ device's.
 A 1 ns supply ramp rang the bench's 0.5 nH against the decoupling and
 overshot vcc by about 120 mV. This is a fault of the bench, not of a supply,
 so every transient bench now ramps vcc in 5 ns.
+
+6. Replica emitter resistor left behind the emitter coil
+========================================================
+
+When Le4 grew from 60 pH to 500 pH (LB) and 250 pH (HB) to bring the gain
+down, the coil model's series resistance grew with it, to 8.8 and 6.1 Ohm.
+The Q4 replicas still carried six times the old 1 Ohm, so Q4 ran below its
+4 mA and the LB supply power fell from 15.3 to 13.4 mW at typ. The replica
+emitter resistors are now six times the new coil resistance (53 and 37 Ohm).
+
+7. Operating points of the codes bench
+======================================
+
+The codes bench takes off-device voltages from an operating point in each
+code. Giving the supply and band sources dc values in the deck also set the
+transient's starting point, so the power-up ramp began from a powered circuit.
+The dc values are now set by alter after the transient. The operating point
+then failed to converge from the transient's last state, and at full supply
+with the off stacks' inner nodes at rest. A reset after the transient and
+rshunt = 1e12 Ohm (1.6 pA at 1.65 V) make all four converge.

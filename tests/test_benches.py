@@ -1,10 +1,11 @@
 # =============================================================================
-# test_benches.py  Tests of the function bench's settling figures
+# test_benches.py  Tests of the function and codes bench figures
 # =============================================================================
 import numpy as np
 import pytest
 
-from benches import function
+from benches import codes, function
+from rf.sparams import ReaderError
 
 
 def supply(tau, start, final=10.0, ripple=0.3):
@@ -34,3 +35,73 @@ def test_window_before_settling_is_flagged():
     late = function.unsettled({"startup_ns": 14.0, "switch_ns": 25.0})
     assert len(late) == 1 and "band change" in late[0]
     assert function.unsettled({"startup_ns": 14.0, "switch_ns": 4.0}) == []
+
+
+# ---- codes bench ----
+def operating_point(**overrides):
+    """Nodes of an LB-mode point: Q3 off at 0.9 V, the HB Q4 off at 1.2 V."""
+    nodes = {"split": 0.6, "emit1": 0.003, "pri_lb": 1.47, "pri_hb": 1.5, "emit4_lb": 0.02,
+             "coll_lb": 1.48, "xcas_lb.mid": 0.66, "emit4_hb": 0.0, "coll_hb": 1.5,
+             "xcas_hb.mid": 1.2}
+    nodes.update(overrides)
+    return {f"v(xfixture.xdut.{name})": value for name, value in nodes.items()}
+
+
+def write_op(path, point):
+    names = ["supply"] + list(point)
+    values = [1.5] + list(point.values())
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{v:.6e}" for v in values) + "\n")
+
+
+def test_operating_point_round_trip(tmp_path):
+    write_op(tmp_path / "op.txt", operating_point())
+    point = codes.read_op(tmp_path / "op.txt")
+    vce = codes.collector_emitter(point)
+    assert vce["q3"] == pytest.approx(0.9)
+    assert vce["q4_hb"] == pytest.approx(1.2)
+    assert vce["q5_hb"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("high, low", [("q3", "q4_hb"), ("q4_hb", "q3")])
+def test_highest_off_voltage_in_either_order(tmp_path, high, low):
+    # 1.3 V on one off device and 1.1 V on another, both ways round
+    point = operating_point(**{"pri_hb": 0.6 + (1.3 if high == "q3" else 1.1),
+                               "xcas_hb.mid": 1.3 if high == "q4_hb" else 1.1})
+    t = np.linspace(0, 105e-9, 1051)
+    data = {"time": t, "supply_ma": np.full_like(t, 10.0), "vcc": np.full_like(t, 1.5),
+            "source": np.full_like(t, 1.5)}
+    points = {code: operating_point() for code in codes.OFF}
+    points["10"] = point
+    values = codes.figures(data, points)
+    assert values["vce_off_max_10_v"] == pytest.approx(1.3)
+    assert values["vce_off_max_v"] == pytest.approx(1.3)
+
+
+def test_overshoot_and_standby_current():
+    t = np.linspace(0, 105e-9, 1051)
+    vcc = np.where((t > 5e-9) & (t < 6e-9), 1.54, 1.5)
+    supply = np.where(t < 31e-9, 0.08, 10.0)
+    data = {"time": t, "supply_ma": supply, "vcc": vcc, "source": np.full_like(t, 1.5)}
+    values = codes.figures(data, {code: operating_point() for code in codes.OFF})
+    assert values["vcc_overshoot_mv"] == pytest.approx(40.0)
+    assert values["supply_00_ma"] == pytest.approx(0.08)
+    assert values["supply_10_ma"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("text", ["", "supply v(a)\n1.5\n", "supply v(a)\n1.5 nan? x\n"])
+def test_garbled_operating_point_fails(tmp_path, text):
+    (tmp_path / "op.txt").write_text(text)
+    with pytest.raises(ReaderError):
+        codes.read_op(tmp_path / "op.txt")
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(ReaderError):
+        codes.read_op(tmp_path / "op_00.txt")
+
+
+def test_operating_point_lacking_a_node_fails():
+    point = operating_point()
+    del point["v(xfixture.xdut.split)"]
+    with pytest.raises(ReaderError):
+        codes.collector_emitter(point)

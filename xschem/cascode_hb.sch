@@ -1,175 +1,225 @@
-v {xschem version=3.4.7 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {==========================================================
+T {============================================================
 cascode_hb.sch  high-band cascode and interstage parts
-==========================================================} 0 -560 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 0 -440 0 0 {name=p1 lab=pri}
-C {devices/iopin.sym} 120 -440 0 0 {name=p2 lab=sec}
-C {devices/iopin.sym} 240 -440 0 0 {name=p3 lab=vb4}
-C {devices/iopin.sym} 360 -440 0 0 {name=p4 lab=emit}
-C {devices/iopin.sym} 480 -440 0 0 {name=p5 lab=coll}
-C {devices/iopin.sym} 600 -440 0 0 {name=p6 lab=rfout}
-C {devices/iopin.sym} 720 -440 0 0 {name=p7 lab=en}
-C {devices/iopin.sym} 840 -440 0 0 {name=p8 lab=vcc}
-C {devices/iopin.sym} 960 -440 0 0 {name=p9 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 -200 0 0 {name=Q4
+============================================================} 100 -800 0 0 0.35 0.35 {}
+C {devices/iopin.sym} 100 0 0 1 {name=p1 lab=pri}
+C {devices/iopin.sym} 1120 200 0 0 {name=p2 lab=sec}
+C {devices/iopin.sym} 100 220 0 1 {name=p3 lab=vb4}
+C {devices/iopin.sym} 1720 240 0 0 {name=p4 lab=emit}
+C {devices/iopin.sym} 1880 -380 0 0 {name=p5 lab=coll}
+C {devices/iopin.sym} 2520 -200 0 0 {name=p6 lab=rfout}
+C {devices/iopin.sym} 100 -480 0 1 {name=p7 lab=vcc}
+C {devices/iopin.sym} 100 380 0 1 {name=p8 lab=gnd}
+T {interstage} 100 -640 0 0 0.3 0.3 {}
+T {cascode} 1500 -640 0 0 0.3 0.3 {}
+T {output} 2120 -640 0 0 0.3 0.3 {}
+T {supply decoupling} 2660 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 1700 100 0 0 {name=Q4
 model=npn13G2
 spiceprefix=X
 Nx=6}
-C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=sec}
-C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=emit}
-C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=gnd}
 T {Nx=6: 4.0 mA at 0.67 mA
 per emitter, fT near
-240 GHz} -30 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 260 -200 0 0 {name=Q5
+240 GHz} 1860 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1700 -120 0 0 {name=Q5
 model=npn13G2
 spiceprefix=X
 Nx=6}
-C {devices/lab_pin.sym} 280 -230 0 0 {name=l5 sig_type=std_logic lab=coll}
-C {devices/lab_pin.sym} 240 -200 0 0 {name=l6 sig_type=std_logic lab=q5b}
-C {devices/lab_pin.sym} 280 -170 0 0 {name=l7 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 280 -200 0 0 {name=l8 sig_type=std_logic lab=gnd}
 T {Nx=6: same density as Q4,
 so its VBE is low and
-Q4 keeps 0.64 V of VCE} 230 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 -200 0 0 {name=Cp
+Q4 keeps 0.64 V of VCE} 1860 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 30 0 0 {name=Cp
 model=cap_cmim
 w=4.14e-6
 l=4.14e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -230 0 0 {name=l9 sig_type=std_logic lab=pri}
-C {devices/lab_pin.sym} 520 -170 0 0 {name=l10 sig_type=std_logic lab=sec}
 T {26.4 fF: with the coil
 bridge sets the zero
-near 29 GHz} 490 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 -200 0 0 {name=Co
+near 29 GHz} 1040 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2360 -270 0 0 {name=Co
 model=cap_cmim
 w=6.25e-6
 l=6.25e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -230 0 0 {name=l11 sig_type=std_logic lab=coll}
-C {devices/lab_pin.sym} 780 -170 0 0 {name=l12 sig_type=std_logic lab=rfout}
 T {60 fF: series arm of the
 high-pass match with Lo
-to 50 ohm at 39 GHz} 750 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 -200 0 0 {name=Rsh
+to 50 ohm at 39 GHz} 2480 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rpri
+w=2.0e-6
+l=2.996e-6
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+value=423}
+T {420 ohm: loads the primary so
+the gain lands near 18 dB at typ,
+and flattens the spread over corners} 420 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2040 -390 0 0 {name=Rsh
 w=1e-6
 l=0.73e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
-m=1}
-C {devices/lab_pin.sym} 1040 -230 0 0 {name=l13 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1040 -170 0 0 {name=l14 sig_type=std_logic lab=coll}
+m=1
+value=259}
 T {260 ohm across Lo. Q4's
 Cbc and the inductive base
 network turn the output
 negative near the band.
-This load keeps mu above 1} 1010 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=Ren
+This load keeps mu above 1} 1890 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1580 -230 0 1 {name=Ren
 w=1e-6
 l=0.89e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
-m=1}
-C {devices/lab_pin.sym} 1300 -230 0 0 {name=l15 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1300 -170 0 0 {name=l16 sig_type=std_logic lab=q5b}
-T {300 ohm stopper, about
-10 uA base current,
-under 5 mV drop} 1270 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 -200 0 0 {name=Cen
+m=1
+value=300}
+T {300 ohm stopper from vcc,
+Q5 stays biased in both modes} 1220 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 -60 0 1 {name=Cen
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 -230 0 0 {name=l17 sig_type=std_logic lab=q5b}
-C {devices/lab_pin.sym} 1560 -170 0 0 {name=l18 sig_type=std_logic lab=gnd}
-T {2 pF: RF ground on
-Q5's base} 1530 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 -200 0 0 {name=Cvb
+T {2 pF: RF ground
+on Q5's base} 1260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 250 0 0 {name=Cvb
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -230 0 0 {name=l19 sig_type=std_logic lab=vb4}
-C {devices/lab_pin.sym} 1820 -170 0 0 {name=l20 sig_type=std_logic lab=gnd}
 T {2 pF: cold end of Ls,
-RF ground for the
-secondary} 1790 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 -200 0 0 {name=Cdec
+RF ground for the secondary} 410 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 -60 0 0 {name=Cdp
 model=cap_cmim
 w=36e-6
 l=36e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -230 0 0 {name=l21 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 2080 -170 0 0 {name=l22 sig_type=std_logic lab=gnd}
-T {2 pF undamped: the vcc
-ends of Lp and Lo must
-be an RF ground} 2050 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2340 -200 0 0 {name=Rdamp
-w=10e-6
+T {1.95 pF, 2.1 ohm at 39 GHz:
+RF ground at the vcc end of Lp} 2740 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3020 -60 0 0 {name=Cdo
+model=cap_cmim
+w=36e-6
+l=36e-6
+m=1
+spiceprefix=X}
+T {1.95 pF, 2.1 ohm at 39 GHz:
+RF ground at the vcc end of Lo} 3040 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3340 -200 0 0 {name=Rdamp
+w=28e-6
 l=0.9e-6
 model=rppd
 body=gnd
 spiceprefix=X
 b=0
-m=1}
-C {devices/lab_pin.sym} 2340 -230 0 0 {name=l23 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 2340 -170 0 0 {name=l24 sig_type=std_logic lab=damp}
-T {30 ohm: damps the supply
-resonance with Cdamp} 2310 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 -200 0 0 {name=Cdamp
+m=1
+value=10.9}
+T {10.9 ohm: damps the supply
+resonance with Cdamp} 3490 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3340 -60 0 0 {name=Cdamp
 model=cap_cmim
-w=73e-6
-l=73e-6
+w=134e-6
+l=134e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 -230 0 0 {name=l25 sig_type=std_logic lab=damp}
-C {devices/lab_pin.sym} 2600 -170 0 0 {name=l26 sig_type=std_logic lab=gnd}
-T {8 pF: over four times
-Cdec} 2570 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2860 -200 0 0 {name=Cw1
+T {27 pF: with the other cascode's branch
+5.4 ohm and 54 pF, seven times the 7.8 pF
+of undamped decoupling, damping factor
+0.7 on the bench's 0.5 nH} 3490 -70 0 0 0.2 0.2 {}
+C {devices/capa.sym} 820 60 0 0 {name=Cw1
 m=1
 value=5f}
-C {devices/lab_pin.sym} 2860 -230 0 0 {name=l27 sig_type=std_logic lab=pri}
-C {devices/lab_pin.sym} 2860 -170 0 0 {name=l28 sig_type=std_logic lab=gnd}
-T {wire load estimate} 2830 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3120 -200 0 0 {name=Cw2
+T {wire load
+estimate} 840 120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1460 160 0 0 {name=Cw2
 m=1
 value=5f}
-C {devices/lab_pin.sym} 3120 -230 0 0 {name=l29 sig_type=std_logic lab=sec}
-C {devices/lab_pin.sym} 3120 -170 0 0 {name=l30 sig_type=std_logic lab=gnd}
-T {wire load estimate} 3090 -130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3380 -200 0 0 {name=Cw3
+T {wire load
+estimate} 1480 220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 -240 0 0 {name=Cw3
 m=1
 value=5f}
-C {devices/lab_pin.sym} 3380 -230 0 0 {name=l31 sig_type=std_logic lab=coll}
-C {devices/lab_pin.sym} 3380 -170 0 0 {name=l32 sig_type=std_logic lab=gnd}
-T {wire load estimate} 3350 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rmid
-w=0.5u
-l=19.2u
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l90 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l91 sig_type=std_logic lab=gnd}
-T {10 kohm: holds mid at gnd when off,
-else Q5's falling base drags it below gnd} 40 280 0 0 0.2 0.2 {}
+T {wire load
+estimate} 2220 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1790 100 0 1 {name=l2 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1790 -120 0 1 {name=l3 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1460 0 0 1 {name=l5 sig_type=std_logic lab=gnd}
+C {devices/lab_wire.sym} 1720 -20 0 0 {name=l1 sig_type=std_logic lab=mid}
+C {devices/lab_wire.sym} 1630 -120 0 0 {name=l4 sig_type=std_logic lab=q5b}
+C {devices/lab_wire.sym} 3340 -130 0 0 {name=l6 sig_type=std_logic lab=damp}
+N 260 -480 260 -150 {lab=vcc}
+N 260 -90 260 0 {lab=pri}
+N 820 0 820 30 {lab=pri}
+N 820 90 820 380 {lab=gnd}
+N 100 0 260 0 {lab=pri}
+N 260 0 820 0 {lab=pri}
+N 820 0 1020 0 {lab=pri}
+N 1120 100 1120 200 {lab=sec}
+N 1460 100 1460 130 {lab=sec}
+N 1460 190 1460 380 {lab=gnd}
+N 1020 60 1020 100 {lab=sec}
+N 1020 100 1120 100 {lab=sec}
+N 1120 100 1460 100 {lab=sec}
+N 1460 100 1680 100 {lab=sec}
+N 1720 -90 1720 -20 {lab=mid}
+N 1720 -20 1720 70 {lab=mid}
+N 1720 100 1790 100 {lab=gnd}
+N 1720 -120 1790 -120 {lab=gnd}
+N 1720 130 1720 240 {lab=emit}
+N 1580 -480 1580 -260 {lab=vcc}
+N 1580 -200 1580 -120 {lab=q5b}
+N 1580 -120 1630 -120 {lab=q5b}
+N 1630 -120 1680 -120 {lab=q5b}
+N 1580 -120 1460 -120 {lab=q5b}
+N 1460 -120 1460 -90 {lab=q5b}
+N 1460 -30 1460 0 {lab=gnd}
+N 1720 -150 1720 -300 {lab=coll}
+N 1720 -300 1880 -300 {lab=coll}
+N 1880 -300 2040 -300 {lab=coll}
+N 2040 -300 2200 -300 {lab=coll}
+N 2200 -300 2360 -300 {lab=coll}
+N 1880 -300 1880 -380 {lab=coll}
+N 2040 -480 2040 -420 {lab=vcc}
+N 2040 -360 2040 -300 {lab=coll}
+N 2200 -300 2200 -270 {lab=coll}
+N 2200 -210 2200 380 {lab=gnd}
+N 2360 -240 2360 -200 {lab=rfout}
+N 2360 -200 2520 -200 {lab=rfout}
+N 2720 -480 2720 -90 {lab=vcc}
+N 2720 -30 2720 380 {lab=gnd}
+N 3020 -480 3020 -90 {lab=vcc}
+N 3020 -30 3020 380 {lab=gnd}
+N 3340 -480 3340 -230 {lab=vcc}
+N 3340 -170 3340 -130 {lab=damp}
+N 3340 -130 3340 -90 {lab=damp}
+N 3340 -30 3340 380 {lab=gnd}
+N 100 220 260 220 {lab=vb4}
+N 260 280 260 380 {lab=gnd}
+N 100 -480 260 -480 {lab=vcc}
+N 260 -480 1580 -480 {lab=vcc}
+N 1580 -480 2040 -480 {lab=vcc}
+N 2040 -480 2720 -480 {lab=vcc}
+N 2720 -480 3020 -480 {lab=vcc}
+N 3020 -480 3340 -480 {lab=vcc}
+N 100 380 260 380 {lab=gnd}
+N 260 380 820 380 {lab=gnd}
+N 820 380 1460 380 {lab=gnd}
+N 1460 380 2200 380 {lab=gnd}
+N 2200 380 2720 380 {lab=gnd}
+N 2720 380 3020 380 {lab=gnd}
+N 3020 380 3340 380 {lab=gnd}

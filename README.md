@@ -28,35 +28,40 @@ yet), from the `signoff run signoff/erraband.toml` made by `make check` on
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Gain at 28 GHz, low band | at least 12 dB | 30.5 dB | slow |
-| Gain at 39 GHz, high band | at least 10 dB | 26.4 dB | slow |
-| NF at 28 GHz, low band | at most 5.5 dB | 3.65 dB | slow |
-| NF at 39 GHz, high band | at most 6 dB | 4.06 dB | slow |
-| Highest S11, 24.25 to 29.5 GHz | at most -6 dB | -7.96 dB | fast |
-| Highest S11, 37 to 43.5 GHz | at most -6 dB | -8.85 dB | slow |
-| Rejection, low-band path | at least 6 dB | 16.9 dB | fast |
-| Rejection, high-band path | at least 6 dB | 14.1 dB | slow |
-| Lowest mu, 1 to 80 GHz, low band | above 1 | 1.0002 | typ |
+| Gain at 28 GHz, low band | at least 12 dB | 19.0 dB | slow |
+| Gain at 39 GHz, high band | at least 10 dB | 16.3 dB | slow |
+| NF at 28 GHz, low band | at most 5.5 dB | 3.85 dB | slow |
+| NF at 39 GHz, high band | at most 6 dB | 4.33 dB | slow |
+| Highest S11, 24.25 to 29.5 GHz | at most -6 dB | -8.11 dB | fast |
+| Highest S11, 37 to 43.5 GHz | at most -6 dB | -10.2 dB | slow |
+| Rejection, low-band path | at least 6 dB | 8.8 dB | fast |
+| Rejection, high-band path | at least 6 dB | 13.1 dB | slow |
+| Lowest mu, 1 to 80 GHz, low band | above 1 | 1.0002 | fast |
 | Lowest mu, 1 to 80 GHz, high band | above 1 | 1.0001 | typ |
-| Supply power at typ, low band | at most 24 mW | 16.2 mW | typ |
-| Supply power at typ, high band | at most 24 mW | 15.9 mW | typ |
-| Transient gain margin, both modes | at least 0 dB | 15.5 dB | slow |
-| Gain in 10 mismatch samples, low band | at least 12 dB | 35.2 dB | typ |
-| Gain in 10 mismatch samples, high band | at least 10 dB | 30.3 dB | typ |
-| Input P1dB at 28 GHz (stretch) | at least -20 dBm | -36.7 dBm, missed | fast |
-| Input P1dB at 39 GHz (stretch) | at least -20 dBm | -31.9 dBm, missed | fast |
-| Off-device VCE in any code (own row) | at most 1.6 V | 1.65 V, missed | fast |
+| Supply power at typ, low band | at most 24 mW | 15.5 mW | typ |
+| Supply power at typ, high band | at most 24 mW | 15.4 mW | typ |
+| Transient gain margin, both modes | at least 0 dB | 6.0 dB | slow |
+| Gain in 10 mismatch samples, low band | at least 12 dB | 20.2 dB | typ |
+| Gain in 10 mismatch samples, high band | at least 10 dB | 17.8 dB | typ |
+| Input P1dB at 28 GHz (stretch) | at least -20 dBm | -21.3 dBm, missed | slow_cold |
+| Input P1dB at 39 GHz (stretch) | at least -20 dBm | -20.5 dBm, missed | slow_cold |
+| Bias settling after power-up (own row) | at most 20 ns | 8.8 ns | slow_cold |
+| Bias settling after a band change (own row) | at most 20 ns | 5.7 ns | slow_cold |
+| Standby supply current (own row) | at most 0.15 mA | 0.084 mA | fast |
+| Off-device VCE in any code (own row) | at most 1.6 V | 1.21 V | typ |
+| vcc overshoot (own row) | at most 50 mV | 27 mV | fast |
 
-In the same run the supply current settles within 15.6 ns of the end of the
-supply ramp (slow) and within 5.2 ns of a band change (slow_cold), against a
-budget of 20 ns. Q1 runs at 4.49 to 5.22 mA over the corners, and the iref pin
-sits at 0.81 V or less. `make check` prints these and the other figures of the
-function and codes benches at every corner.
+The gain at typ is 21.1 dB (LB) and 18.5 dB (HB). The input P1dB at typ is
+-19.5 dBm (LB) and -18.5 dBm (HB). Q1 runs at 4.36 to 5.21 mA over the
+corners, and the iref pin sits at 0.81 V or less. `make check` prints these and
+the other figures of the function and codes benches at every corner.
+`make crossings` runs the shortest benches at four crossings of the supply,
+temperature and passive corners, with the results in doc/crossings.rst.
 
-The model rows (gain error, IIP3) are not built. Every row, cell and fault that
-is not met or not built yet is listed in `signoff/pending` with its reason,
-which CI prints. The gain is well above its budget, which costs input P1dB.
-Repairs are recorded in doc/design_review.rst and doc/failures.rst.
+The model rows (gain error, IIP3) are not built, and no cell is drawn yet.
+Every row, cell and fault that is not met or not built yet is listed in
+`signoff/pending` with its reason, which CI prints. Repairs are recorded in
+doc/design_review.rst and doc/failures.rst.
 
 ## Use
 
@@ -71,6 +76,7 @@ make typ BAND=lb        # S-parameters, NF and mu at typical, with a PNG
 make corners BAND=hb    # the same at every corner
 make test               # pytest on the readers and bench figures
 make check              # netlists, pytest, signoff run on each configuration
+make crossings          # shortest benches at the crossings, outside CI
 ```
 
 `make check` is the command that CI runs, through `.ci/run`, which installs
@@ -83,8 +89,10 @@ drawn cells and the model exist.
 |---|---|
 | xschem | Leaf cells and the xschemrc that points at the kit |
 | spice | Top level and the coil subcircuits |
+| layout | Magic Tcl scripts of the drawn cells and the KLayout helpers they use |
 | benches | ngspice decks and the scripts that turn their output into figures |
 | rf | S-parameter, noise-figure and tone readers |
-| tests | pytest tests and their generated cases |
+| tests | pytest tests, their generated cases and the planted faults |
 | signoff | Configuration, locked limits and the pending list |
-| doc | Design review and failure notes |
+| crossings | Configuration of the crossings, which CI does not run |
+| doc | Design review, crossings and failure notes |
