@@ -86,8 +86,12 @@ crossings: netlists
 	@echo "table in build/crossings.table.md"
 
 # ---- not built yet ----
-pex:
-	@echo "error: no cell is drawn yet, so there is nothing to extract (see signoff/pending)"; exit 1
+# ---- extracted core against its schematic, typical corner ----
+pex: netlists layouts
+	@mkdir -p build/pex
+	signoff sim $(CONFIG) sp_lb sp_hb --corner typ --samples 0 --schematic --out build/pex/schematic
+	signoff sim $(CONFIG) sp_lb sp_hb --corner typ --samples 0 --out build/pex/extracted
+	$(PYTHON) -m benches.pex build/pex/schematic/spec/values.csv build/pex/extracted/spec/values.csv
 
 model:
 	@echo "error: the behavioural model is not built yet (see signoff/pending)"; exit 1

@@ -1,10 +1,10 @@
 # =============================================================================
-# test_benches.py  Tests of the function and codes bench figures
+# test_benches.py  Tests of the bench figures
 # =============================================================================
 import numpy as np
 import pytest
 
-from benches import codes, function
+from benches import codes, function, pex
 from rf.sparams import ReaderError
 
 
@@ -105,3 +105,40 @@ def test_operating_point_lacking_a_node_fails():
     del point["v(xfixture.xdut.split)"]
     with pytest.raises(ReaderError):
         codes.collector_emitter(point)
+
+
+# ---- schematic against extracted figures ----
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write_values(path, rows):
+    path.write_text(HEADER + "".join(f"{r},{w},{v},dB,{n}\n" for r, w, v, n in rows))
+    return path
+
+
+def test_extracted_change_has_its_sign(tmp_path):
+    schematic = write_values(tmp_path / "s.csv", [("gain_lb", "typ", 21.0, "schematic"),
+                                                  ("s11_lb", "typ", -9.0, "schematic")])
+    extracted = write_values(tmp_path / "e.csv", [("gain_lb", "typ", 19.5, "extracted"),
+                                                  ("s11_lb", "typ", -8.0, "extracted")])
+    lines = pex.compare(pex.read_values(schematic), pex.read_values(extracted))
+    assert "-1.500" in lines[1] and lines[1].startswith("gain_lb")
+    assert "+1.000" in lines[2] and lines[2].startswith("s11_lb")
+
+
+def test_extracted_run_on_the_schematic_fails(tmp_path):
+    schematic = write_values(tmp_path / "s.csv", [("gain_lb", "typ", 21.0, "schematic")])
+    with pytest.raises(ReaderError):
+        pex.compare(pex.read_values(schematic), pex.read_values(schematic))
+
+
+@pytest.mark.parametrize("text", ["", "a,b\n1,2\n", HEADER + "gain_lb,typ,twenty,dB,extracted\n"])
+def test_garbled_values_fail(tmp_path, text):
+    (tmp_path / "v.csv").write_text(text)
+    with pytest.raises(ReaderError):
+        pex.read_values(tmp_path / "v.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(ReaderError):
+        pex.read_values(tmp_path / "none.csv")

@@ -44,7 +44,7 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {W=32: under 1 mV drop
+T {W=32: under 2 mV drop
 at 40 uA base current} 990 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPOLB
 l=0.13u
@@ -53,7 +53,7 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {W=32: under 1 mV drop
+T {W=32: under 2 mV drop
 at 40 uA base current} 1400 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MNELB
 l=0.13u
@@ -71,14 +71,6 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/capa.sym} 1480 210 0 0 {name=Cw1
-m=1
-value=40f}
-T {wire load estimate} 1540 200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 210 0 0 {name=Cw2
-m=1
-value=20f}
-T {wire load estimate} 660 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=MPIHB
 l=0.13u
 w=4u
@@ -104,7 +96,7 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {W=32: under 1 mV drop
+T {W=32: under 2 mV drop
 at 40 uA base current} 990 655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 0 {name=MPOHB
 l=0.13u
@@ -113,7 +105,7 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {W=32: under 1 mV drop
+T {W=32: under 2 mV drop
 at 40 uA base current} 1400 655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 820 0 0 {name=MNEHB
 l=0.13u
@@ -131,14 +123,6 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/capa.sym} 1480 910 0 0 {name=Cw3
-m=1
-value=40f}
-T {wire load estimate} 1540 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 910 0 0 {name=Cw4
-m=1
-value=20f}
-T {wire load estimate} 660 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MPN1
 l=0.13u
 w=6u
@@ -171,10 +155,6 @@ model=sg13_lv_nmos
 spiceprefix=X}
 T {W=1 each:
 parallel pull-downs} 730 1650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 1730 0 0 {name=Cw5
-m=1
-value=20f}
-T {wire load estimate} 1020 1720 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l2 sig_type=std_logic lab=band_hb}
 C {devices/lab_pin.sym} 840 220 0 0 {name=l3 sig_type=std_logic lab=band_hb}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l5 sig_type=std_logic lab=band_lb}
@@ -203,8 +183,6 @@ N 320 150 320 300 {lab=gnd}
 N 320 30 320 60 {lab=dis_lb}
 N 320 60 320 90 {lab=dis_lb}
 N 320 60 600 60 {lab=dis_lb}
-N 600 60 600 180 {lab=dis_lb}
-N 600 240 600 300 {lab=gnd}
 N 600 60 700 60 {lab=dis_lb}
 N 700 60 700 140 {lab=dis_lb}
 N 700 60 820 60 {lab=dis_lb}
@@ -229,8 +207,6 @@ N 1220 0 1280 0 {lab=band_hb}
 N 840 220 880 220 {lab=band_hb}
 N 920 60 1320 60 {lab=en_lb}
 N 1320 60 1480 60 {lab=en_lb}
-N 1480 60 1480 180 {lab=en_lb}
-N 1480 240 1480 300 {lab=gnd}
 N 1480 60 1640 60 {lab=en_lb}
 N 160 -100 320 -100 {lab=vcc}
 N 320 -100 920 -100 {lab=vcc}
@@ -239,7 +215,6 @@ N 160 300 320 300 {lab=gnd}
 N 320 300 600 300 {lab=gnd}
 N 600 300 920 300 {lab=gnd}
 N 920 300 1010 300 {lab=gnd}
-N 1010 300 1480 300 {lab=gnd}
 N 320 700 320 670 {lab=vcc}
 N 320 820 320 850 {lab=gnd}
 N 100 760 220 760 {lab=band_hb}
@@ -252,8 +227,6 @@ N 320 850 320 1000 {lab=gnd}
 N 320 730 320 760 {lab=dis_hb}
 N 320 760 320 790 {lab=dis_hb}
 N 320 760 600 760 {lab=dis_hb}
-N 600 760 600 880 {lab=dis_hb}
-N 600 940 600 1000 {lab=gnd}
 N 600 760 700 760 {lab=dis_hb}
 N 700 760 700 840 {lab=dis_hb}
 N 700 760 820 760 {lab=dis_hb}
@@ -278,8 +251,6 @@ N 1220 700 1280 700 {lab=band_lb}
 N 840 920 880 920 {lab=band_lb}
 N 920 760 1320 760 {lab=en_hb}
 N 1320 760 1480 760 {lab=en_hb}
-N 1480 760 1480 880 {lab=en_hb}
-N 1480 940 1480 1000 {lab=gnd}
 N 1480 760 1640 760 {lab=en_hb}
 N 160 600 320 600 {lab=vcc}
 N 320 600 920 600 {lab=vcc}
@@ -288,7 +259,6 @@ N 160 1000 320 1000 {lab=gnd}
 N 320 1000 600 1000 {lab=gnd}
 N 600 1000 920 1000 {lab=gnd}
 N 920 1000 1010 1000 {lab=gnd}
-N 1010 1000 1480 1000 {lab=gnd}
 N 320 1400 320 1370 {lab=vcc}
 N 320 1660 320 1690 {lab=gnd}
 N 620 1660 620 1690 {lab=gnd}
@@ -307,10 +277,7 @@ N 220 1520 280 1520 {lab=band_hb}
 N 220 1660 280 1660 {lab=band_lb}
 N 520 1660 580 1660 {lab=band_hb}
 N 620 1600 960 1600 {lab=dis_q1}
-N 960 1600 960 1700 {lab=dis_q1}
-N 960 1760 960 1800 {lab=gnd}
 N 960 1600 1100 1600 {lab=dis_q1}
 N 160 1300 320 1300 {lab=vcc}
 N 160 1800 320 1800 {lab=gnd}
 N 320 1800 620 1800 {lab=gnd}
-N 620 1800 960 1800 {lab=gnd}

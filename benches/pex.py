@@ -1,0 +1,59 @@
+# =============================================================================
+# pex.py  Schematic and extracted figures side by side
+# =============================================================================
+import csv
+import sys
+from pathlib import Path
+
+from rf.sparams import ReaderError
+
+
+def read_values(path):
+    """Row and corner to (value, netlist) from a values.csv left by signoff."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReaderError(f"{path}: no such values file")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise ReaderError(f"{path}: not a values file of signoff")
+    values = {}
+    for row in rows:
+        if row["value"] == "":
+            continue
+        try:
+            values[(row["row"], row["where"])] = (float(row["value"]), row["unit"], row["netlist"])
+        except ValueError:
+            raise ReaderError(f"{path}: value {row['value']!r} of {row['row']} is not a number") from None
+    if not values:
+        raise ReaderError(f"{path}: no figure in it")
+    return values
+
+
+def compare(schematic, extracted):
+    """Lines of a table of the figures that both runs measured."""
+    shared = [key for key in schematic if key in extracted]
+    if not shared:
+        raise ReaderError("the two runs share no figure")
+    lines = [f"{'row':<20} {'corner':<10} {'schematic':>10} {'extracted':>10} {'change':>8}  unit"]
+    for key in shared:
+        before, unit, _ = schematic[key]
+        after, _, netlist = extracted[key]
+        if netlist == "schematic":
+            raise ReaderError(f"{key[0]} at {key[1]}: the extracted run used the schematic")
+        lines.append(f"{key[0]:<20} {key[1]:<10} {before:>10.3f} {after:>10.3f} {after - before:>+8.3f}  {unit}")
+    return lines
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m benches.pex SCHEMATIC_VALUES EXTRACTED_VALUES")
+    try:
+        lines = compare(read_values(sys.argv[1]), read_values(sys.argv[2]))
+    except ReaderError as error:
+        sys.exit(f"error: {error}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
