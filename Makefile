@@ -37,7 +37,7 @@ build/pcells/npn13G2_nx%.gds: layout/npn_pcell.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd nx=$* -rd out=$@ -r $<
 
-build/gds/%.gds: layout/%.tcl $(PCELLS)
+build/gds/%.gds: layout/%.tcl $(PCELLS) $(wildcard layout/*_pcells.py)
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
@@ -73,13 +73,13 @@ check: netlists layouts test
 	  signoff run $$config | tee build/$$(basename $$config .toml).verdict.txt; \
 	  tail -1 build/$$(basename $$config .toml).verdict.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
-	echo "== bench figures by corner, schematic"; \
+	echo "== bench figures by corner, drawn core extracted"; \
 	$(PYTHON) -m benches.table build/signoff/erraband/spec function codes || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # ---- crossings of the supply, temperature and passive ranges ----
 # Outside CI. doc/crossings.rst keeps each result, failures too.
-crossings: netlists
+crossings: netlists layouts
 	signoff run crossings/crossings.toml | tee build/crossings.verdict.txt
 	cp build/signoff/crossings/spec/table.md build/crossings.table.md
 	@tail -1 build/crossings.verdict.txt | grep -q '^SIGNOFF PASS'

@@ -52,11 +52,13 @@ repeat the specification's limits and the project's own.
 2. Results
 ==========
 
-The table gives the worst figure over the four crossings. All figures come
-from the schematic netlists (no cell extracted), in the ``signoff run
-crossings/crossings.toml`` of 2026-12-22, which ended SIGNOFF PASS. No block
-stopped working and no row was missed, so no crossing became a row of the
-locked configuration.
+The table gives the worst figure over the four crossings, from the ``make
+crossings`` run of 2026-12-22, which ended SIGNOFF PASS. The four drawn cells
+were simulated from their extracted layouts, the cascodes and coils from the
+schematic. An earlier run on the schematic alone, before Lsh went to 1.3 nH,
+also met every row (worst S11 -9.9 dB LB and -9.8 dB HB, gain 20.2 dB LB and
+16.5 dB HB, all at slow_mos_bcs). No block stopped working and no row was
+missed, so no crossing became a row of the locked configuration.
 
 .. list-table::
    :header-rows: 1
@@ -69,44 +71,44 @@ locked configuration.
      - Range over the crossings
    * - gain_lb
      - at least 12 dB
-     - 20.2 dB
+     - 20.6 dB
      - slow_mos_bcs
-     - 20.2 to 21.9 dB
+     - 20.6 to 21.6 dB
    * - gain_hb
      - at least 10 dB
-     - 16.5 dB
+     - 16.1 dB
      - slow_mos_bcs
-     - 16.5 to 19.7 dB
+     - 16.1 to 19.0 dB
    * - nf_lb
      - at most 5.5 dB
-     - 3.06 dB
+     - 2.97 dB
      - slow_mos_bcs
-     - 2.60 to 3.06 dB
+     - 2.58 to 2.97 dB
    * - nf_hb
      - at most 6 dB
-     - 3.12 dB
+     - 3.21 dB
      - slow_mos_bcs
-     - 2.82 to 3.12 dB
+     - 2.87 to 3.21 dB
    * - s11_lb
      - at most -6 dB
-     - -9.9 dB
+     - -11.1 dB
      - slow_mos_bcs
-     - -12.2 to -9.9 dB
+     - -12.8 to -11.1 dB
    * - s11_hb
      - at most -6 dB
      - -9.8 dB
      - slow_mos_bcs
-     - -11.7 to -9.8 dB
+     - -12.6 to -9.8 dB
    * - rejection_lb
      - at least 6 dB
-     - 10.6 dB
+     - 12.5 dB
      - slow_mos_bcs
-     - 10.6 to 22.1 dB
+     - 12.5 to 23.2 dB
    * - rejection_hb
      - at least 6 dB
-     - 12.7 dB
+     - 11.5 dB
      - slow_mos_bcs
-     - 12.7 to 14.1 dB
+     - 11.5 to 12.5 dB
    * - mu_lb, mu_hb
      - above 1
      - 1.0001
@@ -114,19 +116,19 @@ locked configuration.
      - 1.0001 to 1.0003
    * - function (margin)
      - at least 0 dB
-     - 6.8 dB
+     - 6.2 dB
      - slow_mos_bcs
-     - 6.8 to 9.5 dB
+     - 6.2 to 8.8 dB
    * - startup
      - at most 20 ns
-     - 8.2 ns
+     - 8.1 ns
      - slow_cold_high
-     - 5.5 to 8.2 ns
+     - 5.3 to 8.1 ns
    * - band_change
      - at most 20 ns
      - 5.5 ns
      - slow_cold_high
-     - 4.0 to 5.5 ns
+     - 3.9 to 5.5 ns
    * - standby_current
      - at most 0.15 mA
      - 0.084 mA
@@ -139,8 +141,6 @@ locked configuration.
      - 1.17 to 1.20 V
    * - vcc_overshoot
      - at most 50 mV
-     - 26.6 mV
+     - 26.3 mV
      - slow_cold_high
-     - 22.3 to 26.6 mV
-
-The crossings have not yet been run on the extracted cells.
+     - 22.1 to 26.3 mV

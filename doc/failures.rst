@@ -68,3 +68,15 @@ The dc values are now set by alter after the transient. The operating point
 then failed to converge from the transient's last state, and at full supply
 with the off stacks' inner nodes at rest. A reset after the transient and
 rshunt = 1e12 Ohm (1.6 pA at 1.65 V) make all four converge.
+
+8. Input match moved by the drawn input stage
+=============================================
+
+With lna_input, lna_split and band_switch extracted, the highest LB S11 at
+fast rose from -8.1 to -7.6 dB. Q1's base carries about 8 fF of wiring and
+PCell capacitance against the 5 fF estimate, and at fast the match already
+sat above the band (best near 32.5 GHz, -7.6 dB at 24.25 GHz). Changing L2
+moved it by less than 0.1 dB. Lsh went from 1 to 1.3 nH, which lowers the
+match at every corner. The worst S11 became -9.2 dB (LB, fast) and -10.3 dB
+(HB, slow). The longer L1 of 310 pH was tried with it and left the HB band
+at -9.5 dB, so it was not kept.

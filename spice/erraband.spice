@@ -10,10 +10,14 @@ xbias   iref vb1 vb4_lb vb4_hb dis_q1 dis_lb dis_hb vcc gnd bias_mirror
 xswitch band_lb band_hb en_lb en_hb dis_q1 dis_lb dis_hb vcc gnd band_switch
 
 * ---- input stage and ladder ----
+* Lsh grew from 1 to 1.3 nH with the drawn input stage, whose base carries
+* more capacitance than estimated, to bring the fast corner's match back into
+* the low band. The replica's base resistor still tracks 1 nH, which leaves
+* under 0.1 mV of base drop untracked.
 xinput rfin l1a c1n base1 vb1 emit1 split gnd lna_input
 xl1    l1a  c1n   coil l=285p fc=33g
 xl2    c1n  base1 coil l=370p fc=33g
-xlsh   vb1  base1 coil l=1n   fc=33g
+xlsh   vb1  base1 coil l=1.3n fc=33g
 xle1   emit1 gnd  coil l=32p  fc=33g
 
 * ---- band-split pair ----

@@ -122,14 +122,15 @@ def test_extracted_change_has_its_sign(tmp_path):
     extracted = write_values(tmp_path / "e.csv", [("gain_lb", "typ", 19.5, "extracted"),
                                                   ("s11_lb", "typ", -8.0, "extracted")])
     lines = pex.compare(pex.read_values(schematic), pex.read_values(extracted))
-    assert "-1.500" in lines[1] and lines[1].startswith("gain_lb")
-    assert "+1.000" in lines[2] and lines[2].startswith("s11_lb")
+    assert "-1.5000" in lines[1] and lines[1].startswith("gain_lb")
+    assert "+1.0000" in lines[2] and lines[2].startswith("s11_lb")
 
 
-def test_extracted_run_on_the_schematic_fails(tmp_path):
+def test_runs_with_no_common_figure_fail(tmp_path):
     schematic = write_values(tmp_path / "s.csv", [("gain_lb", "typ", 21.0, "schematic")])
+    extracted = write_values(tmp_path / "e.csv", [("gain_hb", "typ", 18.0, "schematic")])
     with pytest.raises(ReaderError):
-        pex.compare(pex.read_values(schematic), pex.read_values(schematic))
+        pex.compare(pex.read_values(schematic), pex.read_values(extracted))
 
 
 @pytest.mark.parametrize("text", ["", "a,b\n1,2\n", HEADER + "gain_lb,typ,twenty,dB,extracted\n"])

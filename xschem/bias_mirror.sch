@@ -75,7 +75,7 @@ Nx=1}
 T {Nx=1: replica diode} 1330 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 250 0 1 {name=RB1
 w=0.5u
-l=3.227u
+l=3.225u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -140,7 +140,7 @@ Nx=1}
 T {Nx=1: replica diode} 2530 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2280 250 0 1 {name=RB4L
 w=0.5u
-l=2.186u
+l=2.185u
 model=rppd
 body=gnd
 spiceprefix=X
@@ -207,7 +207,7 @@ Nx=1}
 T {Nx=1: replica diode} 3730 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3480 250 0 1 {name=RB4H
 w=0.5u
-l=2.202u
+l=2.2u
 model=rppd
 body=gnd
 spiceprefix=X

@@ -45,13 +45,7 @@ m=1
 spiceprefix=X}
 T {2 pF: RF ground at the
 cold end of Lsh} 1200 270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1060 90 0 0 {name=Cw1
-m=1
-value=5f}
-T {wire load estimate:
-base route to Lsh and L2} 1120 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 640 90 0 1 {name=l1 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1060 150 0 1 {name=l2 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1360 0 0 1 {name=l3 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1060 350 0 1 {name=l4 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 160 260 0 1 {name=l5 sig_type=std_logic lab=gnd}
@@ -62,8 +56,6 @@ N 540 0 640 0 {lab=c1n}
 N 640 60 640 90 {lab=gnd}
 N 960 0 1060 0 {lab=base}
 N 1060 0 1240 0 {lab=base}
-N 1060 0 1060 60 {lab=base}
-N 1060 120 1060 150 {lab=gnd}
 N 1280 -30 1280 -100 {lab=split}
 N 1280 -100 1520 -100 {lab=split}
 N 1280 30 1280 100 {lab=emit}

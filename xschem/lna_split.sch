@@ -65,14 +65,8 @@ m=1
 spiceprefix=X}
 T {2 pF: common-base
 RF ground} 100 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 760 40 0 0 {name=Cw2
-m=1
-value=10f}
-T {wire load estimate:
-split route to both paths} 840 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l2 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 700 -160 0 1 {name=l3 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 760 90 0 1 {name=l4 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l6 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 700 160 0 1 {name=l7 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 160 420 0 1 {name=l8 sig_type=std_logic lab=gnd}
@@ -90,9 +84,6 @@ N 620 -300 1000 -300 {lab=out_lb}
 N 620 -160 700 -160 {lab=gnd}
 N 100 0 620 0 {lab=split}
 N 620 -130 620 0 {lab=split}
-N 620 0 760 0 {lab=split}
-N 760 0 760 10 {lab=split}
-N 760 70 760 90 {lab=gnd}
 N 100 300 420 300 {lab=en_hb}
 N 420 300 420 250 {lab=en_hb}
 N 420 190 420 160 {lab=b_hb}
