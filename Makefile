@@ -85,7 +85,6 @@ crossings: netlists layouts
 	@tail -1 build/crossings.verdict.txt | grep -q '^SIGNOFF PASS'
 	@echo "table in build/crossings.table.md"
 
-# ---- not built yet ----
 # ---- extracted core against its schematic, typical corner ----
 pex: netlists layouts
 	@mkdir -p build/pex
@@ -93,8 +92,18 @@ pex: netlists layouts
 	signoff sim $(CONFIG) sp_lb sp_hb --corner typ --samples 0 --out build/pex/extracted
 	$(PYTHON) -m benches.pex build/pex/schematic/spec/values.csv build/pex/extracted/spec/values.csv
 
-model:
-	@echo "error: the behavioural model is not built yet (see signoff/pending)"; exit 1
+# ---- model against the transistors, one band and corner ----
+CORNER ?= typ
+MODEL   = build/model/$(CORNER)/spec/model/$(CORNER)
+
+model: netlists layouts
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	$(PYTHON) -m model.plot $(MODEL)/model_$(BAND).txt \
+	  "model and transistors, $(BAND) mode, $(CORNER) corner, drawn core extracted" \
+	  build/model/model_$(BAND)_$(CORNER).png
+	@grep "_$(BAND)_" $(MODEL)/command.log
+	@echo "plot in build/model/model_$(BAND)_$(CORNER).png"
 
 clean:
 	rm -rf build

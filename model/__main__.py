@@ -1,0 +1,230 @@
+# =============================================================================
+# __main__.py  Model of the LNA against its transistors
+# =============================================================================
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import cascade, decks, network, stages
+from model.blocks import ModelError, read_columns
+from rf import noise
+from rf.sparams import ReaderError
+
+Z0 = 50.0
+
+
+# ---- simulation -------------------------------------------------------------
+def run_deck(folder, name, text):
+    (folder / name).write_text(text)
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                         timeout=1800)
+    (folder / f"{Path(name).stem}.log").write_text(run.stdout + run.stderr)
+    errors = [line for line in (run.stdout + run.stderr).splitlines() if line.startswith("Error")]
+    if run.returncode != 0 or errors:
+        raise ModelError(f"{name} failed in ngspice: {(errors or ['exit %d' % run.returncode])[0]}")
+
+
+def prepare(folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("\nset num_threads=1\n")
+
+
+# ---- block results ----------------------------------------------------------
+def port_admittance(folder, band):
+    """Frequencies and the 5 x 5 Y of the block ports, one column per driven port."""
+    names = [f"{port}_{part}" for port in decks.PORTS for part in ("re", "im")]
+    columns = []
+    for port in decks.PORTS:
+        f, data = read_columns(folder / f"drive_{band}_{port}.txt", names)
+        columns.append(np.stack([data[f"{p}_re"] + 1j * data[f"{p}_im"] for p in decks.PORTS], axis=-1))
+    return f, np.stack(columns, axis=-1)
+
+
+def whole_s21(folder, band):
+    f, data = read_columns(folder / f"whole_{band}.txt", ["s21_re", "s21_im"])
+    return f, data["s21_re"] + 1j * data["s21_im"]
+
+
+# ---- model ------------------------------------------------------------------
+def coil_admittance(f, band, y_cold):
+    """Coupled coils with the secondary's cold end returned through its bypass."""
+    coils = decks.coil_values(band)
+    rp = network.coil_resistance(coils["lp"], coils["fc"])
+    rs = network.coil_resistance(coils["ls"], coils["fc"])
+    z = network.coil_impedance(f, coils["lp"], coils["ls"], coils["k"], rp, rs)
+    z[:, 1, 1] += 1 / y_cold
+    return np.linalg.inv(z)
+
+
+def model_s21(f, y_ports, y_coils):
+    """S21 from the front stage, the coupled coils and the cascode stage, node by node.
+
+    Nodes are rfin, the primary, the secondary and rfout. The front stage joins
+    rfin and the primary, the coils the primary and the secondary, and the
+    cascode stage the primary (Cp), the secondary and rfout.
+    """
+    front = y_ports[:, :2, :2]
+    back = y_ports[:, 2:5, 2:5]
+    y = np.zeros((len(f), 4, 4), dtype=complex)
+    y[:, :2, :2] += front
+    y[:, 1:3, 1:3] += y_coils
+    y[:, 1:, 1:] += back
+    y[:, 0, 0] += 1 / Z0
+    y[:, 3, 3] += 1 / Z0
+    current = np.zeros((len(f), 4), dtype=complex)
+    current[:, 0] = 1 / Z0
+    voltage = np.linalg.solve(y, current[..., None])[..., 0]
+    return 2 * voltage[:, 3]
+
+
+def node_capacitances(f0, y_ports):
+    """Hot-end capacitances and Cp of the network, read from the stage admittances."""
+    w = 2 * np.pi * f0
+    cp = -y_ports[2, 3].imag / w
+    c1 = (y_ports[1, 1].imag + y_ports[2, 2].imag) / w - cp
+    c2 = y_ports[3, 3].imag / w - cp
+    return c1, c2, cp
+
+
+def stage_intercepts(folder, band):
+    """Input IIP3 (dBm) of each stage and of the chain, from quasi-static transfer curves.
+
+    Each stage's collector current is swept against its input voltage at DC,
+    and the cubic fit, closed around the emitter coil's reactance at the band
+    centre, gives the intercept amplitude at the stage input. It is referred
+    to the source by the node's voltage per volt of EMF. The output's voltage
+    swing, which sets the transient P1dB, is not in these curves.
+    """
+    _, transfer = read_columns(folder / f"transfer_{band}.txt",
+                               ["base_re", "base_im", "secondary_re", "secondary_im"])
+    gain = {"front": abs(transfer["base_re"][0] + 1j * transfer["base_im"][0]),
+            "cascode": abs(transfer["secondary_re"][0] + 1j * transfer["secondary_im"][0])}
+    w = 2 * np.pi * decks.BANDS[band]["center"]
+    reactance = {"front": 1j * w * decks.coil_inductance("xle1"),
+                 "cascode": 1j * w * decks.coil_inductance(f"xle4_{band}")}
+    intercepts = {}
+    for stage in ("front", "cascode"):
+        v, data = read_columns(folder / f"sweep_{band}_{stage}.txt", ["ic"])
+        amplitude = stages.intercept_amplitude(v, data["ic"], decks.STEP / 2, reactance[stage])
+        emf = amplitude / gain[stage]
+        intercepts[stage] = float(cascade.watt_to_dbm(emf ** 2 / (8 * Z0)))
+    chain = cascade.cascade_iip3([(cascade.dbm_to_watt(intercepts[stage]), 1.0)
+                                  for stage in ("front", "cascode")])
+    return {f"iip3_front_{band}_dbm": intercepts["front"],
+            f"iip3_cascode_{band}_dbm": intercepts["cascode"],
+            f"iip3_{band}_dbm": float(cascade.watt_to_dbm(chain))}
+
+
+def noise_figures(folder, band, header, netlist, y0):
+    """Friis over the front stage and the coils with the cascode, against the transistors.
+
+    The front stage's output alone shows a negative resistance at the band
+    centre, so the first stage is taken with the primary's own loading (Rpri,
+    Cpri, Cp) at its output, and the cascode stage's noise factor from a
+    source of that stage's output impedance. The cascode run also holds that
+    loading, so it is counted twice there, and the estimate is printed beside
+    the transistors' NF.
+    """
+    f0 = decks.BANDS[band]["center"]
+    front = cascade.y_to_abcd(y0[None, :2, :2])
+    loaded = cascade.chain(front, cascade.shunt_admittance(np.array([y0[2, 2]])))
+    gain = float(np.real(cascade.available_gain(loaded, Z0))[0])
+    source = 1 / (y0[1, 1] + y0[2, 2])
+    run_deck(folder, f"noise_front_{band}.sp", decks.noise_front_deck(band, header, netlist))
+    run_deck(folder, f"noise_back_{band}.sp", decks.noise_back_deck(band, header, netlist, source))
+    try:
+        front = noise.nf_at(folder / f"noise_front_{band}.txt", f0)
+        back = noise.nf_at(folder / f"noise_back_{band}.txt", f0, source_ohm=source.real)
+        whole = noise.nf_at(folder / f"noise_whole_{band}.txt", f0)
+    except ReaderError as error:
+        raise ModelError(str(error)) from None
+    total = cascade.friis_noise_figure_db([(front, cascade.ratio_to_db(gain)), (back, 0.0)])
+    return {f"nf_front_{band}_db": front, f"nf_cascode_{band}_db": back,
+            f"gain_available_front_{band}_db": float(cascade.ratio_to_db(gain)),
+            f"nf_model_{band}_db": total, f"nf_transistor_{band}_db": whole}
+
+
+def band_figures(folder, band):
+    f, y = port_admittance(folder, band)
+    f_whole, s21_whole = whole_s21(folder, band)
+    if not np.allclose(f, f_whole):
+        raise ModelError(f"block and whole-circuit sweeps differ in {band} mode")
+    s21_model = model_s21(f, y, coil_admittance(f, band, y[:, 5, 5]))
+    f0 = decks.BANDS[band]["center"]
+    at = int(np.argmin(np.abs(f - f0)))
+    if abs(f[at] - f0) > 1e6:
+        raise ModelError(f"the sweep does not hold {f0 / 1e9:g} GHz")
+
+    # stage equivalents at the band centre
+    y0 = y[at]
+    leak = np.max(np.abs(y0[:2, 2:5])) / np.abs(y0[1, 0])
+    coils = decks.coil_values(band)
+    c1, c2, cp = node_capacitances(f0, y0)
+    poles = network.natural_frequencies(coils["lp"], coils["ls"], coils["k"], c1, c2, cp)
+    zero = network.zero_frequency(coils["lp"], coils["ls"], coils["k"], cp)
+    values = {
+        f"gain_model_{band}_db": 20 * np.log10(abs(s21_model[at])),
+        f"gain_transistor_{band}_db": 20 * np.log10(abs(s21_whole[at])),
+        f"gm_front_{band}_ms": 1e3 * abs(y0[1, 0]),
+        f"gm_cascode_{band}_ms": 1e3 * abs(y0[4, 3]),
+        f"stage_leak_{band}_db": 20 * np.log10(max(leak, 1e-12)),
+        f"c_primary_{band}_ff": c1 * 1e15,
+        f"c_secondary_{band}_ff": c2 * 1e15,
+        f"cp_{band}_ff": cp * 1e15,
+    }
+    values[f"gain_error_{band}_db"] = abs(values[f"gain_model_{band}_db"]
+                                          - values[f"gain_transistor_{band}_db"])
+    labels = [pole.mode for pole in poles]
+    if sorted(labels) != ["even", "odd"]:
+        labels = ["low", "high"]
+    for label, pole in zip(labels, poles):
+        values[f"pole_{label}_{band}_ghz"] = pole.frequency / 1e9
+    if zero is not None:
+        values[f"zero_{band}_ghz"] = zero / 1e9
+        shunts = {"c1": c1, "c2": c2,
+                  "rp": network.coil_resistance(coils["lp"], coils["fc"]),
+                  "rs": network.coil_resistance(coils["ls"], coils["fc"])}
+        passband = (0.85 * f0, 1.15 * f0)
+        values[f"notch_{band}_db"] = network.notch_depth_db(*passband, coils["lp"], coils["ls"],
+                                                            coils["k"], cp, **shunts)
+    table = np.column_stack([f, 20 * np.log10(np.abs(s21_model)), 20 * np.log10(np.abs(s21_whole))])
+    np.savetxt(folder / f"model_{band}.txt", table, header="frequency model_db transistor_db")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    parser.add_argument("--band", choices=["lb", "hb"], action="append")
+    arguments = parser.parse_args()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        sys.exit(f"error: {error.args[0]} is not set; run the model through signoff")
+    try:
+        prepare(folder)
+        values = {}
+        for band in arguments.band or ["lb", "hb"]:
+            run_deck(folder, f"blocks_{band}.sp", decks.block_deck(band, header, netlist))
+            run_deck(folder, f"whole_{band}.sp", decks.whole_deck(band, header, netlist))
+            run_deck(folder, f"transfer_{band}.sp", decks.transfer_deck(band, header, netlist))
+            values.update(band_figures(folder, band))
+            values.update(stage_intercepts(folder, band))
+            f, y = port_admittance(folder, band)
+            at = int(np.argmin(np.abs(f - decks.BANDS[band]["center"])))
+            values.update(noise_figures(folder, band, header, netlist, y[at]))
+    except (ModelError, decks.DeckError) as error:
+        sys.exit(f"error: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
