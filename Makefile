@@ -107,3 +107,6 @@ model: netlists layouts
 
 clean:
 	rm -rf build
+
+# ---- datasheet plots ----
+include figures.mk

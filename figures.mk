@@ -1,0 +1,31 @@
+# =============================================================================
+# figures.mk  Datasheet plots from the corner and function runs
+# =============================================================================
+FIGURES      := doc/figures
+FIGURE_RUNS  := build/figures
+FIGURE_CORES ?= 2
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: figures
+
+# ---- corners, start-up and models for doc/figures ----
+figures: netlists layouts
+	@mkdir -p $(FIGURE_RUNS) $(FIGURES)
+	signoff sim $(CONFIG) sp_lb sp_hb --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  --samples 0 -j $(FIGURE_CORES) --out $(FIGURE_RUNS)/sp
+	signoff sim $(CONFIG) function --corner typ --samples 0 -j $(FIGURE_CORES) \
+	  --out $(FIGURE_RUNS)/function
+
+	$(PYTHON) -m rf.datasheet corners $(FIGURE_RUNS)/sp/spec lb $(FIGURES)/sp_lb_corners.png
+	$(PYTHON) -m rf.datasheet corners $(FIGURE_RUNS)/sp/spec hb $(FIGURES)/sp_hb_corners.png
+	$(PYTHON) -m rf.datasheet startup $(FIGURE_RUNS)/function/spec/function/typ typ \
+	  $(FIGURES)/startup_typ.png
+
+	$(MAKE) --no-print-directory model BAND=lb CORNER=typ
+	cp build/model/model_lb_typ.png $(FIGURES)/model_lb_typ.png
+	$(MAKE) --no-print-directory model BAND=hb CORNER=typ
+	cp build/model/model_hb_typ.png $(FIGURES)/model_hb_typ.png
+	@echo "plots in $(FIGURES)"
