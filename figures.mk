@@ -24,6 +24,11 @@ figures: netlists layouts
 	$(PYTHON) -m rf.datasheet startup $(FIGURE_RUNS)/function/spec/function/typ typ \
 	  $(FIGURES)/startup_typ.png
 
+	for gds in $(LAYOUTS); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$$gds \
+	    -rd png=$(FIGURES)/layout_$$(basename $$gds .gds).png -r layout/gds_png.py || exit 1; \
+	done
+
 	$(MAKE) --no-print-directory model BAND=lb CORNER=typ
 	cp build/model/model_lb_typ.png $(FIGURES)/model_lb_typ.png
 	$(MAKE) --no-print-directory model BAND=hb CORNER=typ

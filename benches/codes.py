@@ -40,21 +40,10 @@ NODES = {
 
 def read_op(path):
     """Node voltages of one operating point, written by wrdata with vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReaderError(f"{path}: no such operating-point file")
-    lines = path.read_text(errors="replace").split("\n")
-    lines = [line for line in lines if line.strip()]
-    if len(lines) != 2:
-        raise ReaderError(f"{path}: expected a line of names and one line of values")
-    names = lines[0].split()
-    try:
-        values = [float(field) for field in lines[1].split()]
-    except ValueError:
-        raise ReaderError(f"{path}: the value line is not numeric") from None
-    if len(values) != len(names):
-        raise ReaderError(f"{path}: {len(values)} values for {len(names)} names")
-    return dict(zip(names, values))
+    names, data = tone.read_table(path)
+    if len(data) != 1:
+        raise ReaderError(f"{path}: {len(data)} value lines, not one")
+    return dict(zip(names, data[0]))
 
 
 def collector_emitter(point):

@@ -80,3 +80,32 @@ moved it by less than 0.1 dB. Lsh went from 1 to 1.3 nH, which lowers the
 match at every corner. The worst S11 became -9.2 dB (LB, fast) and -10.3 dB
 (HB, slow). The longer L1 of 310 pH was tried with it and left the HB band
 at -9.5 dB, so it was not kept.
+
+9. Model gain off by 0.8 dB at fast
+===================================
+
+The first model took both coils' cold ends as ideal grounds. The secondary
+returns through a 1.95 pF bypass, 2.1 Ohm at 39 GHz, which shortens its
+effective inductance by about 3%. The HB gain error reached 0.81 dB at fast
+against a 1 dB row. The block runs now drive the bypassed cold end as a port
+of its own, and the model puts its impedance in series with the secondary.
+The error fell to 0.11 dB (LB) and 0.09 dB (HB) at worst.
+
+10. Quasi-static IIP3 without the emitter coils
+===============================================
+
+A cubic fit of each stage's DC transfer curve gave an IIP3 of -21 dBm (LB,
+typ), because at DC the emitter coils degenerate only by their series
+resistance. At the band centre Q4 sees 88 Ohm of coil reactance. The fit is
+now closed around that reactance, with the second-order term's share of the
+third-order product, which gives -8.6 dBm.
+
+11. Friis with a negative source resistance
+===========================================
+
+The common-base device's output alone shows a small negative resistance at
+the band centre, so its available gain and the cascode stage's noise factor
+from that source were undefined (the first run gave nan). The first stage is
+now taken with the primary's own loading (Rpri, Cpri) at its output. That
+loading is then also in the cascode stage's run, so the model's NF reads 0.2
+to 1.4 dB high, which the datasheet states.

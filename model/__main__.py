@@ -38,7 +38,7 @@ def prepare(folder):
 
 # ---- block results ----------------------------------------------------------
 def port_admittance(folder, band):
-    """Frequencies and the 5 x 5 Y of the block ports, one column per driven port."""
+    """Frequencies and the Y of the block ports, one column per driven port."""
     names = [f"{port}_{part}" for port in decks.PORTS for part in ("re", "im")]
     columns = []
     for port in decks.PORTS:
@@ -151,8 +151,7 @@ def noise_figures(folder, band, header, netlist, y0):
             f"nf_model_{band}_db": total, f"nf_transistor_{band}_db": whole}
 
 
-def band_figures(folder, band):
-    f, y = port_admittance(folder, band)
+def band_figures(folder, band, f, y):
     f_whole, s21_whole = whole_s21(folder, band)
     if not np.allclose(f, f_whole):
         raise ModelError(f"block and whole-circuit sweeps differ in {band} mode")
@@ -215,10 +214,10 @@ def main():
             run_deck(folder, f"blocks_{band}.sp", decks.block_deck(band, header, netlist))
             run_deck(folder, f"whole_{band}.sp", decks.whole_deck(band, header, netlist))
             run_deck(folder, f"transfer_{band}.sp", decks.transfer_deck(band, header, netlist))
-            values.update(band_figures(folder, band))
-            values.update(stage_intercepts(folder, band))
             f, y = port_admittance(folder, band)
             at = int(np.argmin(np.abs(f - decks.BANDS[band]["center"])))
+            values.update(band_figures(folder, band, f, y))
+            values.update(stage_intercepts(folder, band))
             values.update(noise_figures(folder, band, header, netlist, y[at]))
     except (ModelError, decks.DeckError) as error:
         sys.exit(f"error: {error}")

@@ -1,9 +1,10 @@
 # =============================================================================
 # blocks.py  Block results written by the model benches
 # =============================================================================
-from pathlib import Path
-
 import numpy as np
+
+from rf import tone
+from rf.sparams import ReaderError
 
 TWO_PORT_COLUMNS = ["y11_re", "y11_im", "y12_re", "y12_im",
                     "y21_re", "y21_im", "y22_re", "y22_im"]
@@ -16,36 +17,10 @@ class ModelError(Exception):
 # ---- wrdata text ------------------------------------------------------------
 def read_table(path):
     """Column names and rows of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such block result")
-    text = path.read_text(errors="replace")
-    if text and not text.endswith("\n"):
-        raise ModelError(f"{path}: file ends in the middle of a line (truncated)")
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        raise ModelError(f"{path}: empty file, no column names")
-    names = lines[0][1]
-    if len(lines) < 2:
-        raise ModelError(f"{path}: no data rows")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise ModelError(f"{path}: line {number} has {len(fields)} fields, "
-                             f"not {len(names)} as named on line 1")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{path}: line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ModelError(f"{path}: the scale {names[0]} does not rise")
-    return names, data
+    try:
+        return tone.read_table(path)
+    except ReaderError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_columns(path, names):

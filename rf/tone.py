@@ -9,23 +9,45 @@ from scipy.interpolate import CubicSpline
 from rf.sparams import ReaderError
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path):
+    """Column names and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
-        raise ReaderError(f"{path}: no such transient file")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise ReaderError(f"{path}: too few lines")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise ReaderError(f"{path}: a data line is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ReaderError(f"{path}: data lines do not match the {len(names)} named columns")
+        raise ReaderError(f"{path}: no such wrdata file")
+    text = path.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        raise ReaderError(f"{path}: file ends in the middle of a line (truncated)")
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise ReaderError(f"{path}: empty file, no column names")
+    names = lines[0][1]
+    if len(lines) < 2:
+        raise ReaderError(f"{path}: no data rows")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise ReaderError(f"{path}: line {number} has {len(fields)} fields, "
+                              f"not {len(names)} as named on line 1")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ReaderError(f"{path}: line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ReaderError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise ReaderError(f"{path}: time does not rise")
+        raise ReaderError(f"{path}: the scale {names[0]} does not rise")
+    return names, data
+
+
+def read_wrdata(path):
+    """Columns of a transient wrdata file by name."""
+    names, data = read_table(path)
+    if len(data) < 2:
+        raise ReaderError(f"{path}: too few lines")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
