@@ -37,7 +37,7 @@ build/pcells/npn13G2_nx%.gds: layout/npn_pcell.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd nx=$* -rd out=$@ -r $<
 
-build/gds/%.gds: layout/%.tcl $(PCELLS) $(wildcard layout/*_pcells.py)
+build/gds/%.gds: layout/%.tcl layout/draw.tcl $(PCELLS) $(wildcard layout/*_pcells.py)
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

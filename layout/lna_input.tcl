@@ -12,21 +12,12 @@ gds read build/pcells/npn13G2_nx8.gds
 load lna_input -silent
 
 # ---- drawing helpers ----
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source layout/draw.tcl
 
 proc stack {layers x1 y1 x2 y2} {
     foreach layer $layers {
         rect $layer $x1 $y1 $x2 $y2
     }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # ---- transistor ----

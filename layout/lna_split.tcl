@@ -21,14 +21,10 @@ gds read build/pcells/lna_split/rppd_w1_l0p5.gds
 load lna_split -silent
 
 # ---- drawing helpers ----
+source layout/draw.tcl
 # Q2 sits at the origin, emitters along x, and Q3 is its mirror about
 # x = axis. pair and stack paint a low-band shape and its mirror image.
 set axis 13.1
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
 
 proc pair {layer x1 y1 x2 y2} {
     global axis
@@ -40,12 +36,6 @@ proc stack {layers x1 y1 x2 y2} {
     foreach layer $layers {
         pair $layer $x1 $y1 $x2 $y2
     }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 proc mirror {x} {

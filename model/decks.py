@@ -110,20 +110,17 @@ def preamble(header, netlist):
 
 
 def fixture(band, dut):
-    """Supply line, band pins and reference as the benches give them."""
+    """The benches' fixture from benches/harness.inc, drawn flat around the deck's own DUT line."""
+    text = (ROOT / "benches" / "harness.inc").read_text().splitlines()
+    try:
+        start = next(i for i, line in enumerate(text) if line.startswith(".subckt erraband_fixture"))
+        end = next(i for i, line in enumerate(text) if line.startswith(".ends erraband_fixture"))
+    except StopIteration:
+        raise DeckError("benches/harness.inc has no subcircuit erraband_fixture") from None
+    body = [line for line in text[start + 1:end] if line.split()[:1] != ["xdut"]]
     high, low = ("{vdd}", "0") if band == "lb" else ("0", "{vdd}")
-    return "\n".join([
-        "vsupply supply 0 dc {vdd}",
-        "lsupply supply line 0.5n",
-        "rsupply line vcc 0.2",
-        f"vlb lb_drive 0 dc {high}",
-        f"vhb hb_drive 0 dc {low}",
-        "rlb lb_drive band_lb 200",
-        "rhb hb_drive band_hb 200",
-        "vref refsupply 0 dc {vdd}",
-        "xref iref refsupply iref_mirror",
-        dut,
-    ])
+    drives = ["vsupply supply 0 dc {vdd}", f"vlb lb_drive 0 dc {high}", f"vhb hb_drive 0 dc {low}"]
+    return "\n".join(drives + body + [dut])
 
 
 def block_deck(band, header, netlist):
