@@ -15,7 +15,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 NPN_SIZES    := 1 6 8 10
 PCELLS       := $(NPN_SIZES:%=build/pcells/npn13G2_nx%.gds)
-LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
 .PHONY: netlists layouts typ corners run-corner check test crossings pex model clean
 
