@@ -1,4 +1,5 @@
 * cell_band_switch.sp  Drop of the high enable output, low-band mode
+.include benches/harness.inc
 
 * ---- supply and band pins, low-band mode ----
 vcc      vcc     0 dc {vdd}
@@ -12,7 +13,8 @@ cq1    dis_q1 0 50f
 clb    dis_lb 0 50f
 chb    dis_hb 0 50f
 
-xdut band_lb band_hb en_lb en_hb dis_q1 dis_lb dis_hb vcc 0 band_switch
+xground open_in open_lb open_hb vss die_ground
+xdut band_lb band_hb en_lb en_hb dis_q1 dis_lb dis_hb vcc vss band_switch
 
 .control
 op

@@ -8,7 +8,8 @@ xref   iref refsup iref_mirror
 vdis   dis    0 dc 0
 
 * ---- cell with every replica on ----
-xdut iref vb1 vb4_lb vb4_hb dis dis dis vcc 0 bias_mirror
+xground open_in open_lb open_hb vss die_ground
+xdut iref vb1 vb4_lb vb4_hb dis dis dis vcc vss bias_mirror
 
 * ---- base loads, about 30 uA each ----
 rload1  vb1    0 30k

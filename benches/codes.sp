@@ -7,11 +7,11 @@
 vsupply supply   0 pwl(0 0 5n {vdd})
 vlb     lb_drive 0 pwl(0 0 30n 0 30.1n {vdd} 80n {vdd} 80.1n 0)
 vhb     hb_drive 0 pwl(0 0 30n 0 30.1n {vdd} 55n {vdd} 55.1n 0 80n 0 80.1n {vdd})
-rsource  rfin 0 50
-rload_lb rfout_lb 0 50
-rload_hb rfout_hb 0 50
+rsource  rfin vss_in 50
+rload_lb rfout_lb vss_lb 50
+rload_hb rfout_hb vss_hb 50
 
-xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply erraband_fixture
+xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply vss_in vss_lb vss_hb erraband_fixture
 
 * rshunt gives the off stack's inner nodes a path at rest. Without it the
 * operating point of code 11 at full supply does not converge.

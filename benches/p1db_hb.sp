@@ -9,20 +9,20 @@ vhb     hb_drive 0 dc {vdd}
 
 * ---- available power, -60 to 0 dBm ----
 .include benches/p1db_steps.inc
-bsource  source 0 v = sqrt(0.4 * pow(10, v(level) / 10)) * sin(2 * 3.14159265358979 * 39e9 * time)
+bsource  source vss_in v = sqrt(0.4 * pow(10, v(level) / 10)) * sin(2 * 3.14159265358979 * 39e9 * time)
 rsource  source rfin 50
-rload_lb rfout_lb 0 50
-rload_hb rfout_hb 0 50
+rload_lb rfout_lb vss_lb 50
+rload_hb rfout_hb vss_hb 50
 
-xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply erraband_fixture
+xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply vss_in vss_lb vss_hb erraband_fixture
 
 .option method=gear reltol=1e-4
 .control
-save v(rfout_hb)
+save v(rfout_hb) v(vss_hb)
 tran 1p 47.5n 0 1p
 set wr_singlescale
 set wr_vecnames
-let out = v(rfout_hb)
+let out = v(rfout_hb) - v(vss_hb)
 wrdata p1db_hb.txt out
 .endc
 .end

@@ -39,7 +39,7 @@ set width      21.0
 set p_top      14.8
 set n_bottom    1.2
 set vcc_rail   15.6
-set gnd_rail    0.3
+set vss_rail    0.3
 set p_strap    10.8
 set n_out       2.65
 set n_stack     1.75
@@ -114,22 +114,22 @@ proc gate_stub {x x1 x2 w_p w_n} {
 }
 
 proc to_vcc {x} {rect metal1 [expr {$x - 0.13}] [expr {$::p_top - 0.2}] [expr {$x + 0.13}] $::vcc_rail}
-proc to_gnd {x} {rect metal1 [expr {$x - 0.13}] $::gnd_rail [expr {$x + 0.13}] [expr {$::n_bottom + 0.2}]}
+proc to_vss {x} {rect metal1 [expr {$x - 0.13}] $::vss_rail [expr {$x + 0.13}] [expr {$::n_bottom + 0.2}]}
 
 # ---- rails, well and taps ----
-rect  metal1 0 [expr {$gnd_rail - 0.3}] $width [expr {$gnd_rail + 0.3}]
+rect  metal1 0 [expr {$vss_rail - 0.3}] $width [expr {$vss_rail + 0.3}]
 rect  metal1 0 [expr {$vcc_rail - 0.3}] $width [expr {$vcc_rail + 0.3}]
 rect  nwell  0 6.2 $width 16.3
 
-# The substrate is tapped once, at mid width, so gnd is the only net on it.
+# The substrate is tapped once, at mid width, so vss is the only net on it.
 rect nsd 0.43  [expr {$vcc_rail - 0.15}] 20.57 [expr {$vcc_rail + 0.15}]
 rect nsc 0.5   [expr {$vcc_rail - 0.08}] 20.5  [expr {$vcc_rail + 0.08}]
-rect psd 10.13 [expr {$gnd_rail - 0.15}] 10.87 [expr {$gnd_rail + 0.15}]
-rect psc 10.2  [expr {$gnd_rail - 0.08}] 10.8  [expr {$gnd_rail + 0.08}]
+rect psd 10.13 [expr {$vss_rail - 0.15}] 10.87 [expr {$vss_rail + 0.15}]
+rect psc 10.2  [expr {$vss_rail - 0.08}] 10.8  [expr {$vss_rail + 0.08}]
 
 # ---- low-band inverter: dis_lb = not band_lb ----
 to_vcc [expr {$inv_lb + 0.255}]
-to_gnd [expr {$inv_lb + 0.255}]
+to_vss [expr {$inv_lb + 0.255}]
 gate_stub [expr {$inv_lb + 0.45}] [expr {$inv_lb + 0.2}] [expr {$inv_lb + 0.6}] 4 2
 via2 [expr {$inv_lb + 0.45}] $track_band_lb
 
@@ -149,7 +149,7 @@ hwire metal2 [expr {$nand_elb - 0.71}] [expr {$nand_olb + 0.71}] $p_strap
 foreach offset {-0.51 0.51}   {via1 [expr {$nand_elb + $offset}] $n_out}
 foreach offset {-1.02 0 1.02} {via1 [expr {$nand_elb + $offset}] $n_stack}
 foreach offset {-0.51 0.51}   {via1 [expr {$nand_olb + $offset}] $n_stack}
-foreach offset {-1.02 0 1.02} {to_gnd [expr {$nand_olb + $offset}]}
+foreach offset {-1.02 0 1.02} {to_vss [expr {$nand_olb + $offset}]}
 hwire metal2 [expr {$nand_elb - 0.71}] [expr {$nand_elb + 0.71}] $n_out
 hwire metal2 [expr {$nand_elb - 1.22}] [expr {$nand_olb + 0.71}] $n_stack
 
@@ -171,8 +171,8 @@ via1   [expr {$nor_1 + 0.255}] 12.0
 via1   [expr {$nor_2 - 0.255}] 12.0
 hwire metal2 [expr {$nor_1 + 0.055}] [expr {$nor_2 - 0.055}] 12.0
 
-to_gnd [expr {$nor_1 - 0.255}]
-to_gnd [expr {$nor_2 + 0.255}]
+to_vss [expr {$nor_1 - 0.255}]
+to_vss [expr {$nor_2 + 0.255}]
 via1   [expr {$nor_2 + 0.255}] 11.0
 via1   [expr {$nor_1 + 0.255}] 1.7
 via1   [expr {$nor_2 - 0.255}] 1.7
@@ -194,7 +194,7 @@ hwire metal2 [expr {$nand_ohb - 0.71}] [expr {$nand_ehb + 0.71}] $p_strap
 foreach offset {-0.51 0.51}   {via1 [expr {$nand_ehb + $offset}] $n_out}
 foreach offset {-1.02 0 1.02} {via1 [expr {$nand_ehb + $offset}] $n_stack}
 foreach offset {-0.51 0.51}   {via1 [expr {$nand_ohb + $offset}] $n_stack}
-foreach offset {-1.02 0 1.02} {to_gnd [expr {$nand_ohb + $offset}]}
+foreach offset {-1.02 0 1.02} {to_vss [expr {$nand_ohb + $offset}]}
 hwire metal2 [expr {$nand_ehb - 0.71}] [expr {$nand_ehb + 0.71}] $n_out
 hwire metal2 [expr {$nand_ohb - 0.71}] [expr {$nand_ehb + 1.22}] $n_stack
 
@@ -212,7 +212,7 @@ via2 $x $track_band_lb
 
 # ---- high-band inverter: dis_hb = not band_hb ----
 to_vcc [expr {$inv_hb - 0.255}]
-to_gnd [expr {$inv_hb - 0.255}]
+to_vss [expr {$inv_hb - 0.255}]
 gate_stub [expr {$inv_hb - 0.45}] [expr {$inv_hb - 0.6}] [expr {$inv_hb - 0.2}] 4 2
 via2 [expr {$inv_hb - 0.45}] $track_band_hb
 
@@ -235,7 +235,7 @@ pin dis_q1  metal2 [expr {$nor_2 + 0.105}]   7.0  [expr {$nor_2 + 0.405}]   7.3 
 pin dis_lb  metal3 [expr {$inv_lb - 0.3}]    5.7  [expr {$inv_lb + 0.3}]    5.9  6
 pin dis_hb  metal3 [expr {$inv_hb - 0.3}]    5.7  [expr {$inv_hb + 0.3}]    5.9  7
 pin vcc     metal1 0.2 15.5 1.0 15.7 8
-pin gnd     metal1 0.2 0.2  1.0 0.4  9
+pin vss     metal1 0.2 0.2  1.0 0.4  9
 
 # ---- output ----
 select top cell

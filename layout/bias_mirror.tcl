@@ -61,7 +61,7 @@ rect metal1  3.3 5.22  4.2 5.66
 rect metal1 20.3 2.94 20.6 5.66
 rect metal1 20.3 5.22 21.2 5.66
 
-# gnd: emitters joined and taken up to the gnd bus
+# vss: emitters joined and taken up to the vss bus
 rect metal2  0.3 3.415 57.8  4.97
 rect metal2  0.3 3.415  1.1  9.1
 rect metal2 17.8 3.415 18.45 9.1
@@ -83,9 +83,9 @@ place rppd_re1   1.0  9.2
 place rppd_re4l 23.2 11.5
 place rppd_re4h 44.4 11.5
 
-# RE1: gnd head on the bus, emit_q1 head under a metal2 and metal3 plate
+# RE1: vss head on the bus, emit_q1 head under a metal2 and metal3 plate
 # RE1 is only 5.4 ohm, so its head is fed over its whole width rather than
-# from the QP1 end; the plate breaks where MN1's gnd strap passes.
+# from the QP1 end; the plate breaks where MN1's vss strap passes.
 rect via1    1.2  8.82  40.8  9.02
 rect metal2  1.0  9.4   41.0 10.7
 rect via1    1.2  9.935 40.8 10.135
@@ -94,14 +94,14 @@ rect metal3 22.95 9.4   41.0 14.5
 rect via2    1.1  9.5   21.35 10.6
 rect via2   23.05 9.5   40.9 10.6
 
-# RE4L: gnd head round the end of RE1 down to the bus, emit_lb head strapped
+# RE4L: vss head round the end of RE1 down to the bus, emit_lb head strapped
 rect metal2 23.2 10.95 42.6 11.45
 rect metal2 41.6  8.4  42.6 11.45
 rect via1   23.4 11.12 33.0 11.32
 rect metal2 23.2 13.3  33.2 13.85
 rect via1   23.4 13.46 33.0 13.66
 
-# RE4H: gnd head straight down to the bus
+# RE4H: vss head straight down to the bus
 rect metal2 44.4  8.4  54.4 11.45
 rect via1   44.6 11.12 54.2 11.32
 rect metal2 44.4 12.68 54.4 13.2
@@ -197,7 +197,7 @@ foreach x {21.215 42.365 44.675} {
     rect metal2 $x 21.7 [expr {$x + 0.26}] 25.39
 }
 
-# gnd: pull-down sources and the substrate tap down to the gnd bus
+# vss: pull-down sources and the substrate tap down to the vss bus
 foreach x {21.725 42.875 44.165} {
     rect metal2 $x 21.7 [expr {$x + 0.26}] 22.5
     rect via1   [expr {$x + 0.03}] 21.8 [expr {$x + 0.23}] 22.4
@@ -280,7 +280,7 @@ foreach x {16.0 26.3 35.0 45.0} {
 # =============================================================================
 pin iref metal1 10.0 2.94 11.0 3.18
 pin vcc  metal2 30.0 30.2 31.0 31.7
-pin gnd  metal2 10.0 8.5  11.0 9.05
+pin vss  metal2 10.0 8.5  11.0 9.05
 
 select top cell
 puts "bias_mirror: [box size] um"

@@ -95,15 +95,18 @@ rect m6                          24.0   -20.0    29.0   -16.0
 rect via6                        26.5   -20.0    29.0   -16.0
 pin vb1 m7                       26.5   -20.0    29.0   -16.0
 
-# ---- ground: capacitor plates and the one substrate tap ----
+# ---- stage ground: capacitor plates ----
 rect m5                         -12.35   -7.2    -7.0    -3.55
+box values                      -12.35   -7.2    -7.0    -3.55
+label vss_in c m5
+port make
+
+# ---- substrate tap ----
+# The tap stays on Metal1 under the plates, off vss_in, because the
+# substrate belongs to vss and two grounds on one substrate would short.
 box values                      -11.2    -6.0    -8.2    -5.0
 sg13g2::subconn_draw
-stack {m1 m2 m3 m4}             -11.4    -6.2    -8.0    -4.8
-stack {via1 via2 via3 via4}     -11.3    -6.1    -8.1    -4.9
-box values                      -12.35   -7.2    -7.0    -3.55
-label gnd c m5
-port make
+pin vss m1                      -11.4    -6.2    -8.0    -4.8
 
 # ---- output ----
 select top cell

@@ -97,15 +97,17 @@ stack {m1}                                3.02   -9.5     3.98  -7.13
 pin en_lb m1                              2.5   -10.5     4.5   -9.5
 pin en_hb m1                    [mirror 4.5]   -10.5  [mirror 2.5] -9.5
 
-# ---- ground: capacitor plates and the one substrate tap ----
+# ---- stage ground: capacitor plates ----
 rect m5                                  -5.55  -14.0    31.75 -12.0
+box values                               -5.55  -14.0    31.75 -12.0
+label vss_in c m5
+port make
+
+# ---- substrate tap ----
+# On Metal1 only, off vss_in: the substrate belongs to vss.
 box values                               12.1   -13.5    14.1  -12.5
 sg13g2::subconn_draw
-foreach layer {m1 m2 m3 m4}        {rect $layer 11.9 -13.7 14.3 -12.3}
-foreach layer {via1 via2 via3 via4} {rect $layer 12.0 -13.6 14.2 -12.4}
-box values                               -5.55  -14.0    31.75 -12.0
-label gnd c m5
-port make
+pin vss m1                               11.9   -13.7    14.3  -12.3
 
 # ---- output ----
 select top cell

@@ -127,20 +127,20 @@ def block_deck(band, header, netlist):
     """One AC run a port, each driving it with the others held at AC ground."""
     other = BANDS[band]["other"]
     count, start, stop = SWEEP
-    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 "
+    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc vss_in vss_lb vss_hb vss "
            f"pri_front pri_back sec_back cold erraband_cut")
     sources = "\n".join([
-        "vin    rfin       0 dc 0 ac 0",
+        "vin    rfin       vss_in dc 0 ac 0",
         "cfront pri_front  port_front 1",
         "vfront port_front 0 dc 0 ac 0",
         "cback  pri_back   port_back 1",
         "vback  port_back  0 dc 0 ac 0",
         "csec   sec_back   port_sec 1",
         "vsec   port_sec   0 dc 0 ac 0",
-        f"vout   rfout_{band} 0 dc 0 ac 0",
+        f"vout   rfout_{band} vss_{band} dc 0 ac 0",
         "ccold  cold       port_cold 1",
         "vcold  port_cold  0 dc 0 ac 0",
-        f"rother rfout_{other} 0 50",
+        f"rother rfout_{other} vss_{other} 50",
     ])
     currents = " ".join(f"{port}_re {port}_im" for port in PORTS)
     runs = []
@@ -165,11 +165,11 @@ def whole_deck(band, header, netlist):
     """S-parameters of the whole circuit, as sp_lb and sp_hb measure them."""
     other = BANDS[band]["other"]
     count, start, stop = SWEEP
-    dut = "xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 erraband"
+    dut = "xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc vss_in vss_lb vss_hb vss erraband"
     sources = "\n".join([
-        "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
-        f"v2 rfout_{band} 0 dc 0 ac 0 portnum 2 z0 50",
-        f"rother rfout_{other} 0 50 noisy=0",
+        "v1 rfin vss_in dc 0 ac 1 portnum 1 z0 50",
+        f"v2 rfout_{band} vss_{band} dc 0 ac 0 portnum 2 z0 50",
+        f"rother rfout_{other} vss_{other} 50 noisy=0",
     ])
     f0 = BANDS[band]["center"]
     control = "\n".join([
@@ -178,7 +178,7 @@ def whole_deck(band, header, netlist):
         "let s21_re = real(S_2_1)", "let s21_im = imag(S_2_1)",
         "let s11_re = real(S_1_1)", "let s11_im = imag(S_1_1)",
         f"wrdata whole_{band}.txt s21_re s21_im s11_re s11_im",
-        f"noise v(rfout_{band}) v1 lin 2 {f0:g} {f0 + 1e6:g}",
+        f"noise v(rfout_{band}, vss_{band}) v1 lin 2 {f0:g} {f0 + 1e6:g}",
         "setplot noise1", "unset wr_vecnames",
         f"wrdata noise_whole_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model reference, whole circuit, {band} mode", preamble(header, netlist),
@@ -189,14 +189,14 @@ def transfer_deck(band, header, netlist):
     """Node voltages per volt of source EMF at the band centre, 50 ohm at both ends."""
     other = BANDS[band]["other"]
     f0 = BANDS[band]["center"]
-    dut = "xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 erraband"
+    dut = "xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc vss_in vss_lb vss_hb vss erraband"
     sources = "\n".join([
-        "vsource source 0 dc 0 ac 1",
+        "vsource source vss_in dc 0 ac 1",
         "rsource source rfin 50",
-        f"rload rfout_{band} 0 50",
-        f"rother rfout_{other} 0 50",
+        f"rload rfout_{band} vss_{band} 50",
+        f"rother rfout_{other} vss_{other} 50",
     ])
-    names = {"base": "v(xdut.base1)", "secondary": f"v(xdut.sec_{band})", "output": f"v(rfout_{band})"}
+    names = {"base": "v(xdut.base1)", "secondary": f"v(xdut.sec_{band})", "output": f"v(rfout_{band}, vss_{band})"}
     lets = "\n".join(f"let {name}_re = real({node})\nlet {name}_im = imag({node})"
                       for name, node in names.items())
     columns = " ".join(f"{name}_re {name}_im" for name in names)
@@ -211,10 +211,10 @@ def noise_front_deck(band, header, netlist):
     """Input-referred noise of the front stage into a short at the primary."""
     other = BANDS[band]["other"]
     f0 = BANDS[band]["center"]
-    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 "
+    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc vss_in vss_lb vss_hb vss "
            f"pri_front pri_back sec_back cold erraband_cut")
     sources = "\n".join([
-        "vsource source 0 dc 0 ac 1",
+        "vsource source vss_in dc 0 ac 1",
         "rsource source rfin 50 noisy=0",
         "cfront  pri_front sense 1",
         "rsense  sense 0 1 noisy=0",
@@ -222,8 +222,8 @@ def noise_front_deck(band, header, netlist):
         "vback   port_back 0 dc 0",
         "csec    sec_back port_sec 1",
         "vsec    port_sec 0 dc 0",
-        f"rload   rfout_{band} 0 50 noisy=0",
-        f"rother  rfout_{other} 0 50 noisy=0",
+        f"rload   rfout_{band} vss_{band} 50 noisy=0",
+        f"rother  rfout_{other} vss_{other} 50 noisy=0",
     ])
     control = "\n".join([".control", "set wr_singlescale",
                           f"noise v(sense) vsource lin 2 {f0:g} {f0 + 1e6:g}",
@@ -245,10 +245,10 @@ def noise_back_deck(band, header, netlist, source_impedance):
         reactive = f"lsource tap feed {reactance / w:.6e}"
     else:
         reactive = f"csource tap feed {-1 / (w * reactance):.6e}"
-    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 "
+    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc vss_in vss_lb vss_hb vss "
            f"pri_front pri_back sec_back cold erraband_cut")
     sources = "\n".join([
-        "vin     rfin 0 dc 0",
+        "vin     rfin vss_in dc 0",
         "cfront  pri_front port_front 1",
         "vfront  port_front 0 dc 0",
         "vsource source 0 dc 0 ac 1",
@@ -256,14 +256,14 @@ def noise_back_deck(band, header, netlist, source_impedance):
         reactive,
         "cfeed   feed pri_back 1",
         "rfeed   feed 0 1e9 noisy=0",
-        f"rload   rfout_{band} 0 50 noisy=0",
-        f"rother  rfout_{other} 0 50 noisy=0",
+        f"rload   rfout_{band} vss_{band} 50 noisy=0",
+        f"rother  rfout_{other} vss_{other} 50 noisy=0",
     ])
     top = cut_top_level(band).replace(f"lcut_back  pri_back  pri_{band} 1",
                                       f"vjoin_back pri_back pri_{band} dc 0")
     top = top.replace("lcut_sec   sec_back  sec_feed 1", "vjoin_sec  sec_back  sec_feed dc 0")
     control = "\n".join([".control", "set wr_singlescale",
-                          f"noise v(rfout_{band}) vsource lin 2 {f0:g} {f0 + 1e6:g}",
+                          f"noise v(rfout_{band}, vss_{band}) vsource lin 2 {f0:g} {f0 + 1e6:g}",
                           "setplot noise1", f"wrdata noise_back_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model cascode-stage noise, {band} mode", preamble(header, netlist), top,
                       fixture(band, dut), sources,

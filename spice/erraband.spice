@@ -3,36 +3,36 @@
 * =============================================================================
 .include spice/coils.spice
 
-.subckt erraband rfin rfout_lb rfout_hb band_lb band_hb iref vcc gnd
+.subckt erraband rfin rfout_lb rfout_hb band_lb band_hb iref vcc vss_in vss_lb vss_hb vss
 
 * ---- bias and band control ----
-xbias   iref vb1 vb4_lb vb4_hb dis_q1 dis_lb dis_hb vcc gnd bias_mirror
-xswitch band_lb band_hb en_lb en_hb dis_q1 dis_lb dis_hb vcc gnd band_switch
+xbias   iref vb1 vb4_lb vb4_hb dis_q1 dis_lb dis_hb vcc vss bias_mirror
+xswitch band_lb band_hb en_lb en_hb dis_q1 dis_lb dis_hb vcc vss band_switch
 
 * ---- input stage and ladder ----
 * Lsh grew from 1 to 1.3 nH with the drawn input stage, whose base carries
 * more capacitance than estimated, to bring the fast corner's match back into
 * the low band. The replica's base resistor still tracks 1 nH, which leaves
 * under 0.1 mV of base drop untracked.
-xinput rfin l1a c1n base1 vb1 emit1 split gnd lna_input
+xinput rfin l1a c1n base1 vb1 emit1 split vss_in vss lna_input
 xl1    l1a  c1n   coil l=285p fc=33g
 xl2    c1n  base1 coil l=370p fc=33g
 xlsh   vb1  base1 coil l=1.3n fc=33g
-xle1   emit1 gnd  coil l=32p  fc=33g
+xle1   emit1 vss_in coil l=32p  fc=33g
 
 * ---- band-split pair ----
-xsplit split pri_lb pri_hb en_lb en_hb gnd lna_split
+xsplit split pri_lb pri_hb en_lb en_hb vss_in vss lna_split
 
 * ---- low band ----
 xnet_lb  vcc pri_lb sec_lb vb4_lb coupled_coils lp=380p ls=380p k=-0.41 fc=28g
-xcas_lb  pri_lb sec_lb vb4_lb emit4_lb coll_lb rfout_lb vcc gnd cascode_lb
-xle4_lb  emit4_lb gnd coil l=500p fc=28g
+xcas_lb  pri_lb sec_lb vb4_lb emit4_lb coll_lb rfout_lb vcc vss_lb vss_in vss cascode_lb
+xle4_lb  emit4_lb vss_lb coil l=500p fc=28g
 xlo_lb   vcc coll_lb  coil l=500p fc=28g
 
 * ---- high band ----
 xnet_hb  vcc pri_hb sec_hb vb4_hb coupled_coils lp=400p ls=330p k=-0.3 fc=39g
-xcas_hb  pri_hb sec_hb vb4_hb emit4_hb coll_hb rfout_hb vcc gnd cascode_hb
-xle4_hb  emit4_hb gnd coil l=250p fc=39g
+xcas_hb  pri_hb sec_hb vb4_hb emit4_hb coll_hb rfout_hb vcc vss_hb vss_in vss cascode_hb
+xle4_hb  emit4_hb vss_hb coil l=250p fc=39g
 xlo_hb   vcc coll_hb  coil l=280p fc=39g
 
 .ends erraband

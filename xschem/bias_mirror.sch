@@ -15,7 +15,7 @@ C {devices/iopin.sym} 160 -220 0 1 {name=p5 lab=dis_q1}
 C {devices/iopin.sym} 160 -180 0 1 {name=p6 lab=dis_lb}
 C {devices/iopin.sym} 160 -140 0 1 {name=p7 lab=dis_hb}
 C {devices/iopin.sym} 160 -100 0 1 {name=p8 lab=vcc}
-C {devices/iopin.sym} 160 560 0 1 {name=p9 lab=gnd}
+C {devices/iopin.sym} 160 560 0 1 {name=p9 lab=vss}
 T {reference and pmos mirror} 100 -280 0 0 0.3 0.3 {}
 T {vb1 replica} 1000 -280 0 0 0.3 0.3 {}
 T {vb4_lb replica} 2200 -280 0 0 0.3 0.3 {}
@@ -77,7 +77,7 @@ C {sg13g2_pr/rppd.sym} 1080 250 0 1 {name=RB1
 w=0.5u
 l=3.225u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -89,7 +89,7 @@ C {sg13g2_pr/rppd.sym} 1200 440 0 0 {name=RE1
 w=40u
 l=0.555u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -99,7 +99,7 @@ C {sg13g2_pr/rppd.sym} 1820 300 0 0 {name=RF1
 w=2u
 l=1.29u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -142,7 +142,7 @@ C {sg13g2_pr/rppd.sym} 2280 250 0 1 {name=RB4L
 w=0.5u
 l=2.185u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -154,7 +154,7 @@ C {sg13g2_pr/rppd.sym} 2400 440 0 0 {name=RE4L
 w=10u
 l=1.78u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -166,7 +166,7 @@ C {sg13g2_pr/rppd.sym} 3020 300 0 0 {name=RF4L
 w=2u
 l=1.29u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -209,7 +209,7 @@ C {sg13g2_pr/rppd.sym} 3480 250 0 1 {name=RB4H
 w=0.5u
 l=2.2u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -221,7 +221,7 @@ C {sg13g2_pr/rppd.sym} 3600 440 0 0 {name=RE4H
 w=10u
 l=1.16u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -233,7 +233,7 @@ C {sg13g2_pr/rppd.sym} 4220 300 0 0 {name=RF4H
 w=2u
 l=1.29u
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -249,24 +249,24 @@ model=sg13_lv_nmos
 spiceprefix=X}
 T {W=1: pulls the replica
 node low when off} 4040 420 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 390 340 0 1 {name=l1 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 590 340 0 1 {name=l2 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 830 340 0 1 {name=l3 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 390 340 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 590 340 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 830 340 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 -60 0 1 {name=l4 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1200 -60 0 1 {name=l6 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1100 120 0 0 {name=l8 sig_type=std_logic lab=dis_q1}
 C {devices/lab_pin.sym} 1300 120 0 1 {name=l9 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1280 340 0 1 {name=l12 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1280 340 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l14 sig_type=std_logic lab=dis_q1}
 C {devices/lab_pin.sym} 2400 -60 0 1 {name=l15 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2300 120 0 0 {name=l17 sig_type=std_logic lab=dis_lb}
 C {devices/lab_pin.sym} 2500 120 0 1 {name=l18 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 2480 340 0 1 {name=l21 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 2480 340 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 320 0 0 {name=l23 sig_type=std_logic lab=dis_lb}
 C {devices/lab_pin.sym} 3600 -60 0 1 {name=l24 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3500 120 0 0 {name=l26 sig_type=std_logic lab=dis_hb}
 C {devices/lab_pin.sym} 3700 120 0 1 {name=l27 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 3680 340 0 1 {name=l30 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 3680 340 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3920 320 0 0 {name=l32 sig_type=std_logic lab=dis_hb}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l33 sig_type=std_logic lab=dis_q1}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l34 sig_type=std_logic lab=dis_lb}
@@ -298,12 +298,12 @@ N 460 260 520 260 {lab=iref}
 N 520 260 680 260 {lab=iref}
 N 680 260 680 340 {lab=iref}
 N 680 340 720 340 {lab=iref}
-N 320 340 390 340 {lab=gnd}
-N 320 370 320 560 {lab=gnd}
-N 520 340 590 340 {lab=gnd}
-N 520 370 520 560 {lab=gnd}
-N 760 340 830 340 {lab=gnd}
-N 760 370 760 560 {lab=gnd}
+N 320 340 390 340 {lab=vss}
+N 320 370 320 560 {lab=vss}
+N 520 340 590 340 {lab=vss}
+N 520 370 520 560 {lab=vss}
+N 760 340 830 340 {lab=vss}
+N 760 370 760 560 {lab=vss}
 N 760 0 760 -30 {lab=vcc}
 N 760 -30 760 -60 {lab=vcc}
 N 760 310 760 160 {lab=pgate}
@@ -333,13 +333,13 @@ N 1820 260 1820 270 {lab=rep_q1}
 N 1080 280 1080 340 {lab=base_q1}
 N 1080 340 1130 340 {lab=base_q1}
 N 1130 340 1160 340 {lab=base_q1}
-N 1200 340 1280 340 {lab=gnd}
+N 1200 340 1280 340 {lab=vss}
 N 1200 370 1200 390 {lab=emit_q1}
 N 1200 390 1200 410 {lab=emit_q1}
-N 1200 470 1200 560 {lab=gnd}
-N 1620 320 1620 350 {lab=gnd}
+N 1200 470 1200 560 {lab=vss}
+N 1620 320 1620 350 {lab=vss}
 N 1580 320 1520 320 {lab=dis_q1}
-N 1620 350 1620 560 {lab=gnd}
+N 1620 350 1620 560 {lab=vss}
 N 1820 330 1820 380 {lab=vb1}
 N 1820 380 1900 380 {lab=vb1}
 N 2400 0 2400 -30 {lab=vcc}
@@ -362,13 +362,13 @@ N 3020 260 3020 270 {lab=rep_lb}
 N 2280 280 2280 340 {lab=base_lb}
 N 2280 340 2330 340 {lab=base_lb}
 N 2330 340 2360 340 {lab=base_lb}
-N 2400 340 2480 340 {lab=gnd}
+N 2400 340 2480 340 {lab=vss}
 N 2400 370 2400 390 {lab=emit_lb}
 N 2400 390 2400 410 {lab=emit_lb}
-N 2400 470 2400 560 {lab=gnd}
-N 2820 320 2820 350 {lab=gnd}
+N 2400 470 2400 560 {lab=vss}
+N 2820 320 2820 350 {lab=vss}
 N 2780 320 2720 320 {lab=dis_lb}
-N 2820 350 2820 560 {lab=gnd}
+N 2820 350 2820 560 {lab=vss}
 N 3020 330 3020 380 {lab=vb4_lb}
 N 3020 380 3100 380 {lab=vb4_lb}
 N 3600 0 3600 -30 {lab=vcc}
@@ -391,27 +391,27 @@ N 4220 260 4220 270 {lab=rep_hb}
 N 3480 280 3480 340 {lab=base_hb}
 N 3480 340 3530 340 {lab=base_hb}
 N 3530 340 3560 340 {lab=base_hb}
-N 3600 340 3680 340 {lab=gnd}
+N 3600 340 3680 340 {lab=vss}
 N 3600 370 3600 390 {lab=emit_hb}
 N 3600 390 3600 410 {lab=emit_hb}
-N 3600 470 3600 560 {lab=gnd}
-N 4020 320 4020 350 {lab=gnd}
+N 3600 470 3600 560 {lab=vss}
+N 4020 320 4020 350 {lab=vss}
 N 3980 320 3920 320 {lab=dis_hb}
-N 4020 350 4020 560 {lab=gnd}
+N 4020 350 4020 560 {lab=vss}
 N 4220 330 4220 380 {lab=vb4_hb}
 N 4220 380 4300 380 {lab=vb4_hb}
 N 820 -100 1140 -100 {lab=pgate}
 N 1140 -100 2340 -100 {lab=pgate}
 N 2340 -100 3540 -100 {lab=pgate}
-N 160 560 320 560 {lab=gnd}
-N 320 560 520 560 {lab=gnd}
-N 520 560 760 560 {lab=gnd}
-N 760 560 1200 560 {lab=gnd}
-N 1200 560 1620 560 {lab=gnd}
-N 1620 560 2400 560 {lab=gnd}
-N 2400 560 2820 560 {lab=gnd}
-N 2820 560 3600 560 {lab=gnd}
-N 3600 560 4020 560 {lab=gnd}
+N 160 560 320 560 {lab=vss}
+N 320 560 520 560 {lab=vss}
+N 520 560 760 560 {lab=vss}
+N 760 560 1200 560 {lab=vss}
+N 1200 560 1620 560 {lab=vss}
+N 1620 560 2400 560 {lab=vss}
+N 2400 560 2820 560 {lab=vss}
+N 2820 560 3600 560 {lab=vss}
+N 3600 560 4020 560 {lab=vss}
 N 160 -220 220 -220 {lab=dis_q1}
 N 160 -180 220 -180 {lab=dis_lb}
 N 160 -140 220 -140 {lab=dis_hb}

@@ -14,11 +14,20 @@ C {devices/iopin.sym} 1720 240 0 0 {name=p4 lab=emit}
 C {devices/iopin.sym} 1880 -380 0 0 {name=p5 lab=coll}
 C {devices/iopin.sym} 2520 -200 0 0 {name=p6 lab=rfout}
 C {devices/iopin.sym} 100 -480 0 1 {name=p7 lab=vcc}
-C {devices/iopin.sym} 100 380 0 1 {name=p8 lab=gnd}
+C {devices/iopin.sym} 100 380 0 1 {name=p8 lab=vss_lb}
 T {interstage} 100 -640 0 0 0.3 0.3 {}
 T {cascode} 1500 -640 0 0 0.3 0.3 {}
 T {output} 2120 -640 0 0 0.3 0.3 {}
 T {supply decoupling} 2660 -640 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 100 460 0 1 {name=p9 lab=vss_in}
+C {devices/lab_pin.sym} 160 460 0 1 {name=l30 sig_type=std_logic lab=vss_in}
+C {devices/iopin.sym} 100 540 0 1 {name=p10 lab=vss}
+C {devices/lab_pin.sym} 160 540 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 230 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2200 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 10 0 1 {name=l23 sig_type=std_logic lab=vss_in}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l24 sig_type=std_logic lab=vss_in}
 C {sg13g2_pr/npn13G2.sym} 1700 100 0 0 {name=Q4
 model=npn13G2
 spiceprefix=X
@@ -72,7 +81,7 @@ C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rpri
 w=2.0e-6
 l=2.062e-6
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -84,7 +93,7 @@ C {sg13g2_pr/rppd.sym} 2040 -390 0 0 {name=Rsh
 w=1e-6
 l=2.82e-6
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -98,7 +107,7 @@ C {sg13g2_pr/rppd.sym} 1580 -230 0 1 {name=Ren
 w=1e-6
 l=0.89e-6
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -141,7 +150,7 @@ C {sg13g2_pr/rppd.sym} 3340 -200 0 0 {name=Rdamp
 w=28e-6
 l=0.9e-6
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -173,27 +182,27 @@ m=1
 value=5f}
 T {wire load
 estimate} 2220 -170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1790 100 0 1 {name=l2 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1790 -120 0 1 {name=l3 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1460 0 0 1 {name=l5 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 1790 100 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1790 -120 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 0 0 1 {name=l5 sig_type=std_logic lab=vss_lb}
 C {devices/lab_wire.sym} 1720 -20 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_wire.sym} 1630 -120 0 0 {name=l4 sig_type=std_logic lab=q5b}
 C {devices/lab_wire.sym} 3340 -130 0 0 {name=l6 sig_type=std_logic lab=damp}
 N 260 -480 260 -150 {lab=vcc}
 N 260 -90 260 0 {lab=pri}
 N 620 0 620 30 {lab=pri}
-N 620 90 620 380 {lab=gnd}
+N 620 90 620 130 {lab=vss_in}
 N 820 0 820 30 {lab=pri}
-N 820 90 820 380 {lab=gnd}
+N 820 90 820 130 {lab=vss}
 N 100 0 260 0 {lab=pri}
 N 260 0 620 0 {lab=pri}
 N 620 0 820 0 {lab=pri}
 N 820 0 1020 0 {lab=pri}
 N 1120 100 1120 200 {lab=sec}
 N 1260 100 1260 130 {lab=sec}
-N 1260 190 1260 380 {lab=gnd}
+N 1260 190 1260 380 {lab=vss_lb}
 N 1460 100 1460 130 {lab=sec}
-N 1460 190 1460 380 {lab=gnd}
+N 1460 190 1460 230 {lab=vss}
 N 1020 60 1020 100 {lab=sec}
 N 1020 100 1120 100 {lab=sec}
 N 1120 100 1260 100 {lab=sec}
@@ -201,8 +210,8 @@ N 1260 100 1460 100 {lab=sec}
 N 1460 100 1680 100 {lab=sec}
 N 1720 -90 1720 -20 {lab=mid}
 N 1720 -20 1720 70 {lab=mid}
-N 1720 100 1790 100 {lab=gnd}
-N 1720 -120 1790 -120 {lab=gnd}
+N 1720 100 1790 100 {lab=vss}
+N 1720 -120 1790 -120 {lab=vss}
 N 1720 130 1720 240 {lab=emit}
 N 1580 -480 1580 -260 {lab=vcc}
 N 1580 -200 1580 -120 {lab=q5b}
@@ -210,7 +219,7 @@ N 1580 -120 1630 -120 {lab=q5b}
 N 1630 -120 1680 -120 {lab=q5b}
 N 1580 -120 1460 -120 {lab=q5b}
 N 1460 -120 1460 -90 {lab=q5b}
-N 1460 -30 1460 0 {lab=gnd}
+N 1460 -30 1460 0 {lab=vss_lb}
 N 1720 -150 1720 -300 {lab=coll}
 N 1720 -300 1880 -300 {lab=coll}
 N 1880 -300 2040 -300 {lab=coll}
@@ -220,31 +229,33 @@ N 1880 -300 1880 -380 {lab=coll}
 N 2040 -480 2040 -420 {lab=vcc}
 N 2040 -360 2040 -300 {lab=coll}
 N 2200 -300 2200 -270 {lab=coll}
-N 2200 -210 2200 380 {lab=gnd}
+N 2200 -210 2200 -170 {lab=vss}
 N 2360 -240 2360 -200 {lab=rfout}
 N 2360 -200 2520 -200 {lab=rfout}
 N 2720 -480 2720 -90 {lab=vcc}
-N 2720 -30 2720 380 {lab=gnd}
+N 2720 -30 2720 10 {lab=vss_in}
 N 3020 -480 3020 -90 {lab=vcc}
-N 3020 -30 3020 380 {lab=gnd}
+N 3020 -30 3020 380 {lab=vss_lb}
 N 3340 -480 3340 -230 {lab=vcc}
 N 3340 -170 3340 -130 {lab=damp}
 N 3340 -130 3340 -90 {lab=damp}
-N 3340 -30 3340 380 {lab=gnd}
+N 3340 -30 3340 380 {lab=vss_lb}
 N 100 220 260 220 {lab=vb4}
-N 260 280 260 380 {lab=gnd}
+N 260 280 260 380 {lab=vss_lb}
 N 100 -480 260 -480 {lab=vcc}
 N 260 -480 1580 -480 {lab=vcc}
 N 1580 -480 2040 -480 {lab=vcc}
 N 2040 -480 2720 -480 {lab=vcc}
 N 2720 -480 3020 -480 {lab=vcc}
 N 3020 -480 3340 -480 {lab=vcc}
-N 100 380 260 380 {lab=gnd}
-N 260 380 620 380 {lab=gnd}
-N 620 380 820 380 {lab=gnd}
-N 820 380 1260 380 {lab=gnd}
-N 1260 380 1460 380 {lab=gnd}
-N 1460 380 2200 380 {lab=gnd}
-N 2200 380 2720 380 {lab=gnd}
-N 2720 380 3020 380 {lab=gnd}
-N 3020 380 3340 380 {lab=gnd}
+N 100 380 260 380 {lab=vss_lb}
+N 260 380 620 380 {lab=vss_lb}
+N 620 380 820 380 {lab=vss_lb}
+N 820 380 1260 380 {lab=vss_lb}
+N 1260 380 1460 380 {lab=vss_lb}
+N 1460 380 2200 380 {lab=vss_lb}
+N 2200 380 2720 380 {lab=vss_lb}
+N 2720 380 3020 380 {lab=vss_lb}
+N 3020 380 3340 380 {lab=vss_lb}
+N 100 460 160 460 {lab=vss_in}
+N 100 540 160 540 {lab=vss}

@@ -14,7 +14,9 @@ C {devices/iopin.sym} 960 0 0 1 {name=p4 lab=base}
 C {devices/iopin.sym} 960 260 0 1 {name=p5 lab=vb1}
 C {devices/iopin.sym} 1520 100 0 0 {name=p6 lab=emit}
 C {devices/iopin.sym} 1520 -100 0 0 {name=p7 lab=split}
-C {devices/iopin.sym} 100 260 0 1 {name=p8 lab=gnd}
+C {devices/iopin.sym} 100 260 0 1 {name=p8 lab=vss_in}
+C {devices/iopin.sym} 100 340 0 1 {name=p9 lab=vss}
+C {devices/lab_pin.sym} 160 340 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1260 0 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -45,22 +47,23 @@ m=1
 spiceprefix=X}
 T {2 pF: RF ground at the
 cold end of Lsh} 1200 270 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 640 90 0 1 {name=l1 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1360 0 0 1 {name=l3 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 1060 350 0 1 {name=l4 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 160 260 0 1 {name=l5 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 640 90 0 1 {name=l1 sig_type=std_logic lab=vss_in}
+C {devices/lab_pin.sym} 1360 0 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 350 0 1 {name=l4 sig_type=std_logic lab=vss_in}
+C {devices/lab_pin.sym} 160 260 0 1 {name=l5 sig_type=std_logic lab=vss_in}
 N 100 -80 240 -80 {lab=rfin}
 N 240 -20 240 0 {lab=l1a}
 N 240 0 400 0 {lab=l1a}
 N 540 0 640 0 {lab=c1n}
-N 640 60 640 90 {lab=gnd}
+N 640 60 640 90 {lab=vss_in}
 N 960 0 1060 0 {lab=base}
 N 1060 0 1240 0 {lab=base}
 N 1280 -30 1280 -100 {lab=split}
 N 1280 -100 1520 -100 {lab=split}
 N 1280 30 1280 100 {lab=emit}
 N 1280 100 1520 100 {lab=emit}
-N 1280 0 1360 0 {lab=gnd}
+N 1280 0 1360 0 {lab=vss}
 N 960 260 1060 260 {lab=vb1}
-N 1060 320 1060 350 {lab=gnd}
-N 100 260 160 260 {lab=gnd}
+N 1060 320 1060 350 {lab=vss_in}
+N 100 260 160 260 {lab=vss_in}
+N 100 340 160 340 {lab=vss}

@@ -12,9 +12,11 @@ C {devices/iopin.sym} 1000 -300 0 0 {name=p2 lab=out_lb}
 C {devices/iopin.sym} 1000 300 0 0 {name=p3 lab=out_hb}
 C {devices/iopin.sym} 100 -300 0 1 {name=p4 lab=en_lb}
 C {devices/iopin.sym} 100 300 0 1 {name=p5 lab=en_hb}
-C {devices/iopin.sym} 100 420 0 1 {name=p6 lab=gnd}
+C {devices/iopin.sym} 100 420 0 1 {name=p6 lab=vss_in}
 T {low band} 100 -380 0 0 0.3 0.3 {}
 T {high band} 100 360 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 100 500 0 1 {name=p7 lab=vss}
+C {devices/lab_pin.sym} 160 500 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 -160 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
@@ -31,7 +33,7 @@ C {sg13g2_pr/rppd.sym} 420 -220 0 1 {name=Rlb
 w=1e-6
 l=0.5e-6
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -42,7 +44,7 @@ C {sg13g2_pr/rppd.sym} 420 220 2 1 {name=Rhb
 w=1e-6
 l=0.5e-6
 model=rppd
-body=gnd
+body=vss
 spiceprefix=X
 b=0
 m=1
@@ -65,11 +67,11 @@ m=1
 spiceprefix=X}
 T {2 pF: common-base
 RF ground} 100 80 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 -50 0 1 {name=l2 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 700 -160 0 1 {name=l3 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 420 50 0 1 {name=l6 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 700 160 0 1 {name=l7 sig_type=std_logic lab=gnd}
-C {devices/lab_pin.sym} 160 420 0 1 {name=l8 sig_type=std_logic lab=gnd}
+C {devices/lab_pin.sym} 420 -50 0 1 {name=l2 sig_type=std_logic lab=vss_in}
+C {devices/lab_pin.sym} 700 -160 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 50 0 1 {name=l6 sig_type=std_logic lab=vss_in}
+C {devices/lab_pin.sym} 700 160 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 160 420 0 1 {name=l8 sig_type=std_logic lab=vss_in}
 C {devices/lab_wire.sym} 520 -160 0 0 {name=l1 sig_type=std_logic lab=b_lb}
 C {devices/lab_wire.sym} 520 160 0 0 {name=l5 sig_type=std_logic lab=b_hb}
 N 100 -300 420 -300 {lab=en_lb}
@@ -78,10 +80,10 @@ N 420 -190 420 -160 {lab=b_lb}
 N 420 -160 520 -160 {lab=b_lb}
 N 520 -160 580 -160 {lab=b_lb}
 N 420 -160 420 -130 {lab=b_lb}
-N 420 -70 420 -50 {lab=gnd}
+N 420 -70 420 -50 {lab=vss_in}
 N 620 -190 620 -300 {lab=out_lb}
 N 620 -300 1000 -300 {lab=out_lb}
-N 620 -160 700 -160 {lab=gnd}
+N 620 -160 700 -160 {lab=vss}
 N 100 0 620 0 {lab=split}
 N 620 -130 620 0 {lab=split}
 N 100 300 420 300 {lab=en_hb}
@@ -90,9 +92,10 @@ N 420 190 420 160 {lab=b_hb}
 N 420 160 520 160 {lab=b_hb}
 N 520 160 580 160 {lab=b_hb}
 N 420 160 420 130 {lab=b_hb}
-N 420 70 420 50 {lab=gnd}
+N 420 70 420 50 {lab=vss_in}
 N 620 190 620 300 {lab=out_hb}
 N 620 300 1000 300 {lab=out_hb}
-N 620 160 700 160 {lab=gnd}
+N 620 160 700 160 {lab=vss}
 N 620 130 620 0 {lab=split}
-N 100 420 160 420 {lab=gnd}
+N 100 420 160 420 {lab=vss_in}
+N 100 500 160 500 {lab=vss}
