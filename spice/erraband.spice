@@ -24,15 +24,15 @@ xle1   emit1 vss_in coil l=32p  fc=33g
 xsplit split pri_lb pri_hb en_lb en_hb vss_in vss lna_split
 
 * ---- low band ----
-xnet_lb  vcc pri_lb sec_lb vb4_lb coupled_coils lp=380p ls=380p k=-0.41 fc=28g
-xcas_lb  pri_lb sec_lb vb4_lb emit4_lb coll_lb rfout_lb vcc vss_lb vss_in vss cascode_lb
+xnet_lb  vcc_in pri_lb sec_lb vb4_lb coupled_coils lp=380p ls=380p k=-0.41 fc=28g
+xcas_lb  pri_lb sec_lb vb4_lb emit4_lb coll_lb rfout_lb vcc vss_lb vss_in vss vcc_in vcc_lb cascode_lb
 xle4_lb  emit4_lb vss_lb coil l=500p fc=28g
-xlo_lb   vcc coll_lb  coil l=500p fc=28g
+xlo_lb   vcc_lb coll_lb  coil l=500p fc=28g
 
 * ---- high band ----
-xnet_hb  vcc pri_hb sec_hb vb4_hb coupled_coils lp=400p ls=330p k=-0.3 fc=39g
-xcas_hb  pri_hb sec_hb vb4_hb emit4_hb coll_hb rfout_hb vcc vss_hb vss_in vss cascode_hb
+xnet_hb  vcc_in pri_hb sec_hb vb4_hb coupled_coils lp=400p ls=330p k=-0.3 fc=39g
+xcas_hb  pri_hb sec_hb vb4_hb emit4_hb coll_hb rfout_hb vcc vss_hb vss_in vss vcc_in vcc_hb cascode_hb
 xle4_hb  emit4_hb vss_hb coil l=250p fc=39g
-xlo_hb   vcc coll_hb  coil l=280p fc=39g
+xlo_hb   vcc_hb coll_hb  coil l=280p fc=39g
 
 .ends erraband

@@ -27,6 +27,41 @@ C {devices/lab_pin.sym} 820 130 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 230 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2200 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 10 0 1 {name=l23 sig_type=std_logic lab=vss_in}
+C {devices/lab_pin.sym} 260 -440 0 1 {name=l40 sig_type=std_logic lab=vcc_in}
+C {devices/lab_pin.sym} 2720 -440 0 1 {name=l41 sig_type=std_logic lab=vcc_in}
+C {devices/lab_pin.sym} 1580 -440 0 1 {name=l42 sig_type=std_logic lab=vcc_hb}
+C {devices/lab_pin.sym} 2040 -440 0 1 {name=l43 sig_type=std_logic lab=vcc_hb}
+C {devices/lab_pin.sym} 3020 -440 0 1 {name=l44 sig_type=std_logic lab=vcc_hb}
+C {sg13g2_pr/rppd.sym} 3700 -360 0 0 {name=Rfin
+w=40e-6
+l=0.475e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=4}
+T {4 ohm, the other cascode's in
+parallel: 2 ohm feed of vcc_in,
+10 mV at 5 mA. Lets Cdp hold vcc_in
+to vss_in apart from the cascodes} 3760 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4100 -360 0 0 {name=Rfo
+w=80e-6
+l=0.475e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2}
+T {2 ohm feed of vcc_hb,
+8 mV of Q4's headroom at 4 mA} 4160 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3700 -330 0 1 {name=l50 sig_type=std_logic lab=vcc_in}
+C {devices/lab_pin.sym} 4100 -330 0 1 {name=l51 sig_type=std_logic lab=vcc_hb}
+C {devices/iopin.sym} 100 -560 0 1 {name=p11 lab=vcc_in}
+C {devices/lab_pin.sym} 160 -560 0 1 {name=l52 sig_type=std_logic lab=vcc_in}
+C {devices/iopin.sym} 100 -640 0 1 {name=p12 lab=vcc_hb}
+C {devices/lab_pin.sym} 160 -640 0 1 {name=l53 sig_type=std_logic lab=vcc_hb}
 C {sg13g2_pr/npn13G2.sym} 1700 100 0 0 {name=Q4
 model=npn13G2
 spiceprefix=X
@@ -170,7 +205,7 @@ C {devices/lab_pin.sym} 1460 0 0 1 {name=l5 sig_type=std_logic lab=vss_hb}
 C {devices/lab_wire.sym} 1720 -20 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_wire.sym} 1630 -120 0 0 {name=l4 sig_type=std_logic lab=q5b}
 C {devices/lab_wire.sym} 3340 -130 0 0 {name=l6 sig_type=std_logic lab=damp}
-N 260 -480 260 -150 {lab=vcc}
+N 260 -440 260 -150 {lab=vcc_in}
 N 260 -90 260 0 {lab=pri}
 N 820 0 820 30 {lab=pri}
 N 820 90 820 130 {lab=vss}
@@ -189,7 +224,7 @@ N 1720 -20 1720 70 {lab=mid}
 N 1720 100 1790 100 {lab=vss}
 N 1720 -120 1790 -120 {lab=vss}
 N 1720 130 1720 240 {lab=emit}
-N 1580 -480 1580 -260 {lab=vcc}
+N 1580 -440 1580 -260 {lab=vcc_hb}
 N 1580 -200 1580 -120 {lab=q5b}
 N 1580 -120 1630 -120 {lab=q5b}
 N 1630 -120 1680 -120 {lab=q5b}
@@ -202,15 +237,15 @@ N 1880 -300 2040 -300 {lab=coll}
 N 2040 -300 2200 -300 {lab=coll}
 N 2200 -300 2360 -300 {lab=coll}
 N 1880 -300 1880 -380 {lab=coll}
-N 2040 -480 2040 -420 {lab=vcc}
+N 2040 -440 2040 -420 {lab=vcc_hb}
 N 2040 -360 2040 -300 {lab=coll}
 N 2200 -300 2200 -270 {lab=coll}
 N 2200 -210 2200 -170 {lab=vss}
 N 2360 -240 2360 -200 {lab=rfout}
 N 2360 -200 2520 -200 {lab=rfout}
-N 2720 -480 2720 -90 {lab=vcc}
+N 2720 -440 2720 -90 {lab=vcc_in}
 N 2720 -30 2720 10 {lab=vss_in}
-N 3020 -480 3020 -90 {lab=vcc}
+N 3020 -440 3020 -90 {lab=vcc_hb}
 N 3020 -30 3020 380 {lab=vss_hb}
 N 3340 -480 3340 -230 {lab=vcc}
 N 3340 -170 3340 -130 {lab=damp}
@@ -233,3 +268,9 @@ N 2720 380 3020 380 {lab=vss_hb}
 N 3020 380 3340 380 {lab=vss_hb}
 N 100 460 160 460 {lab=vss_in}
 N 100 540 160 540 {lab=vss}
+N 3340 -480 3700 -480 {lab=vcc}
+N 3700 -480 3700 -390 {lab=vcc}
+N 3700 -480 4100 -480 {lab=vcc}
+N 4100 -480 4100 -390 {lab=vcc}
+N 100 -560 160 -560 {lab=vcc_in}
+N 100 -640 160 -640 {lab=vcc_hb}
