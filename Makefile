@@ -58,8 +58,9 @@ run-corner:
 	@mkdir -p $(OUT)
 	cp $(RUN)/sp_$(BAND).s2p $(RUN)/noise_$(BAND).txt $(OUT)/
 	mv build/sp_$(BAND)_$(CORNER).txt $(OUT)/figures.txt
+	cells=$$($(PYTHON) -m rf.source $(CONFIG)) && \
 	$(PYTHON) -m rf.plot $(OUT)/sp_$(BAND).s2p $(OUT)/noise_$(BAND).txt \
-	  "sp_$(BAND), $(CORNER) corner, schematic" $(OUT)/sp_$(BAND).png
+	  "sp_$(BAND), $(CORNER) corner, $$cells" $(OUT)/sp_$(BAND).png
 	@echo "results in $(OUT)"
 
 # ---- tests and sign-off ----

@@ -125,30 +125,30 @@ def stage_intercepts(folder, band):
 def noise_figures(folder, band, header, netlist, y0):
     """Friis over the front stage and the coils with the cascode, against the transistors.
 
-    The front stage's output alone shows a negative resistance at the band
-    centre, so the first stage is taken with the primary's own loading (Rpri,
-    Cpri, Cp) at its output, and the cascode stage's noise factor from a
-    source of that stage's output impedance. The cascode run also holds that
-    loading, so it is counted twice there, and the estimate is printed beside
-    the transistors' NF.
+    The cascade splits at the split device's collector. The front stage (ladder,
+    Q1, split pair) ends in a short there, and everything beyond it (the coils,
+    Rpri, Cpri, Cp and the cascode) is the second stage, whose noise is an input
+    current at the primary with the front stage's output admittance beside it.
     """
     f0 = decks.BANDS[band]["center"]
-    front = cascade.y_to_abcd(y0[None, :2, :2])
-    loaded = cascade.chain(front, cascade.shunt_admittance(np.array([y0[2, 2]])))
-    gain = float(np.real(cascade.available_gain(loaded, Z0))[0])
-    source = 1 / (y0[1, 1] + y0[2, 2])
+    front = y0[None, :2, :2]
+    output = cascade.port_output_admittance(front, Z0)[0]
+    transfer = cascade.short_circuit_transfer(front, Z0)[0]
     run_deck(folder, f"noise_front_{band}.sp", decks.noise_front_deck(band, header, netlist))
-    run_deck(folder, f"noise_back_{band}.sp", decks.noise_back_deck(band, header, netlist, source))
+    run_deck(folder, f"noise_back_{band}.sp", decks.noise_back_deck(band, header, netlist, output))
     try:
-        front = noise.nf_at(folder / f"noise_front_{band}.txt", f0)
-        back = noise.nf_at(folder / f"noise_back_{band}.txt", f0, source_ohm=source.real)
+        front_nf = noise.nf_at(folder / f"noise_front_{band}.txt", f0)
+        back_current = noise.density_at(folder / f"noise_back_{band}.txt", f0)
         whole = noise.nf_at(folder / f"noise_whole_{band}.txt", f0)
     except ReaderError as error:
         raise ModelError(str(error)) from None
-    total = cascade.friis_noise_figure_db([(front, cascade.ratio_to_db(gain)), (back, 0.0)])
-    return {f"nf_front_{band}_db": front, f"nf_cascode_{band}_db": back,
-            f"gain_available_front_{band}_db": float(cascade.ratio_to_db(gain)),
-            f"nf_model_{band}_db": total, f"nf_transistor_{band}_db": whole}
+    factor = cascade.junction_noise_factor(cascade.db_to_ratio(front_nf), back_current, transfer, Z0)
+    total = float(cascade.ratio_to_db(factor))
+    return {f"nf_front_{band}_db": front_nf,
+            f"noise_current_cascode_{band}_pa": back_current * 1e12,
+            f"transfer_front_{band}_ms": 1e3 * abs(transfer),
+            f"nf_model_{band}_db": total, f"nf_transistor_{band}_db": whole,
+            f"nf_error_{band}_db": abs(total - whole)}
 
 
 def band_figures(folder, band, f, y):
@@ -221,7 +221,10 @@ def main():
             values.update(noise_figures(folder, band, header, netlist, y[at]))
     except (ModelError, decks.DeckError) as error:
         sys.exit(f"error: {error}")
-    for name, value in values.items():
+
+    # errors against the transistors first
+    errors = {name: value for name, value in values.items() if "_error_" in name}
+    for name, value in {**errors, **values}.items():
         print(f"{name} = {value:.4f}")
 
 

@@ -4,6 +4,7 @@
 import numpy as np
 
 from model.blocks import ModelError
+from rf.noise import BOLTZMANN, T0
 
 Z0 = 50.0
 
@@ -112,6 +113,31 @@ def friis_noise_figure_db(stages_db):
     """Noise figure (dB) of (NF dB, gain dB) pairs in signal order."""
     stages = [(db_to_ratio(nf), db_to_ratio(gain)) for nf, gain in stages_db]
     return float(ratio_to_db(friis_noise_factor(stages)))
+
+
+def port_output_admittance(y, z_source=Z0):
+    """Admittance (S) seen back into port 2 of a Y two-port with the source at port 1."""
+    y11, y12, y21, y22 = _elements(y)
+    return y22 - y12 * y21 / (y11 + 1 / z_source)
+
+
+def short_circuit_transfer(y, z_source=Z0):
+    """Current (A) into a short at port 2 per volt of source EMF."""
+    y11, _, y21, _ = _elements(y)
+    return -y21 / (1 + z_source * y11)
+
+
+def junction_noise_factor(first, current, transfer, z_source=Z0):
+    """Noise factor of two stages, the second's own noise a current at their junction.
+
+    F = F1 + i2^2 / (4 k T0 Rs |H|^2), with i2 the second stage's input noise
+    current (A/sqrt(Hz)) while the first stage's output admittance terminates
+    it, and H the first stage's short-circuit current per volt of source EMF.
+    This is Friis's F1 + (F2 - 1) / G1 with the first stage's exchangeable
+    gain, so it also holds where that stage's output conductance is negative.
+    """
+    source = 4 * BOLTZMANN * T0 * np.real(z_source)
+    return first + np.abs(current) ** 2 / (source * np.abs(transfer) ** 2)
 
 
 # ---- third-order intercept --------------------------------------------------

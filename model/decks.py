@@ -109,8 +109,11 @@ def preamble(header, netlist):
     ])
 
 
-def fixture(band, dut):
-    """The benches' fixture from benches/harness.inc, drawn flat around the deck's own DUT line."""
+def fixture(band, cut=False):
+    """The benches' fixture from benches/harness.inc, drawn flat, its DUT cut at the primary if asked.
+
+    The DUT line is the harness's own, so its pins follow the top level's.
+    """
     text = (ROOT / "benches" / "harness.inc").read_text().splitlines()
     try:
         start = next(i for i, line in enumerate(text) if line.startswith(".subckt erraband_fixture"))
@@ -118,17 +121,21 @@ def fixture(band, dut):
     except StopIteration:
         raise DeckError("benches/harness.inc has no subcircuit erraband_fixture") from None
     body = [line for line in text[start + 1:end] if line.split()[:1] != ["xdut"]]
+    duts = [line.split() for line in text[start + 1:end] if line.split()[:1] == ["xdut"]]
+    if len(duts) != 1 or duts[0][-1] != "erraband":
+        raise DeckError("erraband_fixture in benches/harness.inc needs one xdut line of erraband")
+    dut = duts[0]
+    if cut:
+        dut = dut[:-1] + ["pri_front", "pri_back", "sec_back", "cold", "erraband_cut"]
     high, low = ("{vdd}", "0") if band == "lb" else ("0", "{vdd}")
     drives = ["vsupply supply 0 dc {vdd}", f"vlb lb_drive 0 dc {high}", f"vhb hb_drive 0 dc {low}"]
-    return "\n".join(drives + body + [dut])
+    return "\n".join(drives + body + [" ".join(dut)])
 
 
 def block_deck(band, header, netlist):
     """One AC run a port, each driving it with the others held at AC ground."""
     other = BANDS[band]["other"]
     count, start, stop = SWEEP
-    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 "
-           f"pri_front pri_back sec_back cold erraband_cut")
     sources = "\n".join([
         "vin    rfin       0 dc 0 ac 0",
         "cfront pri_front  port_front 1",
@@ -158,14 +165,13 @@ def block_deck(band, header, netlist):
     ]
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *runs, *sweeps, ".endc"])
     return "\n".join([f"* model blocks, {band} mode", preamble(header, netlist), cut_top_level(band),
-                      fixture(band, dut), sources, ".option sparse", control, ".end", ""])
+                      fixture(band, cut=True), sources, ".option sparse", control, ".end", ""])
 
 
 def whole_deck(band, header, netlist):
     """S-parameters of the whole circuit, as sp_lb and sp_hb measure them."""
     other = BANDS[band]["other"]
     count, start, stop = SWEEP
-    dut = "xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 erraband"
     sources = "\n".join([
         "v1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
         f"v2 rfout_{band} 0 dc 0 ac 0 portnum 2 z0 50",
@@ -182,14 +188,13 @@ def whole_deck(band, header, netlist):
         "setplot noise1", "unset wr_vecnames",
         f"wrdata noise_whole_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model reference, whole circuit, {band} mode", preamble(header, netlist),
-                      top_level(), fixture(band, dut), sources, ".option sparse", control, ".end", ""])
+                      top_level(), fixture(band), sources, ".option sparse", control, ".end", ""])
 
 
 def transfer_deck(band, header, netlist):
     """Node voltages per volt of source EMF at the band centre, 50 ohm at both ends."""
     other = BANDS[band]["other"]
     f0 = BANDS[band]["center"]
-    dut = "xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 erraband"
     sources = "\n".join([
         "vsource source 0 dc 0 ac 1",
         "rsource source rfin 50",
@@ -204,15 +209,13 @@ def transfer_deck(band, header, netlist):
                           f"ac lin 2 {f0:g} {f0 + 1e6:g}", lets, f"wrdata transfer_{band}.txt {columns}",
                           ".endc"])
     return "\n".join([f"* model transfer, {band} mode", preamble(header, netlist), top_level(),
-                      fixture(band, dut), sources, ".option sparse", control, ".end", ""])
+                      fixture(band), sources, ".option sparse", control, ".end", ""])
 
 
 def noise_front_deck(band, header, netlist):
     """Input-referred noise of the front stage into a short at the primary."""
     other = BANDS[band]["other"]
     f0 = BANDS[band]["center"]
-    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 "
-           f"pri_front pri_back sec_back cold erraband_cut")
     sources = "\n".join([
         "vsource source 0 dc 0 ac 1",
         "rsource source rfin 50 noisy=0",
@@ -229,30 +232,31 @@ def noise_front_deck(band, header, netlist):
                           f"noise v(sense) vsource lin 2 {f0:g} {f0 + 1e6:g}",
                           "setplot noise1", f"wrdata noise_front_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model front-stage noise, {band} mode", preamble(header, netlist),
-                      cut_top_level(band), fixture(band, dut), sources, ".option sparse", control,
+                      cut_top_level(band), fixture(band, cut=True), sources, ".option sparse", control,
                       ".end", ""])
 
 
-def noise_back_deck(band, header, netlist, source_impedance):
-    """Input-referred noise of the coils and cascode, fed from the front stage's impedance."""
+def noise_back_deck(band, header, netlist, front_admittance):
+    """Input noise current of the coils and cascode at the primary, fed as the front stage feeds it.
+
+    A unit current source drives the primary beside the front stage's output
+    admittance, drawn from noiseless parts. Its conductance is a VCCS because
+    it can be slightly negative at the band centre.
+    """
     other = BANDS[band]["other"]
     f0 = BANDS[band]["center"]
     w = 2 * 3.141592653589793 * f0
-    resistance, reactance = source_impedance.real, source_impedance.imag
-    if resistance <= 0:
-        raise DeckError(f"front-stage output resistance {resistance:g} ohm is not positive")
-    if reactance >= 0:
-        reactive = f"lsource tap feed {reactance / w:.6e}"
+    conductance, susceptance = front_admittance.real, front_admittance.imag
+    if susceptance >= 0:
+        reactive = f"cfront_out feed 0 {susceptance / w:.6e}"
     else:
-        reactive = f"csource tap feed {-1 / (w * reactance):.6e}"
-    dut = (f"xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc 0 "
-           f"pri_front pri_back sec_back cold erraband_cut")
+        reactive = f"lfront_out feed 0 {-1 / (w * susceptance):.6e}"
     sources = "\n".join([
         "vin     rfin 0 dc 0",
         "cfront  pri_front port_front 1",
         "vfront  port_front 0 dc 0",
-        "vsource source 0 dc 0 ac 1",
-        f"rsource source tap {resistance:.6e} noisy=0",
+        "isource 0 feed dc 0 ac 1",
+        f"gfront_out feed 0 feed 0 {conductance:.6e}",
         reactive,
         "cfeed   feed pri_back 1",
         "rfeed   feed 0 1e9 noisy=0",
@@ -263,8 +267,8 @@ def noise_back_deck(band, header, netlist, source_impedance):
                                       f"vjoin_back pri_back pri_{band} dc 0")
     top = top.replace("lcut_sec   sec_back  sec_feed 1", "vjoin_sec  sec_back  sec_feed dc 0")
     control = "\n".join([".control", "set wr_singlescale",
-                          f"noise v(rfout_{band}) vsource lin 2 {f0:g} {f0 + 1e6:g}",
+                          f"noise v(rfout_{band}) isource lin 2 {f0:g} {f0 + 1e6:g}",
                           "setplot noise1", f"wrdata noise_back_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model cascode-stage noise, {band} mode", preamble(header, netlist), top,
-                      fixture(band, dut), sources,
+                      fixture(band, cut=True), sources,
                       ".option sparse", control, ".end", ""])

@@ -45,9 +45,14 @@ def nf_db(inoise, source_ohm=50.0):
     return 10 * np.log10(1 + np.asarray(inoise) ** 2 / source)
 
 
-def nf_at(path, frequency, source_ohm=50.0):
+def density_at(path, frequency):
+    """Input-referred density at one frequency, V or A per sqrt(Hz) as the run's source."""
     f, inoise = read_inoise(path)
     hits = np.flatnonzero(np.isclose(f, frequency, rtol=1e-6))
     if hits.size == 0:
         raise ReaderError(f"{path}: no noise point at {frequency / 1e9:g} GHz")
-    return float(nf_db(inoise[hits[0]], source_ohm))
+    return float(inoise[hits[0]])
+
+
+def nf_at(path, frequency, source_ohm=50.0):
+    return float(nf_db(density_at(path, frequency), source_ohm))

@@ -2,6 +2,7 @@
 # plot.py  S21, S11 and NF of one band to a PNG
 # =============================================================================
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -24,7 +25,7 @@ def plot(touchstone, noise_file, title, out):
     top.set_xlim(10, 60)
     top.grid(True)
     top.legend()
-    top.set_title(title)
+    top.set_title("\n".join(textwrap.wrap(title, 64)), fontsize=9)
 
     bottom.plot(f_noise / 1e9, noise.nf_db(inoise))
     bottom.set_ylabel("NF (dB)")

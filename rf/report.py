@@ -11,7 +11,7 @@ BANDS = {
     "lb": {"own": 28e9, "other": 39e9, "edges": (24.25e9, 29.5e9)},
     "hb": {"own": 39e9, "other": 28e9, "edges": (37e9, 43.5e9)},
 }
-STABILITY_RANGE = (1e9, 80e9)
+SWEEP_RANGE = (1e9, 80e9)
 
 
 def figures(band, folder):
@@ -21,8 +21,10 @@ def figures(band, folder):
         "gain_db": sparams.gain_db(network, plan["own"]),
         "nf_db": noise.nf_at(folder / f"noise_{band}.txt", plan["own"]),
         "s11_max_db": sparams.s11_max_db(network, *plan["edges"]),
+        "s22_max_db": sparams.s22_max_db(network, *plan["edges"]),
         "rejection_db": sparams.rejection_db(network, plan["own"], plan["other"]),
-        "mu_min": sparams.mu_min(network, *STABILITY_RANGE),
+        "mu_min": sparams.mu_min(network, *SWEEP_RANGE),
+        "gain_peak_ghz": sparams.gain_peak_ghz(network, *SWEEP_RANGE),
     }
 
 

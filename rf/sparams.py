@@ -86,10 +86,25 @@ def rejection_db(network, f_own, f_other):
     return gain_db(network, f_own) - gain_db(network, f_other)
 
 
-def s11_max_db(network, f_low, f_high):
-    edges = [_at(network, f, 0, 0) for f in (f_low, f_high)]
-    inside = network.s[_band(network, f_low, f_high), 0, 0]
+def _max_db(network, i, j, f_low, f_high):
+    edges = [_at(network, f, i, j) for f in (f_low, f_high)]
+    inside = network.s[_band(network, f_low, f_high), i, j]
     return float(np.max(db(np.concatenate([inside, edges]))))
+
+
+def s11_max_db(network, f_low, f_high):
+    return _max_db(network, 0, 0, f_low, f_high)
+
+
+def s22_max_db(network, f_low, f_high):
+    return _max_db(network, 1, 1, f_low, f_high)
+
+
+def gain_peak_ghz(network, f_low, f_high):
+    """Sweep point of the highest |S21| within [f_low, f_high], in GHz."""
+    inside = _band(network, f_low, f_high)
+    peak = inside[np.argmax(np.abs(network.s[inside, 1, 0]))]
+    return float(network.f[peak] / 1e9)
 
 
 def mu(network):

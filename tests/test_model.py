@@ -1,11 +1,17 @@
 # =============================================================================
 # test_model.py  Tests of the network, cascade and block-result model
 # =============================================================================
+import os
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
-from model import blocks, cascade, network
+from model import blocks, cascade, decks, network
 from model.blocks import ModelError
+from rf import noise
+from rf.sparams import ReaderError
 
 # symmetric pairs: L (H), k, C (F), Cp (F)
 PAIRS = [
@@ -199,6 +205,90 @@ def test_friis_single_stage():
     assert cascade.friis_noise_factor([(1.5, 100.0)]) == 1.5
 
 
+# transconductor: matched input, gm = 0.1 S, so 0.05 A per volt of EMF into a short
+TRANSCONDUCTOR = np.array([[[1 / 50, 0.0], [0.1, 2e-3]]])
+
+
+def test_series_resistor_seen_from_both_ends():
+    y = np.array([[[1 / 150, -1 / 150], [-1 / 150, 1 / 150]]])
+    assert cascade.port_output_admittance(y)[0] == pytest.approx(1 / 200)
+    assert cascade.short_circuit_transfer(y)[0] == pytest.approx(1 / 200)
+
+
+def test_transconductor_inverts():
+    assert cascade.short_circuit_transfer(TRANSCONDUCTOR)[0] == pytest.approx(-0.05)
+    assert cascade.port_output_admittance(TRANSCONDUCTOR)[0] == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("output", [2e-3, -2e-3])
+def test_junction_noise_against_friis(output):
+    # an 80 ohm shunt at the junction adds 1 / (80 * 0.05^2 * 50) = 0.1, with
+    # G1 = |H|^2 Z0 / G and F2 = 1 + (1/80) / G taken as exchangeable for G < 0
+    transfer, shunt = 0.05, 80.0
+    current = np.sqrt(4 * cascade.BOLTZMANN * cascade.T0 / shunt)
+    found = cascade.junction_noise_factor(2.0, current, transfer)
+    assert found == pytest.approx(2.1, rel=1e-9)
+    gain = transfer ** 2 * 50 / output
+    assert cascade.friis_noise_factor([(2.0, gain), (1 + 1 / (shunt * output), 1.0)]) \
+        == pytest.approx(found, rel=1e-9)
+
+
+# ---- split cascade through ngspice ------------------------------------------
+# A matched transconductor (F1 = 2, H = 0.05 A/V) drives a junction of
+# negative output conductance, where an 80 ohm shunt adds 0.1: F = 2.1.
+CASCADE = """* {title}
+.option temp=16.85
+vsource source 0 dc 0 ac 1
+rsource source in 50 noisy=0
+rin     in 0 50
+gfront  junction 0 in 0 {gm}
+{junction}
+gback   out 0 junction 0 0.05
+rload   out 0 50 noisy=0
+.control
+set wr_singlescale
+noise v({output}) {reference} lin 2 28e9 28.001e9
+setplot noise1
+wrdata {title}.txt inoise_spectrum
+.endc
+.end
+"""
+BACK = "gout junction 0 junction 0 -2e-3\ncout junction 0 50f\nrshunt junction 0 80"
+
+
+def noise_run(folder, title, **fields):
+    (folder / f"{title}.cir").write_text(CASCADE.format(title=title, **fields))
+    run = subprocess.run(["ngspice", "-b", f"{title}.cir"], cwd=folder, capture_output=True,
+                         text=True, timeout=120, env={**os.environ, "HOME": str(folder)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    return noise.density_at(folder / f"{title}.txt", 28e9)
+
+
+def test_split_cascade_matches_whole(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    whole = noise_run(tmp_path, "whole", gm=0.1, junction=BACK, output="out",
+                      reference="vsource")
+    front = noise_run(tmp_path, "front", gm=0.1, junction="rsense junction 0 1e-3 noisy=0",
+                      output="junction", reference="vsource")
+    back = noise_run(tmp_path, "back", gm=0.0, junction=BACK + "\nisource 0 junction dc 0 ac 1",
+                     output="out", reference="isource")
+    assert noise.nf_db(front) == pytest.approx(10 * np.log10(2), abs=1e-3)
+    assert back == pytest.approx(np.sqrt(4 * cascade.BOLTZMANN * cascade.T0 / 80), rel=1e-3)
+    split = cascade.junction_noise_factor(cascade.db_to_ratio(noise.nf_db(front)), back, 0.05)
+    assert cascade.ratio_to_db(split) == pytest.approx(noise.nf_db(whole), abs=1e-3)
+    assert noise.nf_db(whole) == pytest.approx(10 * np.log10(2.1), abs=1e-3)
+
+
+def test_noise_point_missing_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" 2.800000e+10  1.5e-09\n")
+    assert noise.density_at(path, 28e9) == 1.5e-09
+    with pytest.raises(ReaderError, match="no noise point at 39 GHz"):
+        noise.density_at(path, 39e9)
+
+
 # ---- third-order intercept --------------------------------------------------
 @pytest.mark.parametrize("stages, iip3_dbm", [
     # 1/IIP3 = 1/0.1 + 10/1 per mW
@@ -310,3 +400,23 @@ def test_missing_and_complex_columns_fail(tmp_path):
     path.write_text(" frequency out out\n 1e9 0.1 0.2\n 2e9 0.1 0.2\n")
     with pytest.raises(ModelError, match="appears 2 times"):
         blocks.read_columns(path, ["out"])
+
+
+# ---- model decks ------------------------------------------------------------
+def test_cut_dut_follows_the_harness():
+    whole = decks.fixture("lb").splitlines()[-1].split()
+    cut = decks.fixture("hb", cut=True).splitlines()[-1].split()
+    header = next(line.split() for line in decks.cut_top_level("hb").splitlines()
+                  if line.startswith(".subckt erraband_cut"))
+    assert whole[0] == "xdut" and whole[-1] == "erraband"
+    assert cut[:len(whole) - 1] == whole[:-1]
+    assert cut[-1] == "erraband_cut" and len(cut) == len(header)
+
+
+def test_harness_without_dut_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "harness.inc").write_text(
+        ".subckt erraband_fixture rfin supply\nr1 rfin supply 50\n.ends erraband_fixture\n")
+    monkeypatch.setattr(decks, "ROOT", tmp_path)
+    with pytest.raises(decks.DeckError, match="one xdut line"):
+        decks.fixture("lb")

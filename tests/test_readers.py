@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from rf import noise, sparams
+from rf import noise, report, source, sparams
 from rf.sparams import ReaderError
 
 CASES = Path(__file__).parent / "cases"
@@ -102,3 +102,64 @@ def test_highest_s11_found(name):
 def test_lowest_mu_found(name):
     network = sparams.read_touchstone(CASES / name)
     assert sparams.mu_min(network, 1e9, 80e9) == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["s22_worst_first.s2p", "s22_worst_last.s2p"])
+def test_highest_s22_found(name):
+    network = sparams.read_touchstone(CASES / name)
+    assert sparams.s22_max_db(network, 24.25e9, 29.5e9) == pytest.approx(-7.0, abs=1e-3)
+    assert sparams.s11_max_db(network, 24.25e9, 29.5e9) == pytest.approx(-20.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, peak", [
+    ("gain_peak_first.s2p", 1.0),
+    ("gain_peak_last.s2p", 80.0),
+    ("gain_peak_48ghz.s2p", 48.0),
+])
+def test_gain_peak_found(name, peak):
+    network = sparams.read_touchstone(CASES / name)
+    assert sparams.gain_peak_ghz(network, 1e9, 80e9) == peak
+
+
+# ---- sp bench figures -------------------------------------------------------------
+@pytest.mark.parametrize("band, s22, rejection", [("lb", -7.0, 12.0), ("hb", -3.0, -12.0)])
+def test_report_figures(tmp_path, band, s22, rejection):
+    shutil.copy(CASES / "sp_wide.s2p", tmp_path / f"sp_{band}.s2p")
+    shutil.copy(CASES / "noise_wide.txt", tmp_path / f"noise_{band}.txt")
+    values = report.figures(band, tmp_path)
+    assert values["s22_max_db"] == pytest.approx(s22, abs=1e-3)
+    assert values["gain_peak_ghz"] == 48.0
+    assert values["rejection_db"] == pytest.approx(rejection, abs=1e-3)
+
+
+def test_report_without_touchstone_fails(tmp_path):
+    shutil.copy(CASES / "noise_wide.txt", tmp_path / "noise_lb.txt")
+    with pytest.raises(ReaderError, match="no such"):
+        report.figures("lb", tmp_path)
+
+
+# ---- netlist source of a configuration ---------------------------------------------
+def write_config(folder, cells):
+    (folder / "signoff").mkdir(exist_ok=True)
+    (folder / "signoff" / "top.toml").write_text(
+        'include = "signoff/more.toml"\n[library]\ncells = ["front", "back", "bias"]\n')
+    (folder / "signoff" / "more.toml").write_text(
+        "".join(f'[[cell]]\nname = "{cell}"\nlayout = "build/gds/{cell}.gds"\n' for cell in cells))
+
+
+def test_sources_follow_the_configuration(tmp_path):
+    write_config(tmp_path, ["bias", "front"])
+    found = source.cell_sources("signoff/top.toml", tmp_path)
+    assert found == {"front": "extracted", "back": "schematic", "bias": "extracted"}
+    assert source.describe(found) == "extracted (front, bias), schematic (back)"
+
+
+@pytest.mark.parametrize("cells, message", [
+    (["front", "output"], "output is not in"),
+    (None, "no such configuration"),
+])
+def test_broken_configuration_fails(tmp_path, cells, message):
+    if cells is not None:
+        write_config(tmp_path, cells)
+    with pytest.raises(source.ConfigError, match=message):
+        source.cell_sources("signoff/top.toml", tmp_path)

@@ -53,6 +53,30 @@ for name, worst in (("mu_worst_first.s2p", 0), ("mu_worst_last.s2p", -1)):
     s12[worst] = 0.25
     write_s2p(name, f, constant(f, 0), constant(f, 5.0), s12, constant(f, 0))
 
+# ---- highest S22 at the first and at the last band point, S11 kept apart ----
+for name, worst in (("s22_worst_first.s2p", 0), ("s22_worst_last.s2p", -1)):
+    s22 = constant(band, 10 ** (-15 / 20))
+    s22[worst] = 10 ** (-7 / 20)
+    write_s2p(name, band, constant(band, 0.1), constant(band, 3.0), constant(band, 0.01), s22)
+
+# ---- gain peak at the first and at the last point, and beyond 1 to 80 GHz ----
+f = np.array([1e9, 20e9, 40e9, 48e9, 60e9, 80e9])
+for name, peak in (("gain_peak_first.s2p", 0), ("gain_peak_last.s2p", -1)):
+    s21 = 10 ** (np.array([14, 12, 10, 8, 6, 4]) / 20)
+    s21[peak] = 10 ** (21 / 20)
+    write_s2p(name, f, constant(f, 0.1), s21, constant(f, 0.01), constant(f, 0.1))
+f = np.array([0.5e9, 1e9, 28e9, 48e9, 80e9, 90e9])
+s21 = 10 ** (np.array([30, 10, 18, 21, 8, 30]) / 20)
+write_s2p("gain_peak_48ghz.s2p", f, constant(f, 0.1), s21, constant(f, 0.01), constant(f, 0.1))
+
+# ---- 1 to 80 GHz sweep for the sp bench figures of either band ----
+f = np.arange(1e9, 80.5e9, 0.5e9)
+gain_db = np.interp(f, [1e9, 28e9, 39e9, 48e9, 80e9], [-10, 20, 8, 24, -20])
+s22_db = np.interp(f, [1e9, 26e9, 30e9, 40e9, 80e9], [-20, -7, -20, -3, -20])
+write_s2p("sp_wide.s2p", f, constant(f, 0.1), 10 ** (gain_db / 20), constant(f, 0.01),
+          10 ** (s22_db / 20))
+(HERE / "noise_wide.txt").write_text(" 2.800000e+10  1.000000e-09\n 3.900000e+10  1.000000e-09\n")
+
 # ---- transient data with a broken line ----
 (HERE / "tran_garbled.txt").write_text(
     " time v(out)\n 0.0 0.0\n 1.0e-12 1.0e-3\n 2.0e-12 x\n 3.0e-12 2.0e-3\n")
