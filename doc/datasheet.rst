@@ -348,7 +348,11 @@ coil resistance and the secondary's bypassed cold end. The model then
 cascades gain node by node, noise by Friis and third-order intercepts, and
 places each network's lossless poles and zero. ``make model BAND=lb
 CORNER=slow`` prints one band and corner and plots the model over the
-transistors. The figures below are from the CI run of commit 1bb6cb9.
+transistors. The gain, pole, notch and IIP3 rows below are from the CI run of
+commit 1bb6cb9. The NF rows are from the noise cascade of commit b348642,
+run as ``signoff sim signoff/erraband.toml model --corner CORNER`` once at
+each corner on 2026-12-22 (extracted core). Its gain and IIP3 figures equal
+those of the CI run to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -390,15 +394,20 @@ transistors. The figures below are from the CI run of commit 1bb6cb9.
      - -8.4 / -8.1
      - -10.3 / -8.8
    * - NF LB, model / transistors (dB)
-     - 3.41 / 2.81
-     - 5.22 / 3.86
-     - 3.39 / 2.62
-     - 2.20 / 1.96
+     - 2.81 / 2.81
+     - 3.86 / 3.86
+     - 2.62 / 2.62
+     - 1.96 / 1.96
    * - NF HB, model / transistors (dB)
-     - 3.94 / 3.05
-     - 5.76 / 4.49
-     - 3.63 / 2.96
-     - 2.58 / 1.97
+     - 3.05 / 3.05
+     - 4.49 / 4.49
+     - 2.96 / 2.96
+     - 1.97 / 1.97
+   * - NF error LB / HB (dB)
+     - 0.0001 / 0.0010
+     - 0.0010 / 0.0035
+     - 0.0002 / 0.0004
+     - 0.0004 / 0.0005
 
 The HB network's Cp (26 fF) exceeds the capacitance at its secondary
 (19 fF), so its odd pole lies below its even pole. The poles are lossless
@@ -414,9 +423,28 @@ The IIP3 comes from DC sweeps of each stage's collector current against its
 input voltage, fitted by a cubic around the bias and closed around the
 emitter coil's reactance at the band centre, and referred to the source by
 the transistors' node voltages per volt of EMF. The output's voltage swing,
-which sets the transient P1dB, is not in it. The Friis noise figure reads
-0.2 to 1.4 dB above the transistors' NF, because the primary's own loading
-is counted in both stages (section 10).
+which sets the transient P1dB, is not in it.
+
+The noise cascade is split at the split device's collector, so every element
+belongs to exactly one of its two stages. The front stage (ladder, Q1 and the
+split pair) has its NF taken into a short at that node. The second stage (the
+coils, Rpri, Cpri, Cp and the cascode) is driven there by a test current
+beside the front stage's output admittance, and its own noise is read as an
+input current i2. With H the front stage's short-circuit current per volt of
+source EMF and T0 = 290 K, the model's noise factor is
+
+::
+
+    F = F1 + i2^2 / (4 k T0 Z0 |H|^2)
+
+which is the Friis sum with the front stage's exchangeable gain. It holds
+although the front stage's output conductance is close to zero and can be
+slightly negative at the band centre, where an available gain is not
+defined. The earlier cascade put the primary's loading in both stages and
+read 0.2 to 1.4 dB high (CI run of commit 1bb6cb9). Both stages take their noise from .noise runs of
+the transistors, so the NF error checks the split and the cascade rather than
+a noise model of the devices. The model prints it as nf_error_lb_db and
+nf_error_hb_db beside the gain errors.
 
 8. Drawn cells
 ==============
@@ -495,9 +523,7 @@ typical.
   with the drawn core. The output stage compresses at a fixed swing, so more
   P1dB needs less gain or more current in the cascode. The model's IIP3 misses
   -10 dBm in the low band at fast (-10.3 dBm).
-- The model's IIP3 is quasi-static and leaves out the output swing. Its NF
-  counts the primary's loading (Rpri, Cpri) in both Friis stages and reads
-  high by up to 1.4 dB at slow.
+- The model's IIP3 is quasi-static and leaves out the output swing.
 - The cascode cells and the coils are not drawn. The coils are lumped with a
   fixed series resistance, so their DC resistance in the model is the RF one.
   The Q4 replicas carry six times that resistance to match.
@@ -543,3 +569,55 @@ by these runs and gate nothing.
        caught by LVS
    * - signoff/bias_mirror.toml
      - SIGNOFF PASS: DRC, LVS, pex, own row, lock
+
+12. Changes from the published design
+=====================================
+
+Erraband follows the circuit of "A Reconfigurable LNA With Compact
+Magnetic-Capacitive Coupling Transformer Networks for 5G 28-/39-GHz
+Applications", Section II, a 65 nm CMOS amplifier with a common-source input
+stage, a switched common-gate pair and a cascode stage for each band. The
+table below gives each change from that design with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Reason
+   * - Every MOS gain device is an npn13G2, so the common-gate pair becomes
+       a common-base pair (Q2, Q3).
+     - The IP is built on SG13G2, whose HBTs reach an fT of about 300 GHz.
+   * - vcc is 1.5 V in place of 1.2 V.
+     - A stack of two HBTs needs about 1.35 V at the cold corner, and each
+       device stays well below BVCEO while it is on.
+   * - The input transformer ladder is replaced by a two-section LC ladder
+       whose second shunt element is a coil (Lsh) that also carries Q1's
+       bias.
+     - The specification asks for a plain two-section ladder, the coils are
+       lumped, and Lsh resonates the Miller and wiring capacitance at Q1's
+       base.
+   * - The sign of the coupling is chosen to give a transmission zero.
+     - The specification places a zero out of band, and the zero needs the
+       magnetic bridge of the coupled coils to resonate with Cp.
+   * - Each network places its even pole in its own band and its zero in the
+       other band.
+     - With Q = 10 coils the zero is only a notch, and the odd pole is
+       damped.
+   * - The off path is turned off at the base of its split device and at its
+       Q4 replica, while its Q5 stays biased.
+     - An HBT with an open collector and a biased base saturates and draws
+       base current, and a cascode base pulled low leaves its emitter node
+       floating.
+   * - The bias comes from plain diode-connected HBT replicas with scaled
+       base resistors.
+     - A beta helper would lift the iref pin above vcc.
+   * - The coils are lumped models with Q = 10 and sit outside the drawn
+       core.
+     - This IP does not lay out its coils.
+   * - Each stage returns to a ground pin of its own (vss_in for the input
+       stage and split pair, vss_lb and vss_hb for the cascodes, vss for the
+       bias, band control and substrate), and each RF port is referred to
+       the pin of the stage it faces.
+     - With one shared return, 10 pH of ground inductance is already enough
+       to make the amplifier potentially unstable at the fast corner.
