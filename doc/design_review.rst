@@ -213,3 +213,135 @@ damped, with the bench's 0.5 nH supply line in place.
      - High
      - The repair of R11 and R19.
      - rows gain_lb and mu_lb at every corner
+
+4. Findings on the drawn core
+=============================
+
+The IP with four cells drawn and extracted was run again from a clean clone,
+and its netlists, plots and layouts were read against the specification. R22
+came from a run that no bench then made, with the IP's grounds joined through
+one inductor to the reference. The figures in the fix column are from the CI
+run of commit 73c221f (``bash .ci/run`` on a clean clone, extracted core)
+unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Every figure was taken with an ideal ground. The ground pin was named
+       gnd, which ngspice joins to node 0 in every subcircuit. With the pin
+       renamed and 10 pH to the reference, mu fell to 0.85 (HB, fast) and
+       the HB S11 rose to -5.0 dB.
+     - High
+     - Ground pins vss_in, vss_lb, vss_hb and vss, each RF port referred to
+       its stage's pin, vcc split into vcc_in, vcc_lb and vcc_hb behind rppd
+       feeds, and the die's ground network in every bench, the model's decks
+       and the cells' own benches. Every row is met at every corner, with
+       mu at least 1.0001 and S12 up to -21 dB at 80 GHz.
+     - every row of signoff/erraband.toml at every corner; fault
+       emitter_return_lb
+   * - R23
+     - No document recorded the changes from the published 65 nm design.
+     - Medium
+     - Datasheet section 12 lists each change with its reason, the ground
+       pins and the split supply included.
+     - datasheet
+   * - R24
+     - The model's Friis NF read 0.2 to 1.4 dB above the transistors,
+       because the primary's loading was counted in both stages.
+     - Medium
+     - The cascade splits at the split device's collector, and each element
+       belongs to one stage. The NF error is at most 0.011 dB and is printed
+       as nf_error_lb_db and nf_error_hb_db.
+     - model bench at every corner
+   * - R25
+     - The LB S11 spread from -11.9 to -7.1 dB over 10 mismatch samples at
+       fast, with no row in mismatch and no traced cause.
+     - Medium
+     - Traced to Q1's own area draw, one kit factor for the single Nx = 8
+       instance (datasheet section 10). Rows s11_lb_mismatch and
+       s11_hb_mismatch hold S11 in 10 samples at typ and fast. The worst
+       sample reads -7.69 dB (LB, fast).
+     - rows s11_lb_mismatch, s11_hb_mismatch
+   * - R26
+     - ``make typ`` titled its plot "schematic" while the run simulated the
+       drawn cells extracted.
+     - Low
+     - The title is read from the configuration and names the extracted and
+       the schematic cells.
+     - ``make typ``
+   * - R27
+     - Nothing printed the output match or where the gain peaks.
+     - Low
+     - The sp benches print s22_max_db and gain_peak_ghz. The LB S22 reaches
+       -5.3 dB at slow, and the HB gain peaks at 48.3 GHz at fast. The
+       datasheet gives both at every corner.
+     - sp_lb, sp_hb post scripts and their tests
+
+5. Findings on the changed plan
+===============================
+
+The plan was then changed for stage ground returns, gain steps and control
+logic, and read once more by calculation against the specification, the
+netlists and the kit's models. R28 is repaired here. R29 to R32 belong to the
+gain steps and the decoder, which are not built yet, so their covering runs
+do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - One vcc net decoupled to two ground pins puts the decoupling in series
+       with two bumps, a resonance near 31 GHz that raises vcc's impedance
+       in band.
+     - Medium
+     - Each coil's vcc end is decoupled to its own stage's pin. With one vcc
+       net the HB rejection at fast fell from 13.2 dB with ideal returns to
+       10.7 dB with the die's ground (schematic), so vcc is split behind
+       2 Ohm feeds, which brought it back to 13.5 dB. The feeds cost 9 mV of the LB
+       Q4's VCE at slow_cold (0.346 V).
+     - rows mu, s11 and rejection at fast; function bench vce_min_v at
+       slow_cold
+   * - R29
+     - The conducting steering units share one emitter node, so 1 mV
+       between on bases moves state 8 by 0.26 dB at -40 C, and base current
+       per unit changes about fivefold over corners.
+     - Medium
+     - Identical base networks from one on-level rail, each line's switch
+       sized to its group's area, the largest on-base difference printed.
+     - steps benches, state error rows at slow_cold (not built yet)
+   * - R30
+     - Off units with their bases at vss lose about 15% of their junction
+       capacitance, about 3.5 degrees of HB phase, and dumped current in a
+       shared supply adds up to 0.4 dB and 2.5 degrees.
+     - Medium
+     - Off level about 0.3 V below the on level, dumped current returned
+       through its own stage's rail (vcc_lb or vcc_hb).
+     - phase spread rows (not built yet)
+   * - R31
+     - Steering adds partition noise 2qI·f(1-f) at the output side, about
+       1 dB of NF at state 8 and slow.
+     - Medium
+     - Partition noise in the model and the budget, NF printed in every
+       state with the specification's limits as rows.
+     - steps benches, NF rows in every state (not built yet)
+   * - R32
+     - A second logic supply taken from a corner parameter the locked
+       corners do not hold, never sequenced against vcc.
+     - Medium
+     - No second supply: the decoder runs from vcc on the kit's standard
+       cells, characterised from 1.35 to 1.65 V.
+     - function bench power-up with the decoder as transistors (not built
+       yet)

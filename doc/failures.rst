@@ -107,5 +107,65 @@ The common-base device's output alone shows a small negative resistance at
 the band centre, so its available gain and the cascode stage's noise factor
 from that source were undefined (the first run gave nan). The first stage is
 now taken with the primary's own loading (Rpri, Cpri) at its output. That
-loading is then also in the cascode stage's run, so the model's NF reads 0.2
-to 1.4 dB high, which the datasheet states.
+loading is then also in the cascode stage's run, so the model's NF read 0.2
+to 1.4 dB high. The cascade now splits at the split device's collector, with
+the primary's loading in the second stage only (datasheet, section 7).
+
+12. Figures taken with an ideal ground
+======================================
+
+Every figure up to this point was taken with an ideal ground. The IP's one
+ground pin was named gnd, which ngspice joins to node 0 inside every
+subcircuit, so no bench could put an impedance in that return. The pin is now
+split into vss_in, vss_lb, vss_hb and vss, and the fixture joins each pin to
+a die node through 10 pH and 0.05 Ohm and the die node to the reference
+through 10 pH. With the stage pins and one vcc net, sp_lb and sp_hb at fast
+(schematic) met every row, and S12 stayed below -70 dB. Against the same
+circuit with the bumps shorted, the HB gain fell by 1.1 dB and the HB
+rejection by 2.5 dB (13.2 to 10.7 dB).
+
+13. Supply coupling the domains
+===============================
+
+The HB loss of section 12 came through vcc. Lp's decoupling (Cdp of both
+bands) returns to vss_in and Lo's to the cascode's own pin, so one vcc net
+put the three domains in parallel behind their bumps. A trial with vcc split
+into vcc_in, vcc_lb and vcc_hb behind 2 Ohm feeds brought the HB rejection at
+fast back to 13.5 dB and the gain to 18.9 dB (schematic). The split is kept,
+with rppd feeds in each cascode cell: 4 Ohm to vcc_in (two in parallel) and
+2 Ohm to the cascode's own rail. The feeds cost 9 mV of Q4's VCE at
+slow_cold (0.355 to 0.346 V in the function bench).
+
+14. Cell bench referred to the wrong ground
+===========================================
+
+With the die's ground in lna_split's own bench, its row read -27.1 dB of
+off-path output against a limit of -35 dB. The bench held vcc to node 0, so
+the on device's signal current returned through 20 pH of bumps under the off
+device's base bypass. In the circuit Cdp holds the primaries' supply to
+vss_in, so the bench now refers vcc and the band pins to vss_in. The row then
+read -49.0 dB at worst (typ) in the CI run of commit 73c221f.
+
+15. Model ports referred to the bench's reference
+=================================================
+
+With the die's ground in the model's decks and every block port referred to
+node 0, the LB gain error rose to 3.0 dB at typ (HB 0.08 dB). The coil
+equations take each winding's cold end as its own reference, while the ports
+measured the primary against node 0, 20 pH away from vss_in where its tank
+returns. The ports are now referred to their domains: the input and primary
+to vss_in, the secondary, its cold end and the output to the band's pin. The
+gain error fell to 0.27 dB at worst. The front stage's noise was then read
+at its sense node against node 0 and the NF error rose to 5.5 dB, until the
+noise output was taken against vss_in as well.
+
+16. Ground fault escaping the stability row
+===========================================
+
+Q1's emitter coil returned to vss_lb put mu_lb at 0.48 (fast) with one vcc
+net, but once vcc was split the same slip left mu above 1 at every corner
+and moved the LB S11 at fast to -6.0 dB, just inside its limit. The fault is
+now judged by the LB S11 row over 10 mismatch samples at fast, where four
+samples cross -6 dB. Four other slips (Q1's emitter to vss_hb or vss, the
+LB cascode's two ground pins swapped, Q4's emitter coil to vss_in) were
+tried and no row caught them.

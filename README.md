@@ -19,42 +19,54 @@ band_lb, band_hb --[band_switch]--> en_lb, en_hb, replica sources on and off
 iref --[bias_mirror]--> vb1, vb4_lb, vb4_hb
 ```
 
+Each stage returns its current to a ground pin of its own: vss_in for the
+input stage and split pair, vss_lb and vss_hb for the cascodes, and vss for
+the bias, band switch and substrate. Each RF port is referred to the pin of
+the stage it faces. vcc is split behind its pin into vcc_in, vcc_lb and
+vcc_hb through rppd feeds, each rail decoupled to its own stage's pin. Every
+bench models the die's ground: each pin reaches a die node through 10 pH and
+0.05 Ω, and the die node reaches the reference through 10 pH.
+
 ## Results
 
 The table below summarises doc/datasheet.rst. Each figure is the worst over
-the corners typ, slow, slow_cold and fast, from the CI run of commit 1bb6cb9
-on 2026-12-22 (`signoff run signoff/erraband.toml` in `make check`). "Extracted
-core" means the four drawn cells simulated from their extracted layouts, with
-the cascodes and coils from the schematic. "Model" is the command bench
+the corners typ, slow, slow_cold and fast, from `bash .ci/run` on a clean
+clone of commit 73c221f on 2026-12-22 (`signoff run signoff/erraband.toml`
+in `make check`), with the die's ground network in every bench. "Extracted
+core" means the four drawn cells simulated from their extracted layouts,
+with the cascodes and coils from the schematic. "Model" is the command bench
 `model` in the same run.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Gain at 28 GHz, low band | at least 12 dB | 18.6 dB | slow | extracted core |
-| Gain at 39 GHz, high band | at least 10 dB | 15.5 dB | slow | extracted core |
-| NF at 28 GHz, low band | at most 5.5 dB | 3.86 dB | slow | extracted core |
-| NF at 39 GHz, high band | at most 6 dB | 4.49 dB | slow | extracted core |
-| Highest S11, 24.25 to 29.5 GHz | at most -6 dB | -9.16 dB | fast | extracted core |
-| Highest S11, 37 to 43.5 GHz | at most -6 dB | -10.3 dB | slow | extracted core |
-| Rejection, low-band path | at least 6 dB | 10.7 dB | fast | extracted core |
-| Rejection, high-band path | at least 6 dB | 11.3 dB | slow | extracted core |
-| Lowest mu, 1 to 80 GHz, both modes | above 1 | 1.0001 | typ | extracted core |
+| Gain at 28 GHz, low band | at least 12 dB | 18.5 dB | slow | extracted core |
+| Gain at 39 GHz, high band | at least 10 dB | 15.0 dB | slow | extracted core |
+| NF at 28 GHz, low band | at most 5.5 dB | 3.87 dB | slow | extracted core |
+| NF at 39 GHz, high band | at most 6 dB | 4.56 dB | slow | extracted core |
+| Highest S11, 24.25 to 29.5 GHz | at most -6 dB | -9.94 dB | fast | extracted core |
+| Highest S11, 37 to 43.5 GHz | at most -6 dB | -11.4 dB | slow | extracted core |
+| Rejection, low-band path | at least 6 dB | 11.4 dB | fast | extracted core |
+| Rejection, high-band path | at least 6 dB | 11.4 dB | slow | extracted core |
+| Lowest mu, 1 to 80 GHz, both modes | above 1 | 1.0001 | fast | extracted core |
 | Supply power at typ, either mode | at most 24 mW | 15.4 mW | typ | extracted core |
-| Transient gain margin, both modes | at least 0 dB | 5.2 dB | slow | extracted core |
-| Gain in 10 mismatch samples, LB / HB | at least 12 / 10 dB | 20.3 / 16.6 dB | typ | extracted core |
-| Model gain error, LB / HB | at most 1 dB | 0.11 / 0.09 dB | fast | model |
-| Input P1dB at 28 GHz (stretch) | at least -20 dBm | -20.9 dBm, missed | slow_cold | extracted core |
-| Input P1dB at 39 GHz (stretch) | at least -20 dBm | -20.0 dBm | slow_cold | extracted core |
-| IIP3 at 28 GHz (stretch) | at least -10 dBm | -10.3 dBm, missed | fast | model |
-| IIP3 at 39 GHz (stretch) | at least -10 dBm | -8.8 dBm | fast | model |
+| Transient gain margin, both modes | at least 0 dB | 4.75 dB | slow | extracted core |
+| Gain in 10 mismatch samples, LB / HB | at least 12 / 10 dB | 20.2 / 16.5 dB | typ | extracted core |
+| S11 in 10 mismatch samples, LB / HB (own) | at most -6 dB | -7.69 / -11.4 dB | fast / typ | extracted core |
+| Model gain error, LB / HB | at most 1 dB | 0.27 / 0.27 dB | slow_cold / fast | model |
+| Model NF error, LB / HB (figure) | | 0.007 / 0.011 dB | typ | model |
+| Input P1dB at 28 GHz (stretch) | at least -20 dBm | -21.2 dBm, missed | slow_cold | extracted core |
+| Input P1dB at 39 GHz (stretch) | at least -20 dBm | -19.7 dBm | slow_cold | extracted core |
+| IIP3 at 28 GHz (stretch) | at least -10 dBm | -9.3 dBm | fast | model |
+| IIP3 at 39 GHz (stretch) | at least -10 dBm | -9.2 dBm | fast | model |
 | Settling after power-up / band change (own) | at most 20 ns | 8.7 / 5.6 ns | slow_cold | extracted core |
 | Standby supply current (own) | at most 0.15 mA | 0.084 mA | fast | extracted core |
 | Off-device VCE in any code (own) | at most 1.6 V | 1.21 V | typ | extracted core |
-| vcc overshoot (own) | at most 50 mV | 27 mV | fast | extracted core |
+| vcc overshoot (own) | at most 50 mV | 26 mV | fast | extracted core |
+| Highest S22 in band, LB / HB (figure) | | -5.3 / -9.0 dB | slow / slow_cold | extracted core |
 
 Every binding row is met at every corner, and `signoff/pending` is empty. The
-two stretch misses gate nothing and are discussed in the datasheet's limits
-section, with the per-corner figures, the plots and the release runs.
+stretch miss gates nothing and is discussed in the datasheet's limits
+section, with the per-corner figures, the plots and the sign-off status.
 
 ## Use
 
