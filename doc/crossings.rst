@@ -53,12 +53,14 @@ repeat the specification's limits and the project's own.
 ==========
 
 The table gives the worst figure over the four crossings, from the ``make
-crossings`` run of 2026-12-22, which ended SIGNOFF PASS. The four drawn cells
-were simulated from their extracted layouts, the cascodes and coils from the
-schematic. An earlier run on the schematic alone, before Lsh went to 1.3 nH,
-also met every row (worst S11 -9.9 dB LB and -9.8 dB HB, gain 20.2 dB LB and
-16.5 dB HB, all at slow_mos_bcs). No block stopped working and no row was
-missed, so no crossing became a row of the locked configuration.
+crossings`` run of 2026-12-22 on commit 36ba68e, which ended SIGNOFF PASS.
+Every bench held the die's ground network, the stage ground pins and the
+split supply. The four drawn cells were simulated from their extracted
+layouts, the cascodes and coils from the schematic. An earlier run with an
+ideal ground, before the ground pins, also met every row (worst S11
+-11.1 dB LB and -9.8 dB HB, gain 20.6 dB LB and 16.1 dB HB, all at
+slow_mos_bcs). No block stopped working and no row was missed, so no
+crossing became a row of the locked configuration.
 
 .. list-table::
    :header-rows: 1
@@ -71,14 +73,14 @@ missed, so no crossing became a row of the locked configuration.
      - Range over the crossings
    * - gain_lb
      - at least 12 dB
-     - 20.6 dB
+     - 20.5 dB
      - slow_mos_bcs
-     - 20.6 to 21.6 dB
+     - 20.5 to 21.6 dB
    * - gain_hb
      - at least 10 dB
-     - 16.1 dB
+     - 15.6 dB
      - slow_mos_bcs
-     - 16.1 to 19.0 dB
+     - 15.6 to 18.4 dB
    * - nf_lb
      - at most 5.5 dB
      - 2.97 dB
@@ -86,39 +88,39 @@ missed, so no crossing became a row of the locked configuration.
      - 2.58 to 2.97 dB
    * - nf_hb
      - at most 6 dB
-     - 3.21 dB
+     - 3.25 dB
      - slow_mos_bcs
-     - 2.87 to 3.21 dB
+     - 2.91 to 3.25 dB
    * - s11_lb
      - at most -6 dB
-     - -11.1 dB
+     - -11.9 dB
      - slow_mos_bcs
-     - -12.8 to -11.1 dB
+     - -13.6 to -11.9 dB
    * - s11_hb
      - at most -6 dB
-     - -9.8 dB
+     - -10.9 dB
      - slow_mos_bcs
-     - -12.6 to -9.8 dB
+     - -14.0 to -10.9 dB
    * - rejection_lb
      - at least 6 dB
-     - 12.5 dB
+     - 13.0 dB
      - slow_mos_bcs
-     - 12.5 to 23.2 dB
+     - 13.0 to 23.2 dB
    * - rejection_hb
      - at least 6 dB
-     - 11.5 dB
+     - 11.7 dB
      - slow_mos_bcs
-     - 11.5 to 12.5 dB
+     - 11.7 to 12.4 dB
    * - mu_lb, mu_hb
      - above 1
      - 1.0001
      - fast_hot_low
-     - 1.0001 to 1.0003
+     - 1.0001 to 1.0004
    * - function (margin)
      - at least 0 dB
-     - 6.2 dB
+     - 5.6 dB
      - slow_mos_bcs
-     - 6.2 to 8.8 dB
+     - 5.6 to 8.3 dB
    * - startup
      - at most 20 ns
      - 8.1 ns
@@ -141,6 +143,6 @@ missed, so no crossing became a row of the locked configuration.
      - 1.17 to 1.20 V
    * - vcc_overshoot
      - at most 50 mV
-     - 26.3 mV
+     - 25.7 mV
      - slow_cold_high
-     - 22.1 to 26.3 mV
+     - 21.8 to 25.7 mV

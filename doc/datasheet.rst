@@ -650,9 +650,8 @@ current and the outputs have settled.
 - The feeds of the split supply cost 9 mV of the LB Q4's VCE, whose lowest
   value over the tone's swing is 0.346 V at slow_cold, below the 0.4 V edge of the range the kit's HBT model
   was fitted over. The slow_cold figures rest partly on extrapolation.
-- The crossings (doc/crossings.rst) were run once outside CI, before the
-  ground pins, and met every row. They were not run again with the die's
-  ground network. DRC density and antenna rules, electromigration and wire resistance of
+- The crossings (doc/crossings.rst) were run outside CI with the die's
+  ground network, on commit 36ba68e, and met every row. DRC density and antenna rules, electromigration and wire resistance of
   the drawn cells (band_switch excepted) were not checked.
 
 11. Sign-off status
