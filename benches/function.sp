@@ -12,7 +12,7 @@ vhb     hb_drive 0 pwl(0 0 33n 0 33.1n {vdd})
 * ---- tones at -40 dBm available: 28 GHz to 33 ns, then 39 GHz ----
 * 33 ns holds whole cycles of both tones, so the delayed copy cancels the
 * 28 GHz tone exactly and the 39 GHz tone starts at a zero crossing.
-vtone28  tone28 vss_in      sin(0 6.325m 28g 0 0)
+vtone28  tone28 vss_in sin(0 6.325m 28g 0 0)
 vcancel  tone_x tone28 sin(0 -6.325m 28g 33n 0)
 vtone39  source tone_x sin(0 6.325m 39g 33n 0)
 rsource  source rfin 50
