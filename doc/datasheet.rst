@@ -131,7 +131,8 @@ With ideal returns S12 stayed below -75 dB, so the mu rows said little. With
 this network and the extracted core, S12 reaches -21.1 dB at 80 GHz and
 lies between -57.3 and -52.6 dB at the band centres (CI run, every corner).
 The schematic netlists with the same network stay below -75 dB (sp_lb at
-typ, one run), and tying vss straight to the reference moved S12 by 1 dB, so
+typ, one run on 2026-12-22), and tying vss straight to the reference moved
+S12 by 1 dB (sp_lb at typ, extracted core, one run on 2026-12-22), so
 the reverse path lies in the extracted cells' parasitics rather than in the
 substrate's bump. S12 was read from the runs' Touchstone files and is not a
 row. mu stays above 1 from 1 to 80 GHz in
@@ -744,4 +745,4 @@ table below gives each change from that design with its reason.
        with an rppd feed and decoupled to its own stage's pin.
      - With one vcc net the decoupling of Lp and Lo put the stage domains in
        parallel behind their bumps, which cost the HB path 2.5 dB of
-       rejection at fast.
+       rejection at fast (sp_hb on the schematic, section 3.1).
