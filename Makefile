@@ -28,6 +28,15 @@ build/netlists/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || (echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1)
 
+# The steering arrays are written from their unit table by a script.
+STEER := $(foreach band,lb hb,xschem/steer_$(band).sch xschem/steer_$(band).sym)
+
+$(STEER) &: xschem/steer_array.py
+	$(PYTHON) $<
+
+build/netlists/cascode_lb.spice: xschem/steer_lb.sch xschem/steer_lb.sym
+build/netlists/cascode_hb.spice: xschem/steer_hb.sch xschem/steer_hb.sym
+
 # ---- drawn cells ----
 # npn13G2 comes from the kit's KLayout PCell, since Magic's own npn generator
 # draws devices that the kit's DRC deck refuses.
@@ -44,10 +53,10 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl $(PCELLS) $(wildcard layout/*_pcel
 	@test -s $@ || (echo "error: $< wrote no $@"; exit 1)
 
 # ---- one band at one or every corner ----
-typ: netlists
+typ: netlists layouts
 	$(MAKE) --no-print-directory run-corner CORNER=typ
 
-corners: netlists
+corners: netlists layouts
 	@for corner in $(CORNERS); do $(MAKE) --no-print-directory run-corner CORNER=$$corner || exit 1; done
 
 RUN = build/signoff/erraband.sim.sp_$(BAND)/spec/sp_$(BAND)/$(CORNER)
@@ -64,7 +73,7 @@ run-corner:
 	@echo "results in $(OUT)"
 
 # ---- tests and sign-off ----
-test:
+test: netlists
 	$(PYTHON) -m pytest -q tests
 
 check: netlists layouts test
@@ -111,3 +120,6 @@ clean:
 
 # ---- datasheet plots ----
 include figures.mk
+
+# ---- gain decoder ----
+include logic.mk

@@ -18,11 +18,17 @@ figures: netlists layouts
 	  --samples 0 -j $(FIGURE_CORES) --out $(FIGURE_RUNS)/sp
 	signoff sim $(CONFIG) function --corner typ --samples 0 -j $(FIGURE_CORES) \
 	  --out $(FIGURE_RUNS)/function
+	signoff sim $(CONFIG) steps_lb steps_hb --corner typ --samples 0 -j $(FIGURE_CORES) \
+	  --out $(FIGURE_RUNS)/steps
 
 	$(PYTHON) -m rf.datasheet corners $(FIGURE_RUNS)/sp/spec lb $(FIGURES)/sp_lb_corners.png
 	$(PYTHON) -m rf.datasheet corners $(FIGURE_RUNS)/sp/spec hb $(FIGURES)/sp_hb_corners.png
 	$(PYTHON) -m rf.datasheet startup $(FIGURE_RUNS)/function/spec/function/typ typ \
 	  $(FIGURES)/startup_typ.png
+	for band in lb hb; do \
+	  $(PYTHON) -m rf.datasheet steps $(FIGURE_RUNS)/steps/spec/steps_$$band/typ $$band typ \
+	    $(FIGURES)/steps_$${band}_typ.png || exit 1; \
+	done
 
 	for gds in $(LAYOUTS); do \
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$$gds \

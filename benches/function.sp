@@ -19,9 +19,9 @@ rsource  source rfin 50
 rload_lb rfout_lb vss_lb 50
 rload_hb rfout_hb vss_hb 50
 
-xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply vss_in vss_lb vss_hb erraband_fixture
+xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 0 supply vss_in vss_lb vss_hb erraband_fixture
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(rfout_lb) v(rfout_hb) v(vss_lb) v(vss_hb) i(vsupply) v(xfixture.iref) v(xfixture.vcc)
 + i(l.xfixture.xdut.xle1.l1) i(l.xfixture.xdut.xlsh.l1)

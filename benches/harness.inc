@@ -28,16 +28,21 @@ xbump    vss    die ground_bump
 ldie die 0 10p
 .ends die_ground
 
-* ---- LNA with supply line, band-pin resistors, reference and die ground ----
+* ---- LNA with supply line, control-pin resistors, reference and die ground ----
 * The RF ports are referred to their stages' pins outside, and the supplies
-* to node 0.
-.subckt erraband_fixture rfin rfout_lb rfout_hb lb_drive hb_drive supply vss_in vss_lb vss_hb
+* to node 0. The header and the xdut line stay on one line each, since the
+* model's decks read them.
+.subckt erraband_fixture rfin rfout_lb rfout_hb lb_drive hb_drive g0_drive g1_drive g2_drive g3_drive supply vss_in vss_lb vss_hb
 l1   supply line 0.5n
 r1   line   vcc  0.2
 rlb  lb_drive band_lb 200
 rhb  hb_drive band_hb 200
+rg0  g0_drive gain0   200
+rg1  g1_drive gain1   200
+rg2  g2_drive gain2   200
+rg3  g3_drive gain3   200
 vref refsupply 0 dc {vdd}
 xref iref refsupply iref_mirror
 xground vss_in vss_lb vss_hb vss die_ground
-xdut rfin rfout_lb rfout_hb band_lb band_hb iref vcc vss_in vss_lb vss_hb vss erraband
+xdut rfin rfout_lb rfout_hb band_lb band_hb gain0 gain1 gain2 gain3 iref vcc vss_in vss_lb vss_hb vss erraband
 .ends erraband_fixture

@@ -14,9 +14,9 @@ rsource  source rfin 50
 rload_lb rfout_lb vss_lb 50
 rload_hb rfout_hb vss_hb 50
 
-xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply vss_in vss_lb vss_hb erraband_fixture
+xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 0 supply vss_in vss_lb vss_hb erraband_fixture
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(rfout_hb) v(vss_hb)
 tran 1p 47.5n 0 1p

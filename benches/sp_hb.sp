@@ -8,9 +8,11 @@ vhb     hb_drive 0 dc {vdd}
 v1      rfin     vss_in dc 0 ac 1 portnum 1 z0 50
 v2      rfout_hb vss_hb dc 0 ac 0 portnum 2 z0 50
 rterm   rfout_lb vss_lb 50 noisy=0
-xfixture rfin rfout_lb rfout_hb lb_drive hb_drive supply vss_in vss_lb vss_hb erraband_fixture
+xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 0 supply vss_in vss_lb vss_hb erraband_fixture
 
-.option sparse
+* rshunt gives the inactive cascode's inner nodes a path at rest, which the
+* operating point at the slow corner needs with the steering arrays in place.
+.option sparse rshunt=1e12
 .control
 sp lin 317 1e9 80e9
 let Rbase = 50

@@ -169,3 +169,65 @@ now judged by the LB S11 row over 10 mismatch samples at fast, where four
 samples cross -6 dB. Four other slips (Q1's emitter to vss_hb or vss, the
 LB cascode's two ground pins swapped, Q4's emitter coil to vss_in) were
 tried and no row caught them.
+
+17. Decoder and array time in every transient
+=============================================
+
+The first steering arrays had a 2 kOhm rppd in every unit's base path, and
+the decoder drove each band's 32 switch gates on its own lines, 83 standard
+cells and 258 MOS. The function deck at slow_cold took 17.3 minutes on one
+core, against 2.5 minutes without the arrays. A 6 ns cut of the deck took
+107 s, 48 s without the decoder and 71 s without the base resistors. Both
+arrays now share one thermometer of eight lines and their complements (21
+cells, 72 MOS), an inactive array is held on by its own cascode from the
+band line, and each unit's base sits on its group's line with its bypass.
+The deck then took 12.3 minutes.
+
+18. Array substrate closing a loop near 66 GHz
+===============================================
+
+With the arrays in place the HB path read mu 0.61 at 65.75 GHz at fast
+(schematic cascodes), and stayed stable with the die's ground made ideal. The
+32 output-side collectors carry about 45 fF of collector-substrate
+capacitance, whose current returned through the vss pin shared with the bias
+and the input stage's substrate. The array's substrate ties now go to the
+cascode's own pin (vss_lb or vss_hb). mu' then read 1.08 at 70.5 GHz.
+
+19. Gain states read low
+========================
+
+With the output-side counts rounded from 32·10^(-n/20), every state read low
+by 0.14 dB (state 1) to 0.48 dB (state 8) beyond quantisation, 0.3 dB more
+than the same array with its select lines tied to the rails. With 25 fF base
+bypasses state 4 read 1.1 dB low. The output swing reaches the output-side
+bases through their collector-base capacitance, and a tenfold dump
+capacitor moved the error by only 0.03 dB. The bypasses are 0.3 pF, and the
+counts (32, 29, 26, 24, 21, 19, 17, 15, 13) lean to the higher gain, which
+left 0.30 dB at worst at typ.
+
+20. A gain state's operating point failing
+==========================================
+
+At the slow corner the operating point of HB state 7 failed, and the .sp that
+followed settled on a dead circuit (S21 -37 dB in states 7 and 8) without an
+error. sp_hb at slow failed its operating point too. Every deck now sets
+rshunt=1e12, as the codes bench already did, and each state's point converges.
+
+21. Standby current through the off-level hold
+==============================================
+
+The inactive array was first held on by a PMOS from the on level to the off
+level. In standby both dividers then drew their foot current, and the supply
+read 0.67 mA against 0.15 mA. The divider's foot is now an NMOS on the band
+line, so an inactive divider carries no current and its top resistor lifts
+the off level to the on level.
+
+22. HB noise figure in state 8
+==============================
+
+At the slow corner the HB NF rose from 4.71 dB in state 0 to 6.56 dB in
+state 8, above the 6 dB limit, through the steering's partition noise. More
+current in Q4 alone (Nx 6 to 10) gave 6.31 dB and a heavier primary load
+alone (Rpri 420 to 620 Ohm) 6.26 dB. Both together gave 5.83 dB, and the HB
+path stayed stable at fast (mu' 1.12) once its substrate ties were moved
+(section 18). Before that move the same change had put mu at 0.89.

@@ -78,9 +78,14 @@ def cut_top_level(band):
     new_split = split[:pin] + ["pri_front"] + split[pin + 1:]
     new_cascode = [cascode[0], "pri_back", "sec_back"] + cascode[3:]
     lines = []
-    for line in text.splitlines():
+    rows = text.splitlines()
+    for index, line in enumerate(rows):
         tokens = line.split()
         if tokens[:2] == [".subckt", "erraband"]:
+            # the cut's ports are appended to this line, so it must hold every pin
+            if index + 1 < len(rows) and rows[index + 1].startswith("+"):
+                raise DeckError("the .subckt erraband line of the top level continues "
+                                "on a '+' line; keep its pins on one line")
             line = " ".join([".subckt", "erraband_cut"] + tokens[2:]
                             + ["pri_front", "pri_back", "sec_back", f"vb4_{band}"])
         elif tokens[:1] == [".ends"]:
@@ -129,6 +134,7 @@ def fixture(band, cut=False):
         dut = dut[:-1] + ["pri_front", "pri_back", "sec_back", "cold", "erraband_cut"]
     high, low = ("{vdd}", "0") if band == "lb" else ("0", "{vdd}")
     drives = ["vsupply supply 0 dc {vdd}", f"vlb lb_drive 0 dc {high}", f"vhb hb_drive 0 dc {low}"]
+    drives += [f"vg{bit} g{bit}_drive 0 dc 0" for bit in range(4)]
     return "\n".join(drives + body + [" ".join(dut)])
 
 
@@ -165,7 +171,7 @@ def block_deck(band, header, netlist):
     ]
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *runs, *sweeps, ".endc"])
     return "\n".join([f"* model blocks, {band} mode", preamble(header, netlist), cut_top_level(band),
-                      fixture(band, cut=True), sources, ".option sparse", control, ".end", ""])
+                      fixture(band, cut=True), sources, ".option sparse rshunt=1e12", control, ".end", ""])
 
 
 def whole_deck(band, header, netlist):
@@ -188,7 +194,7 @@ def whole_deck(band, header, netlist):
         "setplot noise1", "unset wr_vecnames",
         f"wrdata noise_whole_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model reference, whole circuit, {band} mode", preamble(header, netlist),
-                      top_level(), fixture(band), sources, ".option sparse", control, ".end", ""])
+                      top_level(), fixture(band), sources, ".option sparse rshunt=1e12", control, ".end", ""])
 
 
 def transfer_deck(band, header, netlist):
@@ -209,7 +215,7 @@ def transfer_deck(band, header, netlist):
                           f"ac lin 2 {f0:g} {f0 + 1e6:g}", lets, f"wrdata transfer_{band}.txt {columns}",
                           ".endc"])
     return "\n".join([f"* model transfer, {band} mode", preamble(header, netlist), top_level(),
-                      fixture(band), sources, ".option sparse", control, ".end", ""])
+                      fixture(band), sources, ".option sparse rshunt=1e12", control, ".end", ""])
 
 
 def noise_front_deck(band, header, netlist):
@@ -232,7 +238,7 @@ def noise_front_deck(band, header, netlist):
                           f"noise v(sense, vss_in) vsource lin 2 {f0:g} {f0 + 1e6:g}",
                           "setplot noise1", f"wrdata noise_front_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model front-stage noise, {band} mode", preamble(header, netlist),
-                      cut_top_level(band), fixture(band, cut=True), sources, ".option sparse", control,
+                      cut_top_level(band), fixture(band, cut=True), sources, ".option sparse rshunt=1e12", control,
                       ".end", ""])
 
 
@@ -271,4 +277,4 @@ def noise_back_deck(band, header, netlist, front_admittance):
                           "setplot noise1", f"wrdata noise_back_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model cascode-stage noise, {band} mode", preamble(header, netlist), top,
                       fixture(band, cut=True), sources,
-                      ".option sparse", control, ".end", ""])
+                      ".option sparse rshunt=1e12", control, ".end", ""])

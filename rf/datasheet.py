@@ -148,9 +148,52 @@ def plot_startup(folder, corner, out):
     plt.close(figure)
 
 
+# ---- gain states -------------------------------------------------------------------
+def plot_steps(folder, band, corner, out):
+    """S21 magnitude and phase of the nine gain states of one steps run."""
+    states = [sparams.check_forward(sparams.read_touchstone(folder / f"steps_{band}_{n}.s2p"))
+              for n in range(9)]
+    centre = BANDS[band]["own"] / 1e9
+    f_low, f_high = (edge / 1e9 for edge in BANDS[band]["edges"])
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE)
+    colours = plt.get_cmap("viridis")(np.linspace(0, 0.9, len(states)))
+
+    reference = None
+    for n, (network, colour) in enumerate(zip(states, colours)):
+        ghz = network.f / 1e9
+        shown = (ghz >= SP_RANGE[0]) & (ghz <= SP_RANGE[1])
+        s21 = network.s[shown, 1, 0]
+        if reference is None:
+            reference = s21
+        # phase of each state against state 0, so the spread reads directly
+        relative = np.degrees(np.angle(s21 / reference))
+        style = {"color": colour, "linewidth": 1.0, "label": f"state {n}"}
+        magnitude.plot(ghz[shown], sparams.db(s21), **style)
+        phase.plot(ghz[shown], relative, **style)
+
+    for axis in (magnitude, phase):
+        axis.axvspan(f_low, f_high, color="tab:gray", alpha=0.15, linewidth=0)
+        axis.axvline(centre, color="tab:gray", linewidth=0.8, linestyle="--")
+        axis.set_xlim(*SP_RANGE)
+        axis.grid(True, linewidth=0.5, alpha=0.6)
+        axis.tick_params(labelsize=8)
+    magnitude.set_ylabel("S21 (dB)")
+    phase.set_ylabel("S21 phase against state 0 (deg)")
+    phase.set_ylim(-10, 10)
+    phase.set_xlabel("Frequency (GHz)")
+    magnitude.legend(fontsize=8, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=5,
+                     frameon=False)
+    figure.suptitle(f"{MODES[band]} (steps_{band}), S21 in gain states 0 to 8, {corner} corner\n"
+                    f"drawn core extracted, cascodes and coils from the schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
 # ---- command line ------------------------------------------------------------------
 USAGE = """usage: python3 -m rf.datasheet corners SPEC_DIR lb|hb OUT.png
-       python3 -m rf.datasheet startup RUN_DIR CORNER OUT.png"""
+       python3 -m rf.datasheet startup RUN_DIR CORNER OUT.png
+       python3 -m rf.datasheet steps RUN_DIR lb|hb CORNER OUT.png"""
 
 
 def main(argv):
@@ -159,6 +202,8 @@ def main(argv):
             plot_corners(Path(argv[2]), argv[3], argv[4])
         elif len(argv) == 5 and argv[1] == "startup":
             plot_startup(Path(argv[2]), argv[3], argv[4])
+        elif len(argv) == 6 and argv[1] == "steps" and argv[3] in MODES:
+            plot_steps(Path(argv[2]), argv[3], argv[4], argv[5])
         else:
             sys.exit(USAGE)
     except ReaderError as error:

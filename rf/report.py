@@ -24,6 +24,9 @@ def figures(band, folder):
         "s22_max_db": sparams.s22_max_db(network, *plan["edges"]),
         "rejection_db": sparams.rejection_db(network, plan["own"], plan["other"]),
         "mu_min": sparams.mu_min(network, *SWEEP_RANGE),
+        "mu_min_ghz": sparams.mu_min_ghz(network, *SWEEP_RANGE),
+        "mu_prime_min": sparams.mu_prime_min(network, *SWEEP_RANGE),
+        "mu_prime_min_ghz": sparams.mu_prime_min_ghz(network, *SWEEP_RANGE),
         "gain_peak_ghz": sparams.gain_peak_ghz(network, *SWEEP_RANGE),
     }
 

@@ -108,12 +108,45 @@ def gain_peak_ghz(network, f_low, f_high):
 
 
 def mu(network):
-    """Edwards-Sinsky stability factor of the input port, one value a frequency."""
+    """Edwards-Sinsky mu, one value a frequency.
+
+    It is the distance from the centre of the load plane's Smith chart to the
+    nearest unstable load, and is the mu of the specification's stability row.
+    """
     s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
     s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def mu_prime(network):
+    """Edwards-Sinsky mu', the same distance in the source plane."""
+    s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
+    s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s22) ** 2) / (np.abs(s11 - delta * np.conj(s22)) + np.abs(s12 * s21))
+
+
+def lowest(network, values, f_low, f_high):
+    """Lowest of one value a sweep point within [f_low, f_high], and its frequency in GHz."""
+    inside = _band(network, f_low, f_high)
+    if not np.all(np.isfinite(values[inside])):
+        raise ReaderError("the sweep holds a value that is not finite")
+    worst = inside[np.argmin(values[inside])]
+    return float(values[worst]), float(network.f[worst] / 1e9)
+
+
 def mu_min(network, f_low, f_high):
-    return float(np.min(mu(network)[_band(network, f_low, f_high)]))
+    return lowest(network, mu(network), f_low, f_high)[0]
+
+
+def mu_min_ghz(network, f_low, f_high):
+    return lowest(network, mu(network), f_low, f_high)[1]
+
+
+def mu_prime_min(network, f_low, f_high):
+    return lowest(network, mu_prime(network), f_low, f_high)[0]
+
+
+def mu_prime_min_ghz(network, f_low, f_high):
+    return lowest(network, mu_prime(network), f_low, f_high)[1]

@@ -39,56 +39,84 @@ def test_window_before_settling_is_flagged():
 
 # ---- codes bench ----
 def operating_point(**overrides):
-    """Nodes of an LB-mode point: Q3 off at 0.9 V, the HB Q4 off at 1.2 V."""
+    """Nodes of an LB-mode point at state 0: Q3 off at 0.9 V, the HB Q4 off at 1.2 V."""
     nodes = {"split": 0.6, "emit1": 0.003, "pri_lb": 1.47, "pri_hb": 1.5, "emit4_lb": 0.02,
-             "coll_lb": 1.48, "xcas_lb.mid": 0.66, "emit4_hb": 0.0, "coll_hb": 1.5,
-             "xcas_hb.mid": 1.2}
+             "coll_lb": 1.48, "xcas_lb.mid": 0.66, "xcas_lb.dump": 1.47, "emit4_hb": 0.0,
+             "coll_hb": 1.5, "xcas_hb.mid": 1.2, "xcas_hb.dump": 1.49}
     nodes.update(overrides)
-    return {f"v(xfixture.xdut.{name})": value for name, value in nodes.items()}
+    return {f"xfixture.xdut.{name}": value for name, value in nodes.items()}
 
 
 def write_op(path, point):
-    names = ["supply"] + list(point)
-    values = [1.5] + list(point.values())
+    names = ["scale"] + list(point)
+    values = [0.0] + list(point.values())
     path.write_text(" ".join(names) + "\n" + " ".join(f"{v:.6e}" for v in values) + "\n")
+
+
+def transient(supply=10.0):
+    t = np.linspace(0, 205e-9, 2051)
+    return {"time": t, "supply_ma": np.full_like(t, supply), "vcc": np.full_like(t, 1.5),
+            "source": np.full_like(t, 1.5)}
+
+
+def reverse(volts=0.2):
+    return {name: (volts, "xq1") for name in codes.WINDOWS}
 
 
 def test_operating_point_round_trip(tmp_path):
     write_op(tmp_path / "op.txt", operating_point())
     point = codes.read_op(tmp_path / "op.txt")
-    vce = codes.collector_emitter(point)
+    vce = codes.collector_emitter(point, ["q3", "q4_hb", "array_out_hb", "array_dump_lb"])
     assert vce["q3"] == pytest.approx(0.9)
     assert vce["q4_hb"] == pytest.approx(1.2)
-    assert vce["q5_hb"] == pytest.approx(0.3)
+    assert vce["array_out_hb"] == pytest.approx(0.3)
+    assert vce["array_dump_lb"] == pytest.approx(0.81)
+
+
+def test_off_devices_follow_code_and_state():
+    assert "array_dump_lb" in codes.off_devices("10", 0)
+    assert "array_out_lb" not in codes.off_devices("10", 0)
+    assert "array_out_lb" in codes.off_devices("10", 8)
+    assert {"q1", "q2", "q3", "q4_lb", "q4_hb"} <= set(codes.off_devices("00", 8))
+    assert "q1" not in codes.off_devices("01", 0) and "q2" in codes.off_devices("01", 0)
 
 
 @pytest.mark.parametrize("high, low", [("q3", "q4_hb"), ("q4_hb", "q3")])
-def test_highest_off_voltage_in_either_order(tmp_path, high, low):
+def test_highest_off_voltage_in_either_order(high, low):
     # 1.3 V on one off device and 1.1 V on another, both ways round
     point = operating_point(**{"pri_hb": 0.6 + (1.3 if high == "q3" else 1.1),
-                               "xcas_hb.mid": 1.3 if high == "q4_hb" else 1.1})
-    t = np.linspace(0, 105e-9, 1051)
-    data = {"time": t, "supply_ma": np.full_like(t, 10.0), "vcc": np.full_like(t, 1.5),
-            "source": np.full_like(t, 1.5)}
-    points = {code: operating_point() for code in codes.OFF}
-    points["10"] = point
-    values = codes.figures(data, points)
-    assert values["vce_off_max_10_v"] == pytest.approx(1.3)
+                               "xcas_hb.mid": 1.3 if high == "q4_hb" else 1.1,
+                               "coll_hb": 1.5, "xcas_hb.dump": 1.3})
+    points = {name: operating_point() for name in codes.WINDOWS}
+    points["10_0"] = point
+    values = codes.figures(transient(), points, reverse())
+    assert values["vce_off_max_10_0_v"] == pytest.approx(1.3)
     assert values["vce_off_max_v"] == pytest.approx(1.3)
 
 
+@pytest.mark.parametrize("worst", ["00_0", "00_8"])
+def test_largest_reverse_veb_in_either_order(worst):
+    found = reverse(0.2)
+    found[worst] = (0.7, "xq5")
+    points = {name: operating_point() for name in codes.WINDOWS}
+    values = codes.figures(transient(), points, found)
+    assert values["reverse_veb_max_v"] == pytest.approx(0.7)
+    assert values[f"reverse_veb_{worst}_v"] == pytest.approx(0.7)
+
+
 def test_overshoot_and_standby_current():
-    t = np.linspace(0, 105e-9, 1051)
-    vcc = np.where((t > 5e-9) & (t < 6e-9), 1.54, 1.5)
-    supply = np.where(t < 31e-9, 0.08, 10.0)
-    data = {"time": t, "supply_ma": supply, "vcc": vcc, "source": np.full_like(t, 1.5)}
-    values = codes.figures(data, {code: operating_point() for code in codes.OFF})
+    data = transient()
+    t = data["time"]
+    data["vcc"] = np.where((t > 5e-9) & (t < 6e-9), 1.54, 1.5)
+    data["supply_ma"] = np.where(t < 31e-9, 0.08, np.where(t > 181e-9, 0.09, 10.0))
+    values = codes.figures(data, {name: operating_point() for name in codes.WINDOWS}, reverse())
     assert values["vcc_overshoot_mv"] == pytest.approx(40.0)
     assert values["supply_00_ma"] == pytest.approx(0.08)
+    assert values["supply_00_s8_ma"] == pytest.approx(0.09)
     assert values["supply_10_ma"] == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("text", ["", "supply v(a)\n1.5\n", "supply v(a)\n1.5 nan? x\n"])
+@pytest.mark.parametrize("text", ["", "scale v(a)\n1.5\n", "scale v(a)\n1.5 nan? x\n"])
 def test_garbled_operating_point_fails(tmp_path, text):
     (tmp_path / "op.txt").write_text(text)
     with pytest.raises(ReaderError):
@@ -97,14 +125,14 @@ def test_garbled_operating_point_fails(tmp_path, text):
 
 def test_missing_operating_point_fails(tmp_path):
     with pytest.raises(ReaderError):
-        codes.read_op(tmp_path / "op_00.txt")
+        codes.read_op(tmp_path / "op_00_0.txt")
 
 
 def test_operating_point_lacking_a_node_fails():
     point = operating_point()
-    del point["v(xfixture.xdut.split)"]
+    del point["xfixture.xdut.split"]
     with pytest.raises(ReaderError):
-        codes.collector_emitter(point)
+        codes.collector_emitter(point, ["q1"])
 
 
 # ---- schematic against extracted figures ----

@@ -420,3 +420,15 @@ def test_harness_without_dut_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "ROOT", tmp_path)
     with pytest.raises(decks.DeckError, match="one xdut line"):
         decks.fixture("lb")
+
+
+def test_top_level_header_on_two_lines_fails(monkeypatch):
+    # the cut's ports are appended to the header line, so a continued header
+    # would shift every pin after it
+    header = (".subckt erraband rfin rfout_lb iref vcc\n+ vss_in vss\n"
+              "xsplit split pri_lb pri_hb en_lb en_hb vss_in vss lna_split\n"
+              "xcas_lb pri_lb sec_lb vb4_lb emit4_lb coll_lb rfout_lb cascode_lb\n"
+              ".ends erraband")
+    monkeypatch.setattr(decks, "top_level", lambda: header)
+    with pytest.raises(decks.DeckError, match="one line"):
+        decks.cut_top_level("lb")

@@ -104,6 +104,42 @@ def test_lowest_mu_found(name):
     assert sparams.mu_min(network, 1e9, 80e9) == pytest.approx(0.8, abs=1e-6)
 
 
+@pytest.mark.parametrize("name, ghz", [("mu_worst_first.s2p", 1.0), ("mu_worst_last.s2p", 80.0)])
+def test_frequency_of_lowest_mu(name, ghz):
+    network = sparams.read_touchstone(CASES / name)
+    assert sparams.mu_min_ghz(network, 1e9, 80e9) == ghz
+
+
+@pytest.mark.parametrize("name, prime_ghz, mu_ghz", [
+    ("mu_prime_worst_first.s2p", 1.0, 80.0),
+    ("mu_prime_worst_last.s2p", 80.0, 1.0),
+])
+def test_lowest_mu_prime_found(name, prime_ghz, mu_ghz):
+    network = sparams.read_touchstone(CASES / name)
+    assert sparams.mu_prime_min(network, 1e9, 80e9) == pytest.approx(0.8, abs=1e-6)
+    assert sparams.mu_prime_min_ghz(network, 1e9, 80e9) == prime_ghz
+    assert sparams.mu_min(network, 1e9, 80e9) == pytest.approx(0.6, abs=1e-6)
+    assert sparams.mu_min_ghz(network, 1e9, 80e9) == mu_ghz
+
+
+def test_mu_and_mu_prime_by_hand():
+    # S11 = 0.3 + 0.4j, S21 = 2, S12 = 0.1j, S22 = 0.6, so delta = 0.18 + 0.04j
+    # mu' = 0.64 / (|0.192 + 0.376j| + 0.2),  mu = 0.75 / (|0.53 + 0.06j| + 0.2)
+    network = sparams.read_touchstone(CASES / "mu_by_hand.s2p")
+    assert sparams.mu_prime(network)[0] == pytest.approx(0.64 / (0.17824 ** 0.5 + 0.2), rel=1e-6)
+    assert sparams.mu(network)[0] == pytest.approx(0.75 / (0.2845 ** 0.5 + 0.2), rel=1e-6)
+    assert sparams.mu_prime_min(network, 1e9, 80e9) == pytest.approx(1.02863, abs=1e-5)
+    assert sparams.mu_min(network, 1e9, 80e9) == pytest.approx(1.02266, abs=1e-5)
+
+
+def test_mu_of_a_value_not_finite_fails():
+    network = sparams.read_touchstone(CASES / "mu_not_finite.s2p")
+    with pytest.raises(ReaderError, match="not finite"):
+        sparams.mu_prime_min(network, 1e9, 80e9)
+    with pytest.raises(ReaderError, match="not finite"):
+        sparams.mu_min_ghz(network, 1e9, 80e9)
+
+
 @pytest.mark.parametrize("name", ["s22_worst_first.s2p", "s22_worst_last.s2p"])
 def test_highest_s22_found(name):
     network = sparams.read_touchstone(CASES / name)
@@ -130,6 +166,10 @@ def test_report_figures(tmp_path, band, s22, rejection):
     assert values["s22_max_db"] == pytest.approx(s22, abs=1e-3)
     assert values["gain_peak_ghz"] == 48.0
     assert values["rejection_db"] == pytest.approx(rejection, abs=1e-3)
+    network = sparams.read_touchstone(CASES / "sp_wide.s2p")
+    assert values["mu_prime_min"] == sparams.mu_prime_min(network, 1e9, 80e9)
+    assert values["mu_prime_min_ghz"] == sparams.mu_prime_min_ghz(network, 1e9, 80e9)
+    assert values["mu_min_ghz"] == sparams.mu_min_ghz(network, 1e9, 80e9)
 
 
 def test_report_without_touchstone_fails(tmp_path):

@@ -40,7 +40,7 @@ of dis_lb} 420 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPELB
 l=0.13u
 w=32u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -49,7 +49,7 @@ at 40 uA base current} 990 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPOLB
 l=0.13u
 w=32u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -92,7 +92,7 @@ of dis_hb} 420 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MPEHB
 l=0.13u
 w=32u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -101,7 +101,7 @@ at 40 uA base current} 990 655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 0 {name=MPOHB
 l=0.13u
 w=32u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}

@@ -53,6 +53,23 @@ for name, worst in (("mu_worst_first.s2p", 0), ("mu_worst_last.s2p", -1)):
     s12[worst] = 0.25
     write_s2p(name, f, constant(f, 0), constant(f, 5.0), s12, constant(f, 0))
 
+# ---- lowest mu' first and lowest mu last, and the reverse ----
+# S12 S21 = 0.5 throughout. With S11 = 0, mu' = (1 - |S22|) / 0.5, and with
+# S22 = 0, mu = (1 - |S11|) / 0.5. The middle points read mu = 1.43, mu' = 1.6.
+for name, prime_worst, mu_worst in (("mu_prime_worst_first.s2p", 0, -1),
+                                    ("mu_prime_worst_last.s2p", -1, 0)):
+    s11, s22 = constant(f, 0), constant(f, 0.2)
+    s22[prime_worst] = 0.6
+    s11[mu_worst], s22[mu_worst] = 0.7, 0
+    write_s2p(name, f, s11, constant(f, 5.0), constant(f, 0.1), s22)
+
+# ---- complex two-port whose mu and mu' the tests work out by hand ----
+f = np.array([1e9, 80e9])
+write_s2p("mu_by_hand.s2p", f, constant(f, 0.3 + 0.4j), constant(f, 2.0), constant(f, 0.1j),
+          constant(f, 0.6))
+text = (HERE / "mu_by_hand.s2p").read_text()
+(HERE / "mu_not_finite.s2p").write_text(text.replace("6.000000e-01 0.000000e+00\n", "nan nan\n", 1))
+
 # ---- highest S22 at the first and at the last band point, S11 kept apart ----
 for name, worst in (("s22_worst_first.s2p", 0), ("s22_worst_last.s2p", -1)):
     s22 = constant(band, 10 ** (-15 / 20))

@@ -1,0 +1,30 @@
+* gain_change_lb.sp  Output envelope through a gain change, low band
+.include spice/erraband.spice
+.include benches/harness.inc
+
+* ---- band on from the operating point, state 0 to 8 at 8 ns, back at 33 ns ----
+* Only gain3 moves between the two states. The edges take 100 ps.
+vsupply  supply   0 dc {vdd}
+vlb      lb_drive 0 dc {vdd}
+vhb      hb_drive 0 dc 0
+vg3      g3_drive 0 pwl(0 0 8n 0 8.1n {vdd} 33n {vdd} 33.1n 0)
+
+* ---- tone at -40 dBm available, band centre ----
+vtone    source vss_in sin(0 6.325m 28g 0 0)
+rsource  source rfin 50
+rload_lb rfout_lb vss_lb 50
+rload_hb rfout_hb vss_hb 50
+
+xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 g3_drive supply vss_in vss_lb vss_hb
++ erraband_fixture
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+save v(rfout_lb) v(vss_lb)
+tran 1p 58n 0 1p
+set wr_singlescale
+set wr_vecnames
+let out = v(rfout_lb) - v(vss_lb)
+wrdata gain_change_lb.txt out
+.endc
+.end
