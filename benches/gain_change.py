@@ -1,13 +1,11 @@
 # =============================================================================
 # gain_change.py  Output settling after a gain-state change
 # =============================================================================
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from rf import tone
+from rf import report, tone
 from rf.report import BANDS
 from rf.sparams import ReaderError
 
@@ -74,18 +72,14 @@ def figures(data, frequency):
     }
 
 
+def run_figures(band, folder):
+    data = tone.read_wrdata(folder / f"gain_change_{band}.txt")
+    return figures(data, BANDS[band]["own"])
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BANDS:
-        sys.exit("usage: python3 -m benches.gain_change lb|hb  (reads $SIGNOFF_DIR)")
-    band = argv[1]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        data = tone.read_wrdata(folder / f"gain_change_{band}.txt")
-        values = figures(data, BANDS[band]["own"])
-    except ReaderError as error:
-        sys.exit(f"error: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+    report.run(argv, "usage: python3 -m benches.gain_change lb|hb  (reads $SIGNOFF_DIR)",
+               run_figures)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 # =============================================================================
 # steps.py  Figures of the gain-step benches
 # =============================================================================
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rf import noise, sparams, tone
+from rf import noise, report, sparams, tone
 from rf.report import BANDS
 from rf.sparams import ReaderError
 
@@ -109,19 +108,17 @@ def figures(band, folder):
     return values
 
 
+def finite_figures(band, folder):
+    values = figures(band, folder)
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad:
+        raise ReaderError(f"not finite: {', '.join(bad)}")
+    return values
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BANDS:
-        sys.exit("usage: python3 -m benches.steps lb|hb  (reads $SIGNOFF_DIR)")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = figures(argv[1], folder)
-        bad = [name for name, value in values.items() if not np.isfinite(value)]
-        if bad:
-            raise ReaderError(f"not finite: {', '.join(bad)}")
-    except ReaderError as error:
-        sys.exit(f"error: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+    report.run(argv, "usage: python3 -m benches.steps lb|hb  (reads $SIGNOFF_DIR)",
+               finite_figures)
 
 
 if __name__ == "__main__":

@@ -31,16 +31,21 @@ def figures(band, folder):
     }
 
 
-def main(argv):
+def run(argv, usage, compute):
+    """Print compute(band, $SIGNOFF_DIR) as name = value lines, or exit with the error."""
     if len(argv) != 2 or argv[1] not in BANDS:
-        sys.exit("usage: python3 -m rf.report lb|hb  (reads $SIGNOFF_DIR)")
+        sys.exit(usage)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = figures(argv[1], folder)
+        values = compute(argv[1], folder)
     except sparams.ReaderError as error:
         sys.exit(f"error: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
+
+
+def main(argv):
+    run(argv, "usage: python3 -m rf.report lb|hb  (reads $SIGNOFF_DIR)", figures)
 
 
 if __name__ == "__main__":

@@ -297,3 +297,11 @@ def test_broken_gain_change_file_fails(tmp_path, monkeypatch, capsys, end, chang
         gain_change.main(["gain_change", "lb"])
     assert message in str(exit_.value.code)
     assert "=" not in capsys.readouterr().out
+
+
+def test_bases_of_the_other_band_are_left_out():
+    assert steps.is_base("b_0", "lb")
+    assert steps.is_base("xfixture.xdut.xcas_lb.xarray.b_f", "lb")
+    assert not steps.is_base("xfixture.xdut.xcas_hb.xarray.b_f", "lb")
+    assert not steps.is_base("xfixture.xdut.xcas_lb.xarray.xqf1.b", "lb")
+    assert not steps.is_base("xfixture.xdut.xcas_lb.mid", "lb")
