@@ -30,6 +30,8 @@ xle1   emit1 vss_in coil l=32p  fc=33g
 xsplit split pri_lb pri_hb en_lb en_hb vss_in vss lna_split
 
 * ---- low band ----
+* Lo resonates the steering array's 32 output-side collectors, about 90 fF
+* more than a single Q5, so it is 250 pH (HB 120 pH) where it was 500 pH.
 xnet_lb  vcc_in pri_lb sec_lb vb4_lb coupled_coils lp=380p ls=380p k=-0.41 fc=28g
 xcas_lb  pri_lb sec_lb vb4_lb emit4_lb coll_lb rfout_lb vcc vss_lb vss_in vss vcc_in vcc_lb
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7

@@ -108,8 +108,8 @@ body=vss
 spiceprefix=X
 b=0
 m=1
-value=259}
-T {260 ohm across Lo. Q4's
+value=378}
+T {380 ohm across Lo. Q4's
 Cbc and the inductive base
 network turn the output
 negative near the band.
@@ -325,7 +325,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2720 730 0 1 {name=l934 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 2720 790 0 1 {name=l935 sig_type=std_logic lab=vss_hb}
 T {off level 0.8 vcc_hb, 0.3 V below
-the on level, from 0.63k and 2.5k,
+the on level, from 750 and 2.6k,
 so it moves within 7 ns of a band
 change. 7.8 pF holds it within 0.2 V
 when 19 unit bases switch at once} 2780 660 0 0 0.2 0.2 {}
@@ -356,7 +356,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 3280 790 0 1 {name=l940 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 3280 850 0 1 {name=l941 sig_type=std_logic lab=vss_hb}
 T {dump node: 9 pF to vss_hb and a
-6 ohm feed keep the dumped RF current
+10 ohm feed keep the dumped RF current
 off Lo's cold end} 3360 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 560 0 0 {name=Phold
 l=0.13u

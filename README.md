@@ -7,7 +7,10 @@ steered by a common-base pair (Q2 for the low band, Q3 for the high band) into
 one of two cascode stages. Each band has its own magnetic-capacitive coupled
 interstage network, whose negative coupling and coupling capacitor place the
 passband in its band and a transmission zero in the other band. Every gain
-device is an npn13G2, and each stack of two HBTs runs from 1.5 V.
+device is an npn13G2, and each stack of two HBTs runs from 1.5 V. A 4-bit gain
+code steps the gain down in 1 dB states for array tapering, by steering part
+of the active cascode's current away from its output, so the input match and
+the phase stay put.
 
 ```
             ladder L1 C1 L2 Lsh             LB: Lp|Ls, Cp, k<0
@@ -15,8 +18,10 @@ rfin --Cdc--L1--+--L2--+--[Q1]--split--+--[Q2 CB]--Lp|Ls--[Q4]-[Q5]--Lo--Co-- rf
                 C1    Lsh   |          |
                       vb1   Le         +--[Q3 CB]--Lp|Ls--[Q4]-[Q5]--Lo--Co-- rfout_hb
                                                    HB: Lp|Ls, Cp, k<0
-band_lb, band_hb --[band_switch]--> en_lb, en_hb, replica sources on and off
+band_lb, band_hb, gain[3:0] --[gain_control]--> band lines, steer[7:0]
+band lines --[band_switch]--> en_lb, en_hb, replica sources on and off
 iref --[bias_mirror]--> vb1, vb4_lb, vb4_hb
+Q5 of each band = 32 steering units, each sending its share to the output or the dump node
 ```
 
 Each stage returns its current to a ground pin of its own: vss_in for the
