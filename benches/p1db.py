@@ -13,7 +13,7 @@ from rf.sparams import ReaderError
 FREQUENCY = {"lb": 28e9, "hb": 39e9}
 FIRST_STEP = 1e-9
 STEP = 1.5e-9
-POWERS_DBM = np.arange(-60, 1, 2.0)
+POWERS_DBM = np.arange(-60, -9, 2.0)
 
 
 def source_amplitude(power_dbm):

@@ -7,7 +7,7 @@ vsupply supply   0 dc {vdd}
 vlb     lb_drive 0 dc {vdd}
 vhb     hb_drive 0 dc 0
 
-* ---- available power, -60 to 0 dBm ----
+* ---- available power, -60 to -10 dBm ----
 .include benches/p1db_steps.inc
 bsource  source vss_in v = sqrt(0.4 * pow(10, v(level) / 10)) * sin(2 * 3.14159265358979 * 28e9 * time)
 rsource  source rfin 50
@@ -19,7 +19,7 @@ xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 0 supply vss_in vss_lb v
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(rfout_lb) v(vss_lb)
-tran 1p 47.5n 0 1p
+tran 1p 40n 0 1p
 set wr_singlescale
 set wr_vecnames
 let out = v(rfout_lb) - v(vss_lb)

@@ -12,7 +12,9 @@ LC ladder drives a common-base pair, whose band pins steer Q1's current into
 the low-band (24.25 to 29.5 GHz) or the high-band (37 to 43.5 GHz) path. Each
 path has a magnetic-capacitive coupled interstage network and a cascode
 output stage with its own 50 Ohm output. Every gain device is an npn13G2, and
-each stack of two HBTs runs from 1.5 V (1.35 to 1.65 V, -40 to 85 C). The
+each stack of two HBTs runs from 1.5 V (1.35 to 1.65 V, -40 to 85 C). A 4-bit
+gain code steps the gain down by 1 dB a state over 8 dB, by steering part of
+the active cascode's current into a dump node, for an array's taper. The
 IP draws about 15.4 mW at typical in either band. Each stage returns its
 current to a ground pin of its own, and every figure below assumes the die's
 ground network of section 3.1 between those pins and the reference.
@@ -39,9 +41,12 @@ band centre and sit outside the drawn core.
                     C1    Lsh   |          |
                           vb1   Le         +--[Q3 CB]--Lp|Ls--[Q4]-[Q5]--Lo--Co-- rfout_hb
                                                        HB: Lp|Ls, Cp, k<0
-    band_lb, band_hb --[band_switch]--> en_lb, en_hb, replica sources on and off
+    band_lb, band_hb, gain[3:0] --[gain_control]--> band lines, steer[7:0] and steer_n[7:0]
+    band lines --[band_switch]--> en_lb, en_hb, replica sources on and off
     iref --[bias_mirror]--> vb1, vb4_lb, vb4_hb
-    vcc --4 Ohm || 4 Ohm--> vcc_in (Lp of both bands)    vcc --2 Ohm--> vcc_lb, vcc_hb (Lo, Q5 bias)
+    vcc --4 Ohm || 4 Ohm--> vcc_in (Lp of both bands)    vcc --2 Ohm--> vcc_lb, vcc_hb (Lo, arrays)
+    Q5 of each band: 32 steering units, each sending its share of Q4's current
+    to the output or to the dump node, as steer sets them
 
 3. Ports
 ========
@@ -67,6 +72,10 @@ The IP has the ports in the following table. RF ports are DC-blocked on chip.
    * - band_lb, band_hb
      - in
      - Band selects, CMOS levels referred to vcc
+   * - gain[3:0]
+     - in
+     - Gain code, CMOS levels referred to vcc: code n sets the gain n dB
+       below code 0 for n = 0 to 8, and codes 9 to 15 act as 8
    * - iref
      - in
      - Reference current, 100 uA into the pin, which sits at one VBE
@@ -81,12 +90,14 @@ The IP has the ports in the following table. RF ports are DC-blocked on chip.
        vcc_in), and the reference of rfin
    * - vss_lb, vss_hb
      - ground
-     - Return of each cascode stage (Le of Q4, the bypasses of Ls and of Q5's
-       base, the decoupling and damping of its rail), and the reference of
-       its output
+     - Return of each cascode stage (Le of Q4, the bypass of Ls, the
+       steering bases' bypasses, the dump node, the decoupling and damping
+       of its rail, the steering array's substrate ties), and the reference
+       of its output
    * - vss
      - ground
-     - Bias mirror, band switch and substrate
+     - Bias mirror, band switch, decoder and the substrate of the other
+       devices
 
 No pin or net is named gnd, because ngspice joins a node of that name to its
 global ground inside every subcircuit, which would bypass any impedance in
@@ -112,16 +123,17 @@ the bench's reference.
      - 10 pH
    * - vcc from the supply
      - 0.5 nH and 0.2 Ohm, ramped from 0 in 5 ns
-   * - Band pins
+   * - Band and gain pins
      - 200 Ohm, 100 ps edges
    * - iref
      - 100 uA through a PMOS mirror of kit devices
 
 vcc is split behind its pin into three rails. vcc_in feeds Lp of both bands
 through two 4 Ohm rppd feeds in parallel and is decoupled by Cdp (1.95 pF in
-each cascode cell) to vss_in. vcc_lb and vcc_hb feed Lo and Q5's base through
-2 Ohm each and are decoupled by Cdo to their own pins. The damping branches
-(10.8 Ohm and 27 pF in each cascode cell) stay on vcc. With one vcc net,
+each cascode cell) to vss_in. vcc_lb and vcc_hb feed Lo, the steering array
+and its dump node through 2 Ohm each and are decoupled by Cdo to their own
+pins. The damping branches (10.9 Ohm and 26.9 pF in four MIM instances in
+each cascode cell) stay on vcc. With one vcc net,
 Lp's decoupling on vss_in and Lo's on the cascode's pin put the domains in
 parallel behind their bumps, which cost the HB path 2.5 dB of rejection at
 fast (schematic, doc/failures.rst section 13). The feeds cost 9 mV of Q4's
