@@ -249,7 +249,7 @@ unless the column says otherwise.
    * - R23
      - No document recorded the changes from the published 65 nm design.
      - Medium
-     - Datasheet section 12 lists each change with its reason, the ground
+     - Datasheet section 13 lists each change with its reason, the ground
        pins and the split supply included.
      - datasheet
    * - R24
@@ -265,7 +265,7 @@ unless the column says otherwise.
        fast, with no row in mismatch and no traced cause.
      - Medium
      - Traced to Q1's own area draw, one kit factor for the single Nx = 8
-       instance (datasheet section 10). Rows s11_lb_mismatch and
+       instance (datasheet section 11). Rows s11_lb_mismatch and
        s11_hb_mismatch hold S11 in 10 samples at typ and fast. The worst
        sample reads -7.69 dB (LB, fast).
      - rows s11_lb_mismatch, s11_hb_mismatch
@@ -289,9 +289,10 @@ unless the column says otherwise.
 
 The plan was then changed for stage ground returns, gain steps and control
 logic, and read once more by calculation against the specification, the
-netlists and the kit's models. R28 is repaired here. R29 to R32 belong to the
-gain steps and the decoder, which are not built yet, so their covering runs
-do not exist yet.
+netlists and the kit's models. R28 was repaired with the ground returns, and
+R29 to R32 with the gain steps and the decoder. The figures of R29 to R32 are
+from the CI run of commit 76cd054 (``bash .ci/run`` on a clean clone,
+extracted core, cascodes from the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -319,29 +320,147 @@ do not exist yet.
        between on bases moves state 8 by 0.26 dB at -40 C, and base current
        per unit changes about fivefold over corners.
      - Medium
-     - Identical base networks from one on-level rail, each line's switch
-       sized to its group's area, the largest on-base difference printed.
-     - steps benches, state error rows at slow_cold (not built yet)
+     - Each unit's base sits on its group's line with its own 0.3 pF
+       bypass, fed from the on level (vcc_lb or vcc_hb) through a PMOS of
+       1 um a unit. The on bases stay within 0.032 mV of each other in every
+       state and corner.
+     - steps benches (on_base_diff_mv), rows state_error_lb and
+       state_error_hb at every corner
    * - R30
      - Off units with their bases at vss lose about 15% of their junction
        capacitance, about 3.5 degrees of HB phase, and dumped current in a
        shared supply adds up to 0.4 dB and 2.5 degrees.
      - Medium
-     - Off level about 0.3 V below the on level, dumped current returned
-       through its own stage's rail (vcc_lb or vcc_hb).
-     - phase spread rows (not built yet)
+     - Off level at 0.775 of the rail, 0.31 V below the on level at typ.
+       The dump node has 9 pF to its pin and a 10 Ohm feed. The phase
+       spreads by 2.25 deg (LB) and 2.91 deg (HB) at worst.
+     - rows phase_spread_lb and phase_spread_hb
    * - R31
      - Steering adds partition noise 2qI·f(1-f) at the output side, about
        1 dB of NF at state 8 and slow.
      - Medium
-     - Partition noise in the model and the budget, NF printed in every
-       state with the specification's limits as rows.
-     - steps benches, NF rows in every state (not built yet)
+     - NF printed in every state with the specification's limits as rows.
+       The HB state 8 first read 6.56 dB at slow; Q4 of Nx = 10 and a
+       620 Ohm primary load brought it to 5.83 dB (LB 5.37 dB). The model
+       runs at code 0, and its partition-noise term is not built yet.
+     - rows nf_states_lb and nf_states_hb
    * - R32
      - A second logic supply taken from a corner parameter the locked
        corners do not hold, never sequenced against vcc.
      - Medium
      - No second supply: the decoder runs from vcc on the kit's standard
        cells, characterised from 1.35 to 1.65 V.
-     - function bench power-up with the decoder as transistors (not built
-       yet)
+     - function, codes, steps and gain-change benches, with the decoder's
+       21 cells simulated as transistors
+
+6. Findings on the ground returns
+=================================
+
+The IP with its ground pins and split supply was run again from a clean
+clone and read against the kit's device ranges. The faults below were found
+and repaired with the gain steps. Figures are from the CI run of commit
+76cd054 unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The vcc feeds Rfin and Rfo of both cascodes are rppd 0.475 um long,
+       below the kit PCell's 0.5 um.
+     - Medium
+     - Rfin 42.1 by 0.5 um (4.75 Ohm) and Rfo 84.2 by 0.5 um (2.38 Ohm).
+       tests/test_device_ranges.py reads every schematic netlist against
+       the kit's PCell ranges. It also found four band_switch PMOS of one
+       32 um finger in the schematic, drawn as four 8 um fingers, now ng=4
+       (LVS matched), and three bias_mirror switches drawn as one 20 um
+       finger, a listed miss on signoff/pending.
+     - device-range test in make test
+   * - R34
+     - Cdamp is one cap_cmim of 26.9 pF, above the kit's 8 pF.
+     - Medium
+     - Four separate instances of 67 um square, 6.73 pF each.
+     - device-range test
+   * - R35
+     - mu's minimum lies at 1 GHz in every corner and says nothing of the
+       margin.
+     - Low
+     - The sp benches print mu', and the frequency of each minimum. mu'
+       reads 1.119 at 70 GHz (HB, fast) at worst, and the LB path's mu'
+       has its minimum, 1.177, at 1 GHz (fast).
+     - sp benches (mu_prime_min, mu_min_ghz, mu_prime_min_ghz)
+   * - R36
+     - The LB input P1dB stretch row was missed and printed only among
+       signoff's notes.
+     - Low
+     - Rows ip1db_lb_target and ip1db_hb_target of the project's own hold
+       the stretch limit, so a miss stands on signoff/pending with its best
+       figure and attempts (datasheet section 11).
+     - signoff/pending, printed by CI
+   * - R37
+     - ``make typ BAND=lb`` and ``make corners`` failed on a fresh clone,
+       since they did not depend on the layouts.
+     - High
+     - Both depend on the layouts, and .ci/run runs ``make typ BAND=lb``
+       first on its clean tree.
+     - .ci/run
+
+7. Findings on the plan for the gain steps
+==========================================
+
+The plan for the gain steps and the drawn cascodes was read once more by
+calculation against the landed netlists. The faults below were found and
+the fixes were built with the gain steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - A steering base at vss reverse-biases its emitter junction by 1.2 V
+       when its Q4 is off, and no row reads reverse VEB.
+     - High
+     - On and off levels are made from the cascode's rail. In an inactive
+       band the divider's foot opens and a PMOS lifts the off level to the
+       on level. The codes bench runs every band code at states 0 and 8
+       with a band change at state 8. The largest reverse VEB is 0.74 V
+       (fast), on the off split device, whose base is pulled low by design.
+     - row reverse_veb, codes bench
+   * - R39
+     - Settling read from the supply current reads 0 ns, since steering
+       holds the current constant.
+     - Medium
+     - The gain change is timed on the output envelope to within 0.1 dB.
+       Each line is a PMOS of 1 um a unit into 0.3 pF a unit. It settles in
+       5.1 ns (LB, slow) and 6.7 ns (HB, fast) at worst.
+     - rows gain_change_lb and gain_change_hb
+   * - R40
+     - The arrays and the decoder enter every transient and could grow the
+       function deck several times over, and grouped instances share one
+       area draw.
+     - Medium
+     - 51 single-emitter instances a band, each its own draw. The function
+       deck at slow_cold took 2.5 minutes before, 17.3 minutes with a first
+       decoder of 258 MOS and a resistor in every base, and 12.3 minutes
+       with the shared thermometer (72 MOS). The state error in 10
+       mismatch samples is 0.43 dB at worst. CI now takes about an hour on
+       8 cores, twice the plan's 30 minutes, mostly in the P1dB and
+       gain-change transients.
+     - rows state_error_lb_mismatch and state_error_hb_mismatch; CI time
+   * - R41
+     - Dumped current into vcc_lb or vcc_hb reads state 8 about 0.4 dB low.
+     - Medium
+     - The dump node has 9 pF of its own (two 4.5 pF instances) to the
+       cascode's pin and a 10 Ohm feed from its rail. A tenfold dump
+       capacitor moved state 8 by 0.03 dB.
+     - rows state_error_lb and state_error_hb

@@ -32,6 +32,32 @@ vcc_hb through rppd feeds, each rail decoupled to its own stage's pin. Every
 bench models the die's ground: each pin reaches a die node through 10 pH and
 0.05 Ω, and the die node reaches the reference through 10 pH.
 
+## Gain control
+
+The pins gain[3:0] (CMOS levels on vcc) set the gain n dB below code 0 for
+codes n = 0 to 8, and codes 9 to 15 act as 8. The decoder gain_control
+(SystemVerilog, mapped to the kit's standard cells) drives one thermometer
+shared by both cascodes, whose steering arrays move groups of units from the
+output to a dump node. The states' figures at typical are given below, from
+the steps benches of the CI run named under Results, with the drawn core
+extracted.
+
+| State | LB gain at 28 GHz | LB phase | LB NF | HB gain at 39 GHz | HB phase | HB NF |
+|---|---|---|---|---|---|---|
+| 0 | 19.24 dB | 0.00 deg | 2.85 dB | 18.79 dB | 0.00 deg | 3.04 dB |
+| 1 | 18.29 dB | +0.06 deg | 2.93 dB | 17.84 dB | -0.23 deg | 3.12 dB |
+| 2 | 17.26 dB | +0.19 deg | 3.03 dB | 16.82 dB | -0.36 deg | 3.21 dB |
+| 3 | 16.53 dB | +0.31 deg | 3.11 dB | 16.08 dB | -0.41 deg | 3.29 dB |
+| 4 | 15.34 dB | +0.54 deg | 3.25 dB | 14.89 dB | -0.39 deg | 3.42 dB |
+| 5 | 14.46 dB | +0.74 deg | 3.37 dB | 14.01 dB | -0.34 deg | 3.53 dB |
+| 6 | 13.50 dB | +0.97 deg | 3.51 dB | 13.05 dB | -0.26 deg | 3.66 dB |
+| 7 | 12.42 dB | +1.23 deg | 3.69 dB | 11.98 dB | -0.17 deg | 3.82 dB |
+| 8 | 11.21 dB | +1.53 deg | 3.91 dB | 10.79 dB | -0.03 deg | 4.02 dB |
+
+Phase is S21's at band centre against state 0. S11 stays within 0.3 dB of
+its state 0 value in every state. doc/datasheet.rst section 5 gives the
+slow corner, the worst, and the rows on the states.
+
 ## Results
 
 The table below summarises doc/datasheet.rst. Each figure is the worst over
