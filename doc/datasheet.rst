@@ -140,16 +140,16 @@ fast (schematic, doc/failures.rst section 13). The feeds cost 9 mV of Q4's
 VCE at slow_cold (0.346 V in the function bench).
 
 With ideal returns S12 stayed below -75 dB, so the mu rows said little. With
-this network and the extracted core, S12 reaches -21.1 dB at 80 GHz and
-lies between -57.3 and -52.6 dB at the band centres (CI run, every corner).
-The schematic netlists with the same network stay below -75 dB (sp_lb at
-typ, one run on 2026-12-22), and tying vss straight to the reference moved
-S12 by 1 dB (sp_lb at typ, extracted core, one run on 2026-12-22), so
-the reverse path lies in the extracted cells' parasitics rather than in the
-substrate's bump. S12 was read from the runs' Touchstone files and is not a
-row. mu stays above 1 from 1 to 80 GHz in
-both modes, and a slip that returns Q1's emitter to vss_lb is caught by the
-S11 rows (section 12).
+this network and the extracted core, S12 reaches -37.0 dB near 79 GHz and
+lies between -56.2 and -50.0 dB at the band centres (CI run, every corner).
+Before the gain steps it reached -21.1 dB at 80 GHz (CI run of commit
+73c221f), through the extracted cells' parasitics. It fell by 16 dB with
+the gain steps. The steering arrays' substrate ties, which go to the
+cascodes' own pins and not to vss (section 5.2), are the likely cause, but
+no run has isolated it. S12 was read from the runs' Touchstone
+files and is not a row. mu stays above 1 from 1 to 80 GHz in both modes, and
+a slip that returns Q1's emitter to vss_lb is caught by the S11 rows
+(section 12).
 
 4. Band codes
 =============
@@ -737,8 +737,8 @@ admittances. The model then
 cascades gain node by node, noise by Friis and third-order intercepts, and
 places each network's lossless poles and zero. ``make model BAND=lb
 CORNER=slow`` prints one band and corner and plots the model over the
-transistors. Every figure below is from the CI run (model, against the
-extracted core).
+transistors. The model runs at gain state 0. Every figure below is from the
+CI run (model, against the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -750,53 +750,54 @@ extracted core).
      - slow_cold
      - fast
    * - Gain LB, model / transistors (dB)
-     - 21.06 / 21.27
-     - 18.36 / 18.55
-     - 20.81 / 21.07
-     - 22.57 / 22.64
+     - 18.92 / 19.24
+     - 15.49 / 15.73
+     - 18.53 / 18.86
+     - 20.68 / 20.84
    * - Gain HB, model / transistors (dB)
-     - 17.39 / 17.23
-     - 15.12 / 15.01
-     - 17.99 / 17.90
-     - 18.47 / 18.20
+     - 18.92 / 18.79
+     - 15.87 / 15.55
+     - 19.50 / 19.34
+     - 20.12 / 20.11
    * - LB poles even / odd, zero (GHz)
-     - 27.8 / 35.3, 41.7
-     - 26.5 / 33.4, 39.5
-     - 26.7 / 33.6, 39.6
-     - 29.0 / 37.3, 44.5
+     - 27.7 / 35.6, 42.4
+     - 26.6 / 33.7, 39.8
+     - 26.6 / 33.8, 40.0
+     - 28.8 / 37.6, 45.7
    * - HB poles odd / even, zero (GHz)
-     - 34.8 / 49.3, 29.8
-     - 33.2 / 46.5, 28.1
-     - 33.5 / 47.7, 28.2
-     - 36.5 / 51.7, 31.9
+     - 34.8 / 45.1, 30.5
+     - 33.2 / 43.4, 28.2
+     - 33.4 / 43.6, 28.5
+     - 36.5 / 47.0, 32.9
    * - Notch depth LB / HB (dB)
-     - 31.9 / 20.1
-     - 31.3 / 26.1
-     - 30.8 / 24.1
-     - 33.7 / 16.3
+     - 32.8 / 25.3
+     - 31.1 / 27.4
+     - 31.2 / 27.3
+     - 35.5 / 19.3
    * - IIP3 LB / HB (dBm)
-     - -8.0 / -8.1
-     - -6.3 / -6.5
-     - -7.9 / -8.3
-     - -9.3 / -9.2
+     - -7.7 / -6.9
+     - -6.3 / -5.0
+     - -7.9 / -7.0
+     - -8.7 / -8.5
    * - NF LB, model / transistors (dB)
-     - 2.82 / 2.82
-     - 3.88 / 3.87
-     - 2.64 / 2.63
-     - 1.97 / 1.97
+     - 2.86 / 2.85
+     - 3.95 / 3.95
+     - 2.66 / 2.66
+     - 1.99 / 1.98
    * - NF HB, model / transistors (dB)
-     - 3.09 / 3.10
-     - 4.54 / 4.56
-     - 2.99 / 3.00
-     - 2.00 / 2.00
+     - 3.03 / 3.04
+     - 4.49 / 4.51
+     - 2.95 / 2.96
+     - 1.94 / 1.94
    * - NF error LB / HB (dB)
-     - 0.007 / 0.011
-     - 0.005 / 0.011
-     - 0.004 / 0.007
+     - 0.008 / 0.013
+     - 0.005 / 0.022
+     - 0.005 / 0.010
      - 0.005 / 0.004
 
-The HB network's Cp (26 fF) exceeds the capacitance at its secondary
-(19 fF), so its odd pole lies below its even pole. The poles are lossless
+The HB network's Cp (24.7 fF at typ) is as large as the capacitance at its
+secondary (25.2 fF, with Q4 of Nx = 10), so its odd pole lies below its even
+pole. The poles are lossless
 natural frequencies of the network with the stage capacitances, and the
 loaded passband peaks lower. The plots below compare the model's S21 with the
 whole circuit's at typical.

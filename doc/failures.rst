@@ -197,13 +197,15 @@ cascode's own pin (vss_lb or vss_hb). mu' then read 1.08 at 70.5 GHz.
 ========================
 
 With the output-side counts rounded from 32·10^(-n/20), every state read low
-by 0.14 dB (state 1) to 0.48 dB (state 8) beyond quantisation, 0.3 dB more
-than the same array with its select lines tied to the rails. With 25 fF base
-bypasses state 4 read 1.1 dB low. The output swing reaches the output-side
-bases through their collector-base capacitance, and a tenfold dump
-capacitor moved the error by only 0.03 dB. The bypasses are 0.3 pF, and the
-counts (32, 29, 26, 24, 21, 19, 17, 15, 13) lean to the higher gain, which
-left 0.30 dB at worst at typ.
+by 0.14 dB (state 1) to 0.48 dB (state 8) beyond quantisation (steps_lb at
+typ, schematic cascodes, before the substrate ties of section 18 moved).
+With 25 fF base bypasses state 4 read 1.1 dB low, with 97 fF 0.43 dB, so the
+output swing reaching the output-side bases through their collector-base
+capacitance takes part of it. A tenfold dump capacitor moved the error by
+only 0.03 dB. The bypasses are now 0.3 pF, and the counts (32, 29, 26, 24,
+21, 19, 17, 15, 13) lean to the higher gain. Once the substrate ties moved,
+the states read slightly high instead, by 0.37 dB at worst (slow) in the CI
+run of commit 76cd054, within the 0.5 dB row.
 
 20. A gain state's operating point failing
 ==========================================

@@ -61,51 +61,62 @@ slow corner, the worst, and the rows on the states.
 ## Results
 
 The table below summarises doc/datasheet.rst. Each figure is the worst over
-the corners typ, slow, slow_cold and fast, from `bash .ci/run` on a clean
-clone of commit 73c221f on 2026-12-22 (`signoff run signoff/erraband.toml`
-in `make check`), with the die's ground network in every bench. "Extracted
-core" means the four drawn cells simulated from their extracted layouts,
-with the cascodes and coils from the schematic. "Model" is the command bench
-`model` in the same run.
+the corners typ, slow, slow_cold and fast at gain state 0, from `bash .ci/run`
+on a clean clone of commit 76cd054 on 2026-12-23 (`signoff run
+signoff/erraband.toml` in `make check`), with the die's ground network in
+every bench. "Extracted core" means the four drawn cells simulated from their
+extracted layouts, with the cascodes (steering arrays included), the coils
+and the decoder's standard cells from their netlists. "Model" is the command
+bench `model` in the same run. The P1dB figures marked with an asterisk come
+from single `signoff sim` runs on commit b78061b, since those runs of the CI
+run ran out of time.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Gain at 28 GHz, low band | at least 12 dB | 18.5 dB | slow | extracted core |
-| Gain at 39 GHz, high band | at least 10 dB | 15.0 dB | slow | extracted core |
-| NF at 28 GHz, low band | at most 5.5 dB | 3.87 dB | slow | extracted core |
-| NF at 39 GHz, high band | at most 6 dB | 4.56 dB | slow | extracted core |
-| Highest S11, 24.25 to 29.5 GHz | at most -6 dB | -9.94 dB | fast | extracted core |
-| Highest S11, 37 to 43.5 GHz | at most -6 dB | -11.4 dB | slow | extracted core |
-| Rejection, low-band path | at least 6 dB | 11.4 dB | fast | extracted core |
-| Rejection, high-band path | at least 6 dB | 11.4 dB | slow | extracted core |
-| Lowest mu, 1 to 80 GHz, both modes | above 1 | 1.0001 | fast | extracted core |
-| Supply power at typ, either mode | at most 24 mW | 15.4 mW | typ | extracted core |
-| Transient gain margin, both modes | at least 0 dB | 4.75 dB | slow | extracted core |
-| Gain in 10 mismatch samples, LB / HB | at least 12 / 10 dB | 20.2 / 16.5 dB | typ | extracted core |
-| S11 in 10 mismatch samples, LB / HB (own) | at most -6 dB | -7.69 / -11.4 dB | fast / typ | extracted core |
-| Model gain error, LB / HB | at most 1 dB | 0.27 / 0.27 dB | slow_cold / fast | model |
-| Model NF error, LB / HB (figure) | | 0.007 / 0.011 dB | typ | model |
-| Input P1dB at 28 GHz (stretch) | at least -20 dBm | -21.2 dBm, missed | slow_cold | extracted core |
-| Input P1dB at 39 GHz (stretch) | at least -20 dBm | -19.7 dBm | slow_cold | extracted core |
-| IIP3 at 28 GHz (stretch) | at least -10 dBm | -9.3 dBm | fast | model |
-| IIP3 at 39 GHz (stretch) | at least -10 dBm | -9.2 dBm | fast | model |
-| Settling after power-up / band change (own) | at most 20 ns | 8.7 / 5.6 ns | slow_cold | extracted core |
+| Gain at 28 GHz, low band | at least 12 dB | 15.7 dB | slow | extracted core |
+| Gain at 39 GHz, high band | at least 10 dB | 15.6 dB | slow | extracted core |
+| NF at 28 GHz, low band | at most 5.5 dB | 3.95 dB | slow | extracted core |
+| NF at 39 GHz, high band | at most 6 dB | 4.51 dB | slow | extracted core |
+| Highest S11, 24.25 to 29.5 GHz | at most -6 dB | -10.0 dB | fast | extracted core |
+| Highest S11, 37 to 43.5 GHz | at most -6 dB | -11.6 dB | slow | extracted core |
+| Rejection, low-band path | at least 6 dB | 13.8 dB | fast | extracted core |
+| Rejection, high-band path | at least 6 dB | 15.4 dB | slow | extracted core |
+| Lowest mu, 1 to 80 GHz, both modes | above 1 | 1.0001 | every corner, 1 GHz | extracted core |
+| Lowest mu', both modes (figure) | | 1.12 at 70 GHz | fast, HB | extracted core |
+| Supply power at typ, LB / HB | at most 24 mW | 16.2 / 18.1 mW | typ | extracted core |
+| Transient gain margin, both modes | at least 0 dB | 3.27 dB | slow | extracted core |
+| Gain in 10 mismatch samples, LB / HB | at least 12 / 10 dB | 17.9 / 17.9 dB | typ | extracted core |
+| S11 in 10 mismatch samples, LB / HB (own) | at most -6 dB | -7.54 / -11.4 dB | fast / typ | extracted core |
+| Model gain error, LB / HB | at most 1 dB | 0.33 / 0.31 dB | slow_cold / slow | model |
+| Input P1dB at 28 GHz (stretch, own row) | at least -20 dBm | -20.5 dBm\*, missed | fast | extracted core |
+| Input P1dB at 39 GHz (stretch, own row) | at least -20 dBm | -20.2 dBm\*, missed | slow_cold | extracted core |
+| IIP3 at 28 / 39 GHz (stretch) | at least -10 dBm | -8.7 / -8.5 dBm | fast | model |
+| Settling after power-up / band change (own) | at most 20 ns | 16.2 / 6.3 ns | typ / slow_cold | extracted core |
 | Standby supply current (own) | at most 0.15 mA | 0.084 mA | fast | extracted core |
-| Off-device VCE in any code (own) | at most 1.6 V | 1.21 V | typ | extracted core |
-| vcc overshoot (own) | at most 50 mV | 26 mV | fast | extracted core |
-| Highest S22 in band, LB / HB (figure) | | -5.3 / -9.0 dB | slow / slow_cold | extracted core |
+| Off-device VCE in any code and state (own) | at most 1.6 V | 1.21 V | typ | extracted core |
+| Reverse VEB of any HBT (own) | at most 1.0 V | 0.74 V | fast | extracted core |
+| vcc overshoot (own) | at most 50 mV | 34 mV | fast | extracted core |
+| Gain-state error, LB / HB (own) | at most 0.5 dB | 0.36 / 0.37 dB | slow | extracted core |
+| Gain-state error in mismatch, LB / HB (own) | at most 0.5 dB | 0.43 / 0.37 dB | typ | extracted core |
+| Phase spread over the states, LB / HB (own) | at most 5 deg | 2.25 / 2.91 deg | slow / fast | extracted core |
+| NF in any state, LB / HB (own) | at most 5.5 / 6 dB | 5.37 / 5.83 dB | slow | extracted core |
+| Settling after a gain change, LB / HB (own) | at most 20 ns | 5.1 / 6.7 ns | slow / fast | extracted core |
+| Decoder testbench failures (own) | 0 | 0 | no corner | RTL and gates |
 
-Every binding row is met at every corner, and `signoff/pending` is empty. The
-stretch miss gates nothing and is discussed in the datasheet's limits
-section, with the per-corner figures, the plots and the sign-off status.
+Every binding row of the specification is met at every corner. The input
+P1dB misses its stretch limit in both bands and stands, with its attempts,
+as rows of the project's own on `signoff/pending`. The pending list also
+holds the decoder's OpenROAD flow, which is not built yet, and the drawn
+bias mirror's three switches, wider per finger than the kit's PCell draws.
 
 ## Use
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem,
-Magic, KLayout, Python 3 with the packages in requirements.txt, and
-`signoff`, the sign-off command installed on the design machines. Only a
-last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list.
+Magic, KLayout, Yosys with read_slang, Icarus Verilog, Python 3 with the
+packages in requirements.txt, and `signoff`, the sign-off command installed
+on the design machines. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 ```
 make typ BAND=lb        # S-parameters, NF and mu at typical, with a PNG
@@ -116,6 +127,7 @@ make crossings          # shortest benches at the crossings, outside CI
 make pex                # extracted core against the schematic, typical corner
 make model BAND=lb CORNER=slow   # model against the transistors, with a plot
 make figures            # datasheet plots in doc/figures
+make logic              # decoder testbench on the RTL and on its gates
 ```
 
 `make check` is the command that CI runs, through `.ci/run`, which installs
@@ -134,4 +146,5 @@ what it uses first.
 | signoff | Configuration, locked limits and the pending list |
 | crossings | Configuration of the crossings, which CI does not run |
 | model | Behavioural model: stage admittances, coupled-coil equations, Friis and IIP3 |
+| rtl | The gain decoder in SystemVerilog and its testbench |
 | doc | Datasheet, design review, crossings, failure notes and figures |
