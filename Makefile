@@ -22,9 +22,11 @@ LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw
 # ---- netlists from the schematics ----
 netlists: $(NETLISTS)
 
+# The kit's xschemrc reads $PWD, which a make started without a shell may
+# lack; without it the project's own symbols are not found.
 build/netlists/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || (echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1)
 

@@ -233,3 +233,12 @@ current in Q4 alone (Nx 6 to 10) gave 6.31 dB and a heavier primary load
 alone (Rpri 420 to 620 Ohm) 6.26 dB. Both together gave 5.83 dB, and the HB
 path stayed stable at fast (mu' 1.12) once its substrate ties were moved
 (section 18). Before that move the same change had put mu at 0.89.
+
+23. Netlists without the steering arrays
+========================================
+
+A make started with an empty environment (env -i, so no PWD) wrote both
+cascode netlists with "xarray - steer_lb IS MISSING" and no array, and the
+gain read -28 dB. The kit's xschemrc reads $PWD and stops there, before the
+project's folder is added to the symbol path. A shell always sets PWD, so
+.ci/run was not affected. The netlist rule now sets PWD itself.
