@@ -29,6 +29,7 @@ build/netlists/%.spice: xschem/%.sch xschem/xschemrc
 	PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || (echo "error: $@ holds no subcircuit $*"; rm -f $@; exit 1)
+	@! grep -q 'IS MISSING' $@ || (echo "error: $@ lacks a symbol"; rm -f $@; exit 1)
 
 # The steering arrays are written from their unit table by a script.
 STEER := $(foreach band,lb hb,xschem/steer_$(band).sch xschem/steer_$(band).sym)
