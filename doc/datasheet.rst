@@ -564,8 +564,8 @@ Stretch rows gate nothing. The rows on the gain states are in section 5.3.
      - p1db_lb
    * - Input P1dB at 39 GHz (stretch)
      - >= -20 dBm
-     - -20.2 dBm, missed
-     - slow_cold
+     - -21.3 dBm, missed
+     - fast
      - extracted core
      - p1db_hb
    * - IIP3 at 28 GHz (stretch)
@@ -685,7 +685,7 @@ The figures at every corner are given below, from the same run.
      - -20.1 / -19.0
      - -18.8 / -16.7
      - -20.0 / -20.2
-     - -20.5 / see below
+     - -20.5 / -21.3
    * - Settling, power-up / band change (ns)
      - 16.2 / 5.4
      - 15.6 / 5.8
@@ -697,10 +697,9 @@ almost lossless reactances, so the source-side mu' above gives the real
 margin: 1.12 at 70 GHz in the HB path at fast. The P1dB benches of the CI
 run ran past the 30 minutes a run then allowed at LB fast, HB slow_cold and
 HB fast, with a staircase up to 0 dBm. The staircase now stops at -10 dBm
-and the benches may take 60 minutes. LB at fast (-20.53 dBm) and HB at
-slow_cold (-20.24 dBm) come from one run each of the cut staircase
-(``signoff sim``, commit b78061b), and HB at fast was not measured before
-this datasheet was written.
+and the benches may take 60 minutes. LB at fast (-20.53 dBm), HB at
+slow_cold (-20.24 dBm) and HB at fast (-21.33 dBm) come from one run each of
+the cut staircase (``signoff sim``, commit b78061b).
 
 S22 is the highest output match over the active band, and the gain peak is
 the frequency of the highest S21 from 1 to 80 GHz (figures s22_max_db and
@@ -888,10 +887,10 @@ substrate tap, on Metal1 only, vss.
 .. image:: figures/layout_bias_mirror.png
 
 ``make pex`` prints the typical sp figures of the extracted core beside the
-schematic's. In its run on the circuit of commit 73c221f, extraction moved
-the LB gain by +0.45 dB, the HB gain by -0.98 dB, the LB rejection by
-+2.3 dB, the HB rejection by -1.9 dB, the LB S11 by -0.84 dB, the HB S11 by
--1.4 dB and each NF by at most +0.2 dB.
+schematic's. In its run on a fresh clone of commit b5bf69b, extraction moved
+the LB gain by +0.50 dB, the HB gain by -0.82 dB, the LB rejection by
++2.4 dB, the HB rejection by -1.9 dB, the LB S11 by -0.96 dB, the HB S11 by
+-1.8 dB and each NF by at most +0.21 dB.
 
 10. Start-up and band change
 ============================
@@ -914,7 +913,7 @@ read.
 ========================
 
 - The input P1dB misses the stretch row's -20 dBm in both bands, by at most
-  0.53 dB (LB, fast, -20.53 dBm) and 0.24 dB (HB, slow_cold, -20.24 dBm).
+  0.53 dB (LB, fast, -20.53 dBm) and 1.33 dB (HB, fast, -21.33 dBm).
   The LB figure was -36.7 dBm in the first circuit, -21.3 dBm after the gain
   was brought to its budget, -20.9 dBm with the drawn core, -21.2 dBm with
   the die's ground, and -20.5 dBm with the steering arrays at state 0. The

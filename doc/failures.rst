@@ -232,7 +232,9 @@ state 8, above the 6 dB limit, through the steering's partition noise. More
 current in Q4 alone (Nx 6 to 10) gave 6.31 dB and a heavier primary load
 alone (Rpri 420 to 620 Ohm) 6.26 dB. Both together gave 5.83 dB, and the HB
 path stayed stable at fast (mu' 1.12) once its substrate ties were moved
-(section 18). Before that move the same change had put mu at 0.89.
+(section 18). Before that move the same change had put mu at 0.89. The extra
+gain cost the HB input P1dB its stretch limit: -21.3 dBm at fast, where it
+had been -19.7 dBm at worst.
 
 23. Netlists without the steering arrays
 ========================================

@@ -89,7 +89,7 @@ run ran out of time.
 | S11 in 10 mismatch samples, LB / HB (own) | at most -6 dB | -7.54 / -11.4 dB | fast / typ | extracted core |
 | Model gain error, LB / HB | at most 1 dB | 0.33 / 0.31 dB | slow_cold / slow | model |
 | Input P1dB at 28 GHz (stretch, own row) | at least -20 dBm | -20.5 dBm\*, missed | fast | extracted core |
-| Input P1dB at 39 GHz (stretch, own row) | at least -20 dBm | -20.2 dBm\*, missed | slow_cold | extracted core |
+| Input P1dB at 39 GHz (stretch, own row) | at least -20 dBm | -21.3 dBm\*, missed | fast | extracted core |
 | IIP3 at 28 / 39 GHz (stretch) | at least -10 dBm | -8.7 / -8.5 dBm | fast | model |
 | Settling after power-up / band change (own) | at most 20 ns | 16.2 / 6.3 ns | typ / slow_cold | extracted core |
 | Standby supply current (own) | at most 0.15 mA | 0.084 mA | fast | extracted core |
