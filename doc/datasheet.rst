@@ -916,7 +916,10 @@ read.
   0.53 dB (LB, fast, -20.53 dBm) and 1.33 dB (HB, fast, -21.33 dBm).
   The LB figure was -36.7 dBm in the first circuit, -21.3 dBm after the gain
   was brought to its budget, -20.9 dBm with the drawn core, -21.2 dBm with
-  the die's ground, and -20.5 dBm with the steering arrays at state 0. The
+  the die's ground, and -20.5 dBm with the steering arrays at state 0. More
+  current in the LB Q4 (Nx = 8, one run each at fast and slow_cold on commit
+  b5bf69b's netlists) read -21.1 and -20.5 dBm, worse as the gain rose, and
+  was not adopted. The
   HB path met -20 dBm (-19.7 dBm at worst) until its Q4 grew to Nx = 10 for
   the NF of state 8. The output stage compresses at a fixed swing, so more
   P1dB needs less gain or more current in the cascode. Both stand as rows of
