@@ -992,8 +992,8 @@ The planted faults are listed below with the row that catches each.
      - s11_lb_mismatch at fast
    * - thermometer_off_by_one (the decoder's compare one group late)
      - logic (240 failures on the RTL and the gates)
-   * - steering_unit_dumped (one always-on LB unit wired to the dump node)
-     - state_error_lb
+   * - dump_unit_on_output (one LB dump-side unit wired to the output)
+     - state_error_lb (0.77 dB at typ in a check run)
    * - band_switch_enable_short (layout, in band_switch's configuration)
      - LVS
 

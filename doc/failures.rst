@@ -244,3 +244,13 @@ cascode netlists with "xarray - steer_lb IS MISSING" and no array, and the
 gain read -28 dB. The kit's xschemrc reads $PWD and stops there, before the
 project's folder is added to the symbol path. A shell always sets PWD, so
 .ci/run was not affected. The netlist rule now sets PWD itself.
+
+24. Gain-state fault not caught
+===============================
+
+The first gain-state fault wired one of the LB array's always-on units to
+the dump node. It reads every state about 0.4 dB lower against state 0,
+but with the states leaning high by up to 0.37 dB the worst error stayed at
+0.45 dB and the row did not fail (CI run of commit 76cd054). The fault now
+wires a dump-side unit of group 1 to the output, which puts states 1 to 8
+about 0.6 dB high and read 0.77 dB (typ) and 0.71 dB (fast).
