@@ -967,14 +967,15 @@ read.
 12. Sign-off status
 ===================
 
-The CI run ended with signoff/erraband.toml at SIGNOFF FAIL, because its
-P1dB runs timed out and the P1dB rows were not yet on signoff/pending, and
-with the four drawn cells' configurations at SIGNOFF PASS. Its other rows
-were met, as tabulated above. The result of the run on the final commit is
-given in the closing record of the work and is not copied here.
+The CI run ended with signoff/erraband.toml at SIGNOFF FAIL, for three
+reasons: three of its P1dB runs passed the 30 minutes then allowed a run,
+the P1dB misses were not yet on signoff/pending, and the first gain-state
+fault was not caught (doc/failures.rst section 24). Every other row was met
+as tabulated above, and the four drawn cells' configurations ended SIGNOFF
+PASS. Each of the three was then mended (a shorter P1dB staircase and 60
+minutes a run, the pending rows, a new fault checked at typ and fast).
 ``signoff run --release`` was last run on commit b427092, before the ground
-pins and the gain steps, and was not run again. The stretch misses of
-section 11 stand as rows of the project's own on signoff/pending.
+pins and the gain steps, and was not run again.
 
 The planted faults are listed below with the row that catches each.
 
