@@ -55,10 +55,7 @@ def off_devices(code, state):
 
 def read_op(path):
     """Node voltages of one operating point, written by wrdata of all vectors."""
-    names, data = tone.read_table(path)
-    if len(data) != 1:
-        raise ReaderError(f"{path}: {len(data)} value lines, not one")
-    return dict(zip(names[1:], data[0][1:]))
+    return hbt_bias.read_op(path)
 
 
 def collector_emitter(point, devices):
@@ -97,8 +94,8 @@ def main():
     try:
         data = tone.read_wrdata(folder / "codes.txt")
         points = {name: read_op(folder / f"op_{name}.txt") for name in WINDOWS}
-        reverse = {name: hbt_bias.worst_reverse_veb(folder, folder / f"op_{name}.txt")
-                   for name in WINDOWS}
+        devices = hbt_bias.run_devices(folder)
+        reverse = {name: hbt_bias.reverse_veb(devices, point) for name, point in points.items()}
         values = figures(data, points, reverse)
     except (ReaderError, KeyError) as error:
         sys.exit(f"error: {error}")

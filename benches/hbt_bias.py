@@ -188,11 +188,16 @@ def reverse_veb(devices, point):
     return worst
 
 
-def worst_reverse_veb(folder, op_path):
+def run_devices(folder):
+    """Every npn13G2 of a run folder's deck and cells."""
     folder = Path(folder)
     texts = []
     for name in ("run.sp", "cells.spice"):
         if not (folder / name).is_file():
             raise ReaderError(f"{folder / name}: no such netlist")
         texts.append((folder / name).read_text(errors="replace"))
-    return reverse_veb(flatten(*texts), read_op(op_path))
+    return flatten(*texts)
+
+
+def worst_reverse_veb(folder, op_path):
+    return reverse_veb(run_devices(folder), read_op(op_path))
