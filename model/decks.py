@@ -21,6 +21,11 @@ STEP = 0.02
 PORTS = ["vin", "vfront", "vback", "vsec", "vout", "vcold"]
 
 
+# rshunt gives the inactive cascode's inner nodes a path at rest, which the
+# operating point needs with the steering arrays in place.
+OPTIONS = ".option sparse rshunt=1e12"
+
+
 class DeckError(Exception):
     pass
 
@@ -171,7 +176,7 @@ def block_deck(band, header, netlist):
     ]
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *runs, *sweeps, ".endc"])
     return "\n".join([f"* model blocks, {band} mode", preamble(header, netlist), cut_top_level(band),
-                      fixture(band, cut=True), sources, ".option sparse rshunt=1e12", control, ".end", ""])
+                      fixture(band, cut=True), sources, OPTIONS, control, ".end", ""])
 
 
 def whole_deck(band, header, netlist):
@@ -194,7 +199,7 @@ def whole_deck(band, header, netlist):
         "setplot noise1", "unset wr_vecnames",
         f"wrdata noise_whole_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model reference, whole circuit, {band} mode", preamble(header, netlist),
-                      top_level(), fixture(band), sources, ".option sparse rshunt=1e12", control, ".end", ""])
+                      top_level(), fixture(band), sources, OPTIONS, control, ".end", ""])
 
 
 def transfer_deck(band, header, netlist):
@@ -215,7 +220,7 @@ def transfer_deck(band, header, netlist):
                           f"ac lin 2 {f0:g} {f0 + 1e6:g}", lets, f"wrdata transfer_{band}.txt {columns}",
                           ".endc"])
     return "\n".join([f"* model transfer, {band} mode", preamble(header, netlist), top_level(),
-                      fixture(band), sources, ".option sparse rshunt=1e12", control, ".end", ""])
+                      fixture(band), sources, OPTIONS, control, ".end", ""])
 
 
 def noise_front_deck(band, header, netlist):
@@ -238,7 +243,7 @@ def noise_front_deck(band, header, netlist):
                           f"noise v(sense, vss_in) vsource lin 2 {f0:g} {f0 + 1e6:g}",
                           "setplot noise1", f"wrdata noise_front_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model front-stage noise, {band} mode", preamble(header, netlist),
-                      cut_top_level(band), fixture(band, cut=True), sources, ".option sparse rshunt=1e12", control,
+                      cut_top_level(band), fixture(band, cut=True), sources, OPTIONS, control,
                       ".end", ""])
 
 
@@ -277,4 +282,4 @@ def noise_back_deck(band, header, netlist, front_admittance):
                           "setplot noise1", f"wrdata noise_back_{band}.txt inoise_spectrum", ".endc"])
     return "\n".join([f"* model cascode-stage noise, {band} mode", preamble(header, netlist), top,
                       fixture(band, cut=True), sources,
-                      ".option sparse rshunt=1e12", control, ".end", ""])
+                      OPTIONS, control, ".end", ""])
