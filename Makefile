@@ -105,24 +105,16 @@ pex: netlists layouts
 	signoff sim $(CONFIG) sp_lb sp_hb --corner typ --samples 0 --out build/pex/extracted
 	$(PYTHON) -m benches.pex build/pex/schematic/spec/values.csv build/pex/extracted/spec/values.csv
 
-# ---- model against the transistors, one band and corner ----
+# ---- model against the transistors, one band, corner and gain state ----
 CORNER ?= typ
+STATE  ?= 0
 MODEL   = build/model/$(CORNER)/spec/model/$(CORNER)
 
 model: netlists layouts
 	@mkdir -p build/model
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
-	$(PYTHON) -m model.plot $(MODEL)/model_$(BAND).txt \
-	  "model and transistors, $(BAND) mode, $(CORNER) corner, drawn core extracted" \
-	  build/model/model_$(BAND)_$(CORNER).png
+	$(PYTHON) -m model.plot $(MODEL)/model_$(BAND)_s$(STATE).txt \
+	  "model and transistors, $(BAND) mode, state $(STATE), $(CORNER) corner, drawn core extracted" \
+	  build/model/model_$(BAND)_s$(STATE)_$(CORNER).png
 	@grep "_$(BAND)_" $(MODEL)/command.log
-	@echo "plot in build/model/model_$(BAND)_$(CORNER).png"
-
-clean:
-	rm -rf build
-
-# ---- datasheet plots ----
-include figures.mk
-
-# ---- gain decoder ----
-include logic.mk
+	@echo "plot in build/model/model_$(BAND)_s$(STATE)_$(CORNER).png"

@@ -21,12 +21,12 @@ figures: netlists layouts
 	signoff sim $(CONFIG) steps_lb steps_hb --corner typ --samples 0 -j $(FIGURE_CORES) \
 	  --out $(FIGURE_RUNS)/steps
 
-	$(PYTHON) -m rf.datasheet corners $(FIGURE_RUNS)/sp/spec lb $(FIGURES)/sp_lb_corners.png
-	$(PYTHON) -m rf.datasheet corners $(FIGURE_RUNS)/sp/spec hb $(FIGURES)/sp_hb_corners.png
-	$(PYTHON) -m rf.datasheet startup $(FIGURE_RUNS)/function/spec/function/typ typ \
+	$(PYTHON) -m benches.datasheet corners $(FIGURE_RUNS)/sp/spec lb $(FIGURES)/sp_lb_corners.png
+	$(PYTHON) -m benches.datasheet corners $(FIGURE_RUNS)/sp/spec hb $(FIGURES)/sp_hb_corners.png
+	$(PYTHON) -m benches.datasheet startup $(FIGURE_RUNS)/function/spec/function/typ typ \
 	  $(FIGURES)/startup_typ.png
 	for band in lb hb; do \
-	  $(PYTHON) -m rf.datasheet steps $(FIGURE_RUNS)/steps/spec/steps_$$band/typ $$band typ \
+	  $(PYTHON) -m benches.datasheet steps $(FIGURE_RUNS)/steps/spec/steps_$$band/typ $$band typ \
 	    $(FIGURES)/steps_$${band}_typ.png || exit 1; \
 	done
 
@@ -36,7 +36,7 @@ figures: netlists layouts
 	done
 
 	$(MAKE) --no-print-directory model BAND=lb CORNER=typ
-	cp build/model/model_lb_typ.png $(FIGURES)/model_lb_typ.png
+	cp build/model/model_lb_s0_typ.png $(FIGURES)/model_lb_typ.png
 	$(MAKE) --no-print-directory model BAND=hb CORNER=typ
-	cp build/model/model_hb_typ.png $(FIGURES)/model_hb_typ.png
+	cp build/model/model_hb_s0_typ.png $(FIGURES)/model_hb_typ.png
 	@echo "plots in $(FIGURES)"

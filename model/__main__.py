@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import cascade, decks, network, stages
+from model import cascade, decks, network, stages, steering
 from model.blocks import ModelError, read_columns
 from rf import noise
 from rf.sparams import ReaderError
@@ -195,6 +195,68 @@ def band_figures(folder, band, f, y):
                                                             coils["k"], cp, **shunts)
     table = np.column_stack([f, 20 * np.log10(np.abs(s21_model)), 20 * np.log10(np.abs(s21_whole))])
     np.savetxt(folder / f"model_{band}.txt", table, header="frequency model_db transistor_db")
+    return values, s21_model
+
+
+def state_figures(folder, band, f, s21_model, nf_model_db):
+    """Gain and NF of each gain state from the steering equation, against the transistors.
+
+    The unit table and the cascode's passives come from the schematic netlist.
+    Q4's emitter current stands for the array's collector current, which is
+    lower by the array's alpha, a few per cent at the band centre.
+    """
+    f0 = decks.BANDS[band]["center"]
+    at = int(np.argmin(np.abs(f - f0)))
+    schematic = decks.ROOT / "build" / "netlists" / f"cascode_{band}.spice"
+    if not schematic.is_file():
+        raise ModelError(f"{schematic} is missing; run make netlists")
+    text = schematic.read_text()
+    units = steering.read_units(text, band)
+    passives = steering.read_passives(text, band)
+    lo, fc = decks.coil(f"xlo_{band}")
+    lo_resistance = network.coil_resistance(lo, fc)
+    coupling = steering.dump_coupling(f, passives, lo, lo_resistance)
+
+    _, transfer = read_columns(folder / f"transfer_{band}.txt", ["emitter_re", "emitter_im"])
+    collector = transfer["emitter_re"][0] + 1j * transfer["emitter_im"][0]
+    _, rest = read_columns(folder / f"states_op_{band}_0.txt", "emitter_ma")
+    current = rest["emitter_ma"][0] / 1e3
+    try:
+        temperature = 273.15 + float(os.environ["SIGNOFF_TEMP"])
+    except KeyError:
+        raise ModelError("SIGNOFF_TEMP is not set; run the model through signoff") from None
+    load = steering.output_noise(f0, passives, lo, lo_resistance, temperature)
+    factor = cascade.db_to_ratio(nf_model_db)
+
+    values = {f"array_current_{band}_ma": current * 1e3,
+              f"dump_coupling_{band}_db": 20 * np.log10(abs(coupling[at]))}
+    gain_errors, nf_errors = [], []
+    for state in steering.STATES:
+        fraction = steering.output_fraction(units, state)
+        model = s21_model * steering.state_transfer(fraction, coupling)
+        f_state, data = read_columns(folder / f"states_{band}_{state}.txt", ["s21_re", "s21_im"])
+        if not np.allclose(f, f_state):
+            raise ModelError(f"state {state}: the sweep differs from the block sweep")
+        whole = data["s21_re"] + 1j * data["s21_im"]
+        gain_model = 20 * np.log10(abs(model[at]))
+        gain_transistor = 20 * np.log10(abs(whole[at]))
+        nf_model = float(cascade.ratio_to_db(
+            steering.state_noise_factor(factor, fraction, current, collector, load)))
+        try:
+            nf_transistor = noise.nf_at(folder / f"states_noise_{band}_{state}.txt", f0)
+        except ReaderError as error:
+            raise ModelError(str(error)) from None
+        gain_errors.append(abs(gain_model - gain_transistor))
+        nf_errors.append(abs(nf_model - nf_transistor))
+        values.update({f"output_fraction_{band}_s{state}": fraction,
+                       f"gain_model_{band}_s{state}_db": gain_model,
+                       f"gain_transistor_{band}_s{state}_db": gain_transistor,
+                       f"nf_model_{band}_s{state}_db": nf_model,
+                       f"nf_transistor_{band}_s{state}_db": nf_transistor})
+        table = np.column_stack([f, 20 * np.log10(np.abs(model)), 20 * np.log10(np.abs(whole))])
+        np.savetxt(folder / f"model_{band}_s{state}.txt", table, header="frequency model_db transistor_db")
+    values[f"state_gain_error_{band}_db"] = max(gain_errors)
+    values[f"state_nf_error_{band}_db"] = max(nf_errors)
     return values
 
 
@@ -214,11 +276,14 @@ def main():
             run_deck(folder, f"blocks_{band}.sp", decks.block_deck(band, header, netlist))
             run_deck(folder, f"whole_{band}.sp", decks.whole_deck(band, header, netlist))
             run_deck(folder, f"transfer_{band}.sp", decks.transfer_deck(band, header, netlist))
+            run_deck(folder, f"states_{band}.sp", decks.states_deck(band, header, netlist))
             f, y = port_admittance(folder, band)
             at = int(np.argmin(np.abs(f - decks.BANDS[band]["center"])))
-            values.update(band_figures(folder, band, f, y))
+            figures, s21_model = band_figures(folder, band, f, y)
+            values.update(figures)
             values.update(stage_intercepts(folder, band))
             values.update(noise_figures(folder, band, header, netlist, y[at]))
+            values.update(state_figures(folder, band, f, s21_model, values[f"nf_model_{band}_db"]))
     except (ModelError, decks.DeckError) as error:
         sys.exit(f"error: {error}")
 

@@ -62,11 +62,19 @@ def coil_values(band):
 
 def coil_inductance(name):
     """Inductance (H) of a single coil of the top level."""
+    return coil(name)[0]
+
+
+def coil(name):
+    """Inductance (H) and the frequency of its quality factor (Hz) of a single coil."""
+    values = {}
     for token in instance(top_level(), name):
-        match = re.fullmatch(r"l=([-+0-9.eE]+)([pn])", token)
+        match = re.fullmatch(r"(l|fc)=([-+0-9.eE]+)([png])", token)
         if match:
-            return float(match.group(1)) * {"p": 1e-12, "n": 1e-9}[match.group(2)]
-    raise DeckError(f"{name} has no inductance l=")
+            values[match.group(1)] = float(match.group(2)) * {"p": 1e-12, "n": 1e-9, "g": 1e9}[match.group(3)]
+    if set(values) != {"l", "fc"}:
+        raise DeckError(f"{name} lacks its inductance l= or its fc=")
+    return values["l"], values["fc"]
 
 
 def cut_top_level(band):
@@ -203,7 +211,7 @@ def whole_deck(band, header, netlist):
 
 
 def transfer_deck(band, header, netlist):
-    """Node voltages per volt of source EMF at the band centre, 50 ohm at both ends."""
+    """Node voltages and Q4's emitter current per volt of source EMF at the band centre, 50 ohm at both ends."""
     other = BANDS[band]["other"]
     f0 = BANDS[band]["center"]
     sources = "\n".join([
@@ -212,7 +220,8 @@ def transfer_deck(band, header, netlist):
         f"rload rfout_{band} vss_{band} 50",
         f"rother rfout_{other} vss_{other} 50",
     ])
-    names = {"base": "v(xdut.base1)", "secondary": f"v(xdut.sec_{band})", "output": f"v(rfout_{band}, vss_{band})"}
+    names = {"base": "v(xdut.base1)", "secondary": f"v(xdut.sec_{band})",
+             "output": f"v(rfout_{band}, vss_{band})", "emitter": f"i(l.xdut.xle4_{band}.l1)"}
     lets = "\n".join(f"let {name}_re = real({node})\nlet {name}_im = imag({node})"
                       for name, node in names.items())
     columns = " ".join(f"{name}_re {name}_im" for name in names)
@@ -283,3 +292,40 @@ def noise_back_deck(band, header, netlist, front_admittance):
     return "\n".join([f"* model cascode-stage noise, {band} mode", preamble(header, netlist), top,
                       fixture(band, cut=True), sources,
                       OPTIONS, control, ".end", ""])
+
+
+def states_deck(band, header, netlist):
+    """S21 over the sweep and the noise at the band centre in each gain state.
+
+    The emitter coil's current at rest in state 0 is the array's current.
+    """
+    other = BANDS[band]["other"]
+    count, start, stop = SWEEP
+    f0 = BANDS[band]["center"]
+    sources = "\n".join([
+        "v1 rfin vss_in dc 0 ac 1 portnum 1 z0 50",
+        f"v2 rfout_{band} vss_{band} dc 0 ac 0 portnum 2 z0 50",
+        f"rother rfout_{other} vss_{other} 50 noisy=0",
+    ])
+    bits = "\n".join(f"compose bit{bit} values " + " ".join(str(state >> bit & 1) for state in range(9))
+                     for bit in range(4))
+    levels = "\n".join(f"  let level{bit} = high * bit{bit}[$state]\n  alter vg{bit} dc = $&level{bit}"
+                       for bit in range(4))
+    control = "\n".join([
+        ".control", "set wr_singlescale",
+        "setplot const", "let high = @vsupply[dc]", bits,
+        "foreach state 0 1 2 3 4 5 6 7 8", levels,
+        "  op",
+        f"  let emitter_ma = 1000 * i(l.xdut.xle4_{band}.l1)",
+        "  set wr_vecnames",
+        f"  wrdata states_op_{band}_{{$state}}.txt emitter_ma",
+        f"  sp lin {count} {start:g} {stop:g}",
+        "  let s21_re = real(S_2_1)", "  let s21_im = imag(S_2_1)",
+        f"  wrdata states_{band}_{{$state}}.txt s21_re s21_im",
+        "  unset wr_vecnames",
+        f"  noise v(rfout_{band}, vss_{band}) v1 lin 2 {f0:g} {f0 + 1e6:g}",
+        "  setplot previous",
+        f"  wrdata states_noise_{band}_{{$state}}.txt inoise_spectrum",
+        "end", ".endc"])
+    return "\n".join([f"* model reference, gain states, {band} mode", preamble(header, netlist),
+                      top_level(), fixture(band), sources, OPTIONS, control, ".end", ""])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rf import datasheet
+from benches import datasheet
 from rf.sparams import ReaderError
 
 CASES   = Path(__file__).parent / "cases"

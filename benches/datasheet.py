@@ -191,9 +191,9 @@ def plot_steps(folder, band, corner, out):
 
 
 # ---- command line ------------------------------------------------------------------
-USAGE = """usage: python3 -m rf.datasheet corners SPEC_DIR lb|hb OUT.png
-       python3 -m rf.datasheet startup RUN_DIR CORNER OUT.png
-       python3 -m rf.datasheet steps RUN_DIR lb|hb CORNER OUT.png"""
+USAGE = """usage: python3 -m benches.datasheet corners SPEC_DIR lb|hb OUT.png
+       python3 -m benches.datasheet startup RUN_DIR CORNER OUT.png
+       python3 -m benches.datasheet steps RUN_DIR lb|hb CORNER OUT.png"""
 
 
 def main(argv):
