@@ -98,12 +98,14 @@ crossings: netlists layouts
 	@tail -1 build/crossings.verdict.txt | grep -q '^SIGNOFF PASS'
 	@echo "table in build/crossings.table.md"
 
-# ---- extracted core against its schematic, typical corner ----
+# ---- extracted IP against its schematic, typical corner, states 0 and 8 ----
+PEX_BENCHES := sp_lb sp_hb steps_lb steps_hb
+
 pex: netlists layouts
 	@mkdir -p build/pex
-	signoff sim $(CONFIG) sp_lb sp_hb --corner typ --samples 0 --schematic --out build/pex/schematic
-	signoff sim $(CONFIG) sp_lb sp_hb --corner typ --samples 0 --out build/pex/extracted
-	$(PYTHON) -m benches.pex build/pex/schematic/spec/values.csv build/pex/extracted/spec/values.csv
+	signoff sim $(CONFIG) $(PEX_BENCHES) --corner typ --samples 0 --schematic --out build/pex/schematic
+	signoff sim $(CONFIG) $(PEX_BENCHES) --corner typ --samples 0 --out build/pex/extracted
+	$(PYTHON) -m benches.pex build/pex/schematic/spec build/pex/extracted/spec
 
 # ---- model against the transistors, one band, corner and gain state ----
 CORNER ?= typ

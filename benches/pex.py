@@ -43,11 +43,47 @@ def compare(schematic, extracted):
     return lines
 
 
+def read_printed(path):
+    """Figures printed as "name = number" by a bench's post script."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReaderError(f"{path}: no such log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise ReaderError(f"{path}: {line!r} is not a figure") from None
+    if not figures:
+        raise ReaderError(f"{path}: no figure in it")
+    return figures
+
+
+def compare_states(schematic, extracted, states=(0, 8)):
+    """Lines of gain, phase, NF and S11 of some gain states from the steps benches, both bands."""
+    lines = [f"{'state figure':<20} {'band':<10} {'schematic':>10} {'extracted':>10} {'change':>8}  unit"]
+    for band in ("lb", "hb"):
+        before = read_printed(Path(schematic) / f"steps_{band}" / "typ" / "post.log")
+        after = read_printed(Path(extracted) / f"steps_{band}" / "typ" / "post.log")
+        for state in states:
+            for figure, unit in (("gain", "dB"), ("phase", "deg"), ("nf", "dB"), ("s11", "dB")):
+                name = f"{figure}_{state}_{unit.lower()}"
+                if name not in before or name not in after:
+                    raise ReaderError(f"steps_{band}: {name} was not printed by both runs")
+                lines.append(f"{name:<20} {band:<10} {before[name]:>10.4f} {after[name]:>10.4f} "
+                             f"{after[name] - before[name]:>+8.4f}  {unit}")
+    return lines
+
+
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m benches.pex SCHEMATIC_VALUES EXTRACTED_VALUES")
+        sys.exit("usage: python3 -m benches.pex SCHEMATIC_SPEC_DIR EXTRACTED_SPEC_DIR")
+    schematic, extracted = (Path(folder) for folder in sys.argv[1:])
     try:
-        lines = compare(read_values(sys.argv[1]), read_values(sys.argv[2]))
+        lines = compare(read_values(schematic / "values.csv"), read_values(extracted / "values.csv"))
+        lines += [""] + compare_states(schematic, extracted)
     except ReaderError as error:
         sys.exit(f"error: {error}")
     print("\n".join(lines))

@@ -171,3 +171,30 @@ def test_garbled_values_fail(tmp_path, text):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(ReaderError):
         pex.read_values(tmp_path / "none.csv")
+
+
+def write_steps(root, gain_8):
+    for band in ("lb", "hb"):
+        folder = root / f"steps_{band}" / "typ"
+        folder.mkdir(parents=True)
+        figures = {"gain_0_dB": 19.0, "gain_8_dB": gain_8, "phase_0_deg": 0.0, "phase_8_deg": 1.5,
+                   "nf_0_dB": 2.9, "nf_8_dB": 3.9, "s11_0_dB": -13.7, "s11_8_dB": -13.3}
+        text = "".join(f"{name.replace('_dB', '_db')} = {value}\n" for name, value in figures.items())
+        (folder / "post.log").write_text(text)
+
+
+def test_states_zero_and_eight_are_compared_in_both_bands(tmp_path):
+    write_steps(tmp_path / "s", 11.0)
+    write_steps(tmp_path / "e", 10.8)
+    lines = pex.compare_states(tmp_path / "s", tmp_path / "e")
+    assert len(lines) == 1 + 2 * 2 * 4
+    assert any(line.startswith("gain_8_db") and "-0.2000" in line for line in lines)
+
+
+def test_a_state_figure_missing_from_one_run_fails(tmp_path):
+    write_steps(tmp_path / "s", 11.0)
+    write_steps(tmp_path / "e", 10.8)
+    log = tmp_path / "e" / "steps_hb" / "typ" / "post.log"
+    log.write_text(log.read_text().replace("nf_8_db", "nf_9_db"))
+    with pytest.raises(ReaderError):
+        pex.compare_states(tmp_path / "s", tmp_path / "e")
