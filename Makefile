@@ -126,3 +126,4 @@ include figures.mk
 
 # ---- gain decoder ----
 include logic.mk
+include flow.mk
