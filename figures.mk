@@ -12,7 +12,7 @@ space := $(empty) $(empty)
 .PHONY: figures
 
 # ---- corners, start-up and models for doc/figures ----
-figures: netlists layouts
+figures: netlists layouts flow
 	@mkdir -p $(FIGURE_RUNS) $(FIGURES)
 	signoff sim $(CONFIG) sp_lb sp_hb --corner $(subst $(space),$(comma),$(CORNERS)) \
 	  --samples 0 -j $(FIGURE_CORES) --out $(FIGURE_RUNS)/sp
@@ -34,6 +34,8 @@ figures: netlists layouts
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$$gds \
 	    -rd png=$(FIGURES)/layout_$$(basename $$gds .gds).png -r layout/gds_png.py || exit 1; \
 	done
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$(FLOW_GDS) \
+	  -rd png=$(FIGURES)/layout_gain_control.png -r layout/gds_png.py
 
 	$(MAKE) --no-print-directory model BAND=lb CORNER=typ
 	cp build/model/model_lb_typ.png $(FIGURES)/model_lb_typ.png
