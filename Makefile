@@ -120,3 +120,13 @@ model: netlists layouts
 	  build/model/model_$(BAND)_s$(STATE)_$(CORNER).png
 	@grep "_$(BAND)_" $(MODEL)/command.log
 	@echo "plot in build/model/model_$(BAND)_s$(STATE)_$(CORNER).png"
+
+clean:
+	rm -rf build
+
+# ---- datasheet plots ----
+include figures.mk
+
+# ---- gain decoder ----
+include logic.mk
+include flow.mk
