@@ -43,8 +43,13 @@ export FASTROUTE_TCL = $(FLOW_CONFIG_DIR)/fastroute.tcl
 export PLACE_DENSITY     = 0.60
 export GPL_TIMING_DRIVEN = 0
 
+# The benches simulate the gate netlist as it stands, so no port buffers are added.
+export DONT_BUFFER_PORTS = 1
+
 # ---- timing repair ----
-export HOLD_SLACK_MARGIN  = 0.05
+# Every hold path runs from port to port through gates alone, so no margin is
+# asked and the flow adds no delay cells: the routed gates are those simulated.
+export HOLD_SLACK_MARGIN  = 0.0
 export SETUP_SLACK_MARGIN = 0.05
 
 # ---- fill without decap cells ----
