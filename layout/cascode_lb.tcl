@@ -177,13 +177,21 @@ foreach {line collector slots} $lines {
         set line_east($line) [expr {max($line_east($line), $x + 0.3)}]
 
         # emitter to the common node
-        rect via2 [expr {$x - 0.8}] -0.6 [expr {$x + 0.8}] 0.6
+        rect via2 [expr {$x - 0.8}] -0.4 [expr {$x + 0.8}] 0.4
 
-        # collector stub to its bus
-        set top [expr {$collector eq "coll" ? 2.3 : 3.65}]
-        rect m2   [expr {$x - 0.86}] 1.0  [expr {$x + 0.86}] $top
-        rect via1 [expr {$x - 0.8}]  1.03 [expr {$x + 0.8}]  1.23
-        rect via2 [expr {$x - 0.8}]  [expr {$top - 0.84}] [expr {$x + 0.8}] [expr {$top - 0.06}]
+        # Collector up to its bus on a narrow Metal1 stub, clear of the
+        # emitter's Metal2: each unit's collector wiring beside its emitter
+        # adds to the output's coupling to the common node, which reads
+        # state 8 low.
+        rect m1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] 2.1
+        if {$collector eq "coll"} {
+            rect m1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] 3.0
+            stack [expr {$x - 0.5}] 2.4 [expr {$x + 0.5}] 3.3 1 6
+        } else {
+            rect via1 [expr {$x - 0.25}] 1.8  [expr {$x + 0.25}] 2.0
+            rect m2   [expr {$x - 0.3}]  1.74 [expr {$x + 0.3}]  4.9
+            rect via2 [expr {$x - 0.25}] 4.06 [expr {$x + 0.25}] 4.84
+        }
 
         # base down to its stack, its switch line and its bypass
         rect m1 [expr {$x - 0.975}] -5.0 [expr {$x + 0.975}] -1.02
@@ -209,15 +217,14 @@ foreach {line collector slots} $lines {
 }
 
 # ---- common emitter node and the collector buses ----
-foreach layer {m3 m4} {
-    rect $layer -146.0 -0.7  146.0 0.7
-    rect $layer -147.0  1.4  168.0 2.3
-}
-rect m3   -147.0   2.75 147.0  3.65
-rect m4   -160.6   2.75 147.0  3.65
-rect via3 -145.9  -0.6  145.9  0.6
-rect via3 -146.9   1.5  146.9  2.2
-rect via3 -146.9   2.85 146.9  3.55
+# The output bus runs on TopMetal1, clear of the common node and the dump
+# bus: side by side on Metal3 and Metal4 they coupled 55 and 65 fF onto it
+# and read state 8 1.6 dB low.
+rect m3   -146.0 -0.5 146.0 0.5
+rect m4   -146.0 -0.5 146.0 0.5
+rect via3 -145.9 -0.4 145.9 0.4
+rect m3   -160.6  4.0 147.0 4.9
+rect m6   -146.5  2.2 168.0 4.1
 
 # ---- ground planes and substrate taps ----
 # The tiers' Metal5 plates join into one vss_lb plane, closed round the row
@@ -242,9 +249,12 @@ port make
 # emit pin, its base to the sec pin.
 place npn13G2_nx6 -4.625 8.78 v
 
+# Two Metal5 legs leave room for the centre unit's collector stack.
 stack -5.4 7.39 5.4 7.69 1 5
-rect  m5   -5.4 -0.7 5.4 7.75
-rect  via4 -5.3 -0.55 5.3 0.55
+foreach {x1 x2} {-4.8 -1.4 1.4 4.8} {
+    rect m5   $x1 -0.5 $x2 7.75
+    rect via4 [expr {$x1 + 0.1}] -0.4 [expr {$x2 - 0.1}] 0.4
+}
 
 stack -5.3 8.07 5.3 9.5 2 6
 rect  m6   -5.65 7.6  5.65 10.0
@@ -348,9 +358,8 @@ rect m5 152.0 20.2 155.5 28.0
 # =============================================================================
 # Output: coll pin, Rsh and Co
 # =============================================================================
-rect  m3 158.0 -2.0 168.0 2.3
-rect  m4 158.0 -2.0 168.0 2.3
-stack 158.1 -1.9 167.9 2.2 3 7
+rect m6 158.0 -2.0 168.0 4.1
+land     158.0 -2.0 168.0 2.3
 pin coll m7 158.0 -2.0 168.0 2.3
 
 place rppd_rsh 172.0 6.0
@@ -503,9 +512,9 @@ cap 72 -213.4 -63.4
 land -210.0 -30.0 -190.0 -28.0
 
 # ---- dump: Cdump1, Cdump2 and Rdump ----
-rect m4 -160.6 2.2 -158.4 4.2
-stack -160.5 2.2 -158.5 4.2 4 7
-rect m7 -160.5 -108.0 -158.5 4.2
+rect m3 -160.6 3.5 -158.4 5.5
+stack -160.5 3.5 -158.5 5.5 3 7
+rect m7 -160.5 -108.0 -158.5 5.5
 cap 55 -221.9 -131.9
 cap 55 -161.9 -131.9
 land -240.0 -108.0 -200.0 -106.0
