@@ -23,9 +23,6 @@ C {devices/iopin.sym} 100 460 0 1 {name=p9 lab=vss_in}
 C {devices/lab_pin.sym} 160 460 0 1 {name=l30 sig_type=std_logic lab=vss_in}
 C {devices/iopin.sym} 100 540 0 1 {name=p10 lab=vss}
 C {devices/lab_pin.sym} 160 540 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1460 230 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2200 -170 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 10 0 1 {name=l23 sig_type=std_logic lab=vss_in}
 C {devices/lab_pin.sym} 260 -440 0 1 {name=l40 sig_type=std_logic lab=vcc_in}
 C {devices/lab_pin.sym} 2720 -440 0 1 {name=l41 sig_type=std_logic lab=vcc_in}
@@ -35,7 +32,7 @@ C {sg13g2_pr/rppd.sym} 3700 -360 0 0 {name=Rfin
 w=42.1e-6
 l=0.5e-6
 model=rppd
-body=vss
+body=vss_hb
 spiceprefix=X
 b=0
 m=1
@@ -48,7 +45,7 @@ C {sg13g2_pr/rppd.sym} 4100 -360 0 0 {name=Rfo
 w=84.2e-6
 l=0.5e-6
 model=rppd
-body=vss
+body=vss_hb
 spiceprefix=X
 b=0
 m=1
@@ -92,7 +89,7 @@ C {sg13g2_pr/rppd.sym} 260 -120 0 0 {name=Rpri
 w=2.0e-6
 l=4.5e-6
 model=rppd
-body=vss
+body=vss_hb
 spiceprefix=X
 b=0
 m=1
@@ -104,7 +101,7 @@ C {sg13g2_pr/rppd.sym} 2040 -390 0 0 {name=Rsh
 w=1e-6
 l=1.2e-6
 model=rppd
-body=vss
+body=vss_hb
 spiceprefix=X
 b=0
 m=1
@@ -142,7 +139,7 @@ C {sg13g2_pr/rppd.sym} 3340 -200 0 0 {name=Rdamp
 w=28e-6
 l=0.9e-6
 model=rppd
-body=vss
+body=vss_hb
 spiceprefix=X
 b=0
 m=1
@@ -160,41 +157,22 @@ T {26.9 pF in four MIM instances of 6.7 pF
 the other cascode's branch, seven times
 the undamped decoupling, damping factor
 0.7 on the bench's 0.5 nH} 3490 -70 0 0 0.2 0.2 {}
-C {devices/capa.sym} 820 60 0 0 {name=Cw1
-m=1
-value=5f}
-T {wire load
-estimate} 840 120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 160 0 0 {name=Cw2
-m=1
-value=5f}
-T {wire load
-estimate} 1480 220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 -240 0 0 {name=Cw3
-m=1
-value=5f}
-T {wire load
-estimate} 2220 -170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1790 100 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1790 100 0 1 {name=l2 sig_type=std_logic lab=vss_hb}
 C {devices/lab_wire.sym} 1720 -20 0 0 {name=l1 sig_type=std_logic lab=mid}
 C {devices/lab_wire.sym} 3340 -130 0 0 {name=l6 sig_type=std_logic lab=damp}
 N 260 -440 260 -150 {lab=vcc_in}
 N 260 -90 260 0 {lab=pri}
-N 820 0 820 30 {lab=pri}
-N 820 90 820 130 {lab=vss}
 N 100 0 260 0 {lab=pri}
 N 260 0 820 0 {lab=pri}
 N 820 0 1020 0 {lab=pri}
 N 1120 100 1120 200 {lab=sec}
-N 1460 100 1460 130 {lab=sec}
-N 1460 190 1460 230 {lab=vss}
 N 1020 60 1020 100 {lab=sec}
 N 1020 100 1120 100 {lab=sec}
 N 1120 100 1460 100 {lab=sec}
 N 1460 100 1680 100 {lab=sec}
 N 1720 -90 1720 -20 {lab=mid}
 N 1720 -20 1720 70 {lab=mid}
-N 1720 100 1790 100 {lab=vss}
+N 1720 100 1790 100 {lab=vss_hb}
 N 1720 130 1720 240 {lab=emit}
 N 1720 -150 1720 -300 {lab=coll}
 N 1720 -300 1880 -300 {lab=coll}
@@ -204,8 +182,6 @@ N 2200 -300 2360 -300 {lab=coll}
 N 1880 -300 1880 -380 {lab=coll}
 N 2040 -440 2040 -420 {lab=vcc_hb}
 N 2040 -360 2040 -300 {lab=coll}
-N 2200 -300 2200 -270 {lab=coll}
-N 2200 -210 2200 -170 {lab=vss}
 N 2360 -240 2360 -200 {lab=rfout}
 N 2360 -200 2520 -200 {lab=rfout}
 N 2720 -440 2720 -90 {lab=vcc_in}
@@ -300,7 +276,7 @@ C {sg13g2_pr/rppd.sym} 2600 700 0 0 {name=Roff_t
 w=0.5e-6
 l=1.2e-6
 model=rppd
-body=vss
+body=vss_hb
 spiceprefix=X
 b=0
 m=1}
@@ -310,7 +286,7 @@ C {sg13g2_pr/rppd.sym} 2600 820 0 0 {name=Roff_b
 w=0.5e-6
 l=4.8e-6
 model=rppd
-body=vss
+body=vss_hb
 spiceprefix=X
 b=0
 m=1}
@@ -333,7 +309,7 @@ C {sg13g2_pr/rppd.sym} 3100 700 0 0 {name=Rdump
 w=20e-6
 l=0.5e-6
 model=rppd
-body=vss
+body=vss_hb
 spiceprefix=X
 b=0
 m=1}
@@ -379,7 +355,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2600 910 0 1 {name=l942 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 2560 940 0 0 {name=l943 sig_type=std_logic lab=band}
 C {devices/lab_pin.sym} 2600 970 0 1 {name=l944 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2600 940 0 1 {name=l945 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2600 940 0 1 {name=l945 sig_type=std_logic lab=vss_hb}
 T {band line low: the divider's foot opens and
 Phold lifts the off level to the on level, so
 the inactive array and both arrays in standby
