@@ -104,13 +104,13 @@ foreach k $slots line $row {
     set x [expr {$k * $pitch}]
     place npn13G2_nx1 $x 0
 
-    # emitter up to the mid bus
-    rect via2 [expr {$x - 0.8}] -0.66 [expr {$x + 0.8}] 0.645
-    rect via3 [expr {$x - 0.8}] -0.66 [expr {$x + 0.8}] 0.645
+    # emitter down into the mid bus
+    rect via2 [expr {$x - 0.8}] -0.66 [expr {$x + 0.8}] 0.1
+    rect via3 [expr {$x - 0.8}] -0.66 [expr {$x + 0.8}] 0.1
 
     # collector up to its bus: coll at 8.0..9.5, dump at 4.0..5.5
     if {[string index $line 0] eq "d"} {set bus 4.0} else {set bus 8.0}
-    rect metal1 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] [expr {$bus + 1.5}]
+    rect metal1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] [expr {$bus + 1.5}]
     stack 1 4 [expr {$x - 0.925}] $bus [expr {$x + 0.925}] [expr {$bus + 1.5}]
 
     # base: stack to TopMetal1 just under the device, line down to its track
@@ -133,8 +133,12 @@ foreach k $slots line $row {
 # ---- buses along the row ----
 set row_left  [expr {-27 * $pitch - 0.925}]
 set row_right [expr {28 * $pitch + 0.925}]
+# The mid bus keeps 0.8 um below the collector strips: each fF between coll
+# and mid, a path round the steering, moves state 8 by about 0.04 dB.
 foreach layer {metal3 metal4} {
-    rect $layer $row_left -0.785 $row_right 0.77
+    rect $layer $row_left -1.1   -12.0      0.2
+    rect $layer -12.0     -0.785  12.0      0.2
+    rect $layer  12.0     -1.1   $row_right 0.2
     rect $layer $row_left  4.0   $row_right 5.5
     rect $layer $row_left  8.0   $row_right 9.5
 }
@@ -173,7 +177,7 @@ place npn13G2_nx10 -8.325 -2.0
 # mid: collector strip into the mid bus
 rect metal2 -9.25 -0.98 9.25 0.77
 rect via1   -9.15 -0.93 9.15 -0.59
-rect via2   -9.15 -0.7  9.15 0.67
+rect via2   -9.15 -0.7  9.15 0.1
 
 # emit: emitter strip up to its TopMetal2 pin
 rect metal3 -9.25 -2.785 9.25 -1.23
