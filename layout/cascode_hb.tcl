@@ -69,10 +69,10 @@ variant hb_cap72     cap_cmim w 72   l 72   {*}$mim
 # =============================================================================
 # Steering array: 51 units on one row, Q4 at its centre
 # =============================================================================
-# Slots -27..-3 and 3..28 at a 6.7 um pitch, where the units' pSD rings abut;
-# Q4 fills the gap. Every output-side
-# set (b_f and each b_oN) sums to zero slot, so each state's conducting
-# output area is centred on Q4. Slot 28 is the one left over, on a dump side.
+# Slots -27..-3 and 3..28 at a 6.7 um pitch, where the units' pSD rings abut,
+# and Q4 fills the gap. Every output-side set (b_f and each b_oN) sums to slot
+# zero, so the conducting output area of every state is centred on Q4. Slot 28
+# is the one left over, on a dump side.
 set pitch 6.7
 set row {
     d3 f  f  d6 f  d7 f  d1 o1 d5 d4 o3 o4 o0 f  o5 d0 o2 o0 o6 o7 o1 f  d2 d0
@@ -99,7 +99,6 @@ set tiers {
     3       { 33.2          26.4}
 }
 
-set dump_x {}
 foreach k $slots line $row {
     set x [expr {$k * $pitch}]
     place npn13G2_nx1 $x 0
@@ -108,7 +107,7 @@ foreach k $slots line $row {
     rect via2 [expr {$x - 0.8}] -0.66 [expr {$x + 0.8}] 0.1
     rect via3 [expr {$x - 0.8}] -0.66 [expr {$x + 0.8}] 0.1
 
-    # collector up to its bus: coll at 8.0..9.5, dump at 4.0..5.5
+    # collector up to its bus: dump at 4.0..5.5, coll at 8.0..9.5
     if {[string index $line 0] eq "d"} {set bus 4.0} else {set bus 8.0}
     rect metal1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] [expr {$bus + 1.5}]
     stack 1 4 [expr {$x - 0.925}] $bus [expr {$x + 0.925}] [expr {$bus + 1.5}]
@@ -133,8 +132,9 @@ foreach k $slots line $row {
 # ---- buses along the row ----
 set row_left  [expr {-27 * $pitch - 0.925}]
 set row_right [expr {28 * $pitch + 0.925}]
-# The mid bus keeps 0.8 um below the collector strips: each fF between coll
-# and mid, a path round the steering, moves state 8 by about 0.04 dB.
+# Each fF between coll and mid, a path round the steering, moves state 8 by
+# about 0.05 dB. The mid bus therefore keeps 0.8 um below the collector strips,
+# and the dump bus runs between mid and coll.
 foreach layer {metal3 metal4} {
     rect $layer $row_left -1.1   -12.0      0.2
     rect $layer -12.0     -0.785  12.0      0.2
