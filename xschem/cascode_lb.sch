@@ -94,8 +94,8 @@ T {30 fF: pads Q4's input
 to 70 fF, same reason} 1280 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2360 -270 0 0 {name=Co
 model=cap_cmim
-w=6e-6
-l=6e-6
+w=7e-6
+l=7e-6
 m=1
 spiceprefix=X}
 T {56 fF: series arm of the
