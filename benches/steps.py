@@ -16,8 +16,11 @@ ON_WINDOW = 0.15
 
 # ---- readers ----------------------------------------------------------------
 def is_base(name, band):
-    """A steering base of the band's array: b_... alone, or inside xcas_<band>."""
-    leaf = name.rsplit(".", 1)[-1]
+    """A steering base of the band's array: b_... alone, or inside xcas_<band>.
+
+    The extracted cascode names the array's nets xarray_b_..., flat.
+    """
+    leaf = name.rsplit(".", 1)[-1].removeprefix("xarray_")
     return leaf.startswith("b_") and ("." not in name or f"xcas_{band}." in name)
 
 
