@@ -254,3 +254,71 @@ but with the states leaning high by up to 0.37 dB the worst error stayed at
 0.45 dB and the row did not fail (CI run of commit 76cd054). The fault now
 wires a dump-side unit of group 1 to the output, which puts states 1 to 8
 about 0.6 dB high and read 0.77 dB (typ) and 0.71 dB (fast).
+
+25. Decoder flow on a platform grid too coarse
+==============================================
+
+The platform's power grid on TopMetal1 and TopMetal2, at a 75.6 um pitch,
+stopped the flow (PDN-0185) on the decoder's 24 x 19 um core. flow/pdn.tcl
+draws a grid of its own on Metal1 rails and Metal4 stripes with a Metal4 and
+Metal5 ring, which also leaves the top metals free.
+
+26. Delay cells and port buffers in the routed decoder
+======================================================
+
+Timing-driven placement removed the netlist's buffers on the band lines and
+left bare wires from input to output pin, which hold repair then drove with
+delay cells. With that fixed, the flow still added 22 port buffers and 7 hold
+delay cells to the 21 gates that the benches simulate. The decoder has no
+register, so its hold paths run from port to port through gates alone: with
+no port buffers and no hold margin the routed netlist is the simulated one,
+and the hold slack stays positive at both corners.
+
+27. Four flow runs clearing each other's folder
+===============================================
+
+``signoff sim`` ran the flow bench once at each corner, four at once, although
+the bench says no_corners, and each run cleared build/flow under the others.
+The bench now takes a lock, its rows are judged at typ, and the behaviour
+stands on signoff/pending as a tool item.
+
+28. Overlapping bypass capacitors in cascode_lb
+===============================================
+
+The first cut of the LB array merged some of the 14 um base bypasses into one
+plate, which LVS reported. The rule that staggers the tiers moved each cap
+towards the row's centre instead of outwards. The sign was corrected.
+
+29. Output bus coupled to the emitter node
+==========================================
+
+With the output and dump buses beside the array's common emitter node on
+Metal3 and Metal4, the LB cell's state 8 read -9.74 dB against -8 dB: 55 fF
+and 65 fF reached the output from those nodes. Coupling from collector to
+emitter of a common-base stage is positive feedback, about 0.05 dB a fF at
+state 8. The output bus moved to TopMetal1 and the collector stubs were
+narrowed, which left about 15 fF (LB, -8.60 dB at typ) and 6.2 fF (HB). About
+0.15 fF a unit sits inside the kit's npn13G2 cell itself.
+
+30. Drawn output bus detuning Lo
+================================
+
+With both cascodes extracted, the output bus along the 300 to 370 um array
+row added about 100 fF (LB) and 120 fF (HB) to the output node, where the
+schematic had carried an estimate of 5 fF. The LB gain fell from 19.2 to
+12.9 dB at typ with its peak at 25 GHz, and the HB gain from 18.8 to 12.6 dB
+with its peak at 36 GHz. Lo was retuned, 250 to 155 pH (LB) and 120 to
+70 pH (HB), and the LB Co grew from 6 to 7 um, which brought the gain back to
+17.7 dB (LB) and 16.7 dB (HB) at typ (sp and steps benches, single runs).
+A smaller Lo has less parallel resistance at the same Q, so the states lose
+part of their noise margin.
+
+31. Design-rule slips in the drawn cascodes
+===========================================
+
+The HB array first sat at a 7.0 um pitch, which left 0.3 um between the
+units' pSD rings against 0.31 um (pSD.b). At 6.7 um the rings abut. Its
+stacked bypass plates came 1.6 um apart against 1.64 um on TopMetal1
+(TM1.b). In the LB cell, Nfoot had no substrate tap within 20 um (LU.b) and
+the sec pad sat too close to Csec's top plate (TM1.b). Each was moved or
+widened.
