@@ -18,7 +18,7 @@ from rf.sparams import ReaderError  # noqa: E402
 
 CORNER_FILE = Path(__file__).parents[1] / "signoff" / "corners.limits.toml"
 MODES       = {"lb": "Low-band mode", "hb": "High-band mode"}
-SOURCE      = "drawn core extracted, cascodes and coils from the schematic"
+SOURCE      = "every cell drawn and extracted, coils lumped, decoder as its standard cells"
 COLOURS     = ["black", "tab:red", "tab:blue", "tab:green", "tab:orange", "tab:purple"]
 SP_RANGE    = (10, 60)
 NF_RANGE    = (20, 50)
