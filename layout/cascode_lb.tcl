@@ -151,6 +151,13 @@ set y_above    12.6
 set y_track   -9.8
 set track_step 0.8
 
+# Buses along the row, lower edge and width
+set y_mid     -3.4
+set y_dump     1.4
+set w_dump     0.8
+set y_coll     3.0
+set w_coll     0.9
+
 # Three tiers of bypass capacitors, on a pitch of three units: tier A just
 # below the row and tier B above it share the units' grid, tier C under
 # tier A sits half a unit off it. Q4 takes the centre of tier B, so the
@@ -177,21 +184,19 @@ foreach {line collector slots} $lines {
         set line_east($line) [expr {max($line_east($line), $x + 0.3)}]
 
         # emitter to the common node
-        rect via2 [expr {$x - 0.8}] -0.4 [expr {$x + 0.8}] 0.4
+        rect via2 [expr {$x - 0.3}] -0.7 [expr {$x + 0.3}] -0.1
+        rect m3   [expr {$x - 0.3}] [expr {$y_mid + 0.9}] [expr {$x + 0.3}] -0.1
 
-        # Collector up to its bus on a narrow Metal1 stub, clear of the
-        # emitter's Metal2: each unit's collector wiring beside its emitter
-        # adds to the output's coupling to the common node, which reads
-        # state 8 low.
-        rect m1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] 2.1
+        # Collector up to its bus on a narrow Metal1 stub. An output-side
+        # stub passes under the dump bus on Metal1 alone.
         if {$collector eq "coll"} {
-            rect m1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] 3.0
-            stack [expr {$x - 0.5}] 2.4 [expr {$x + 0.5}] 3.3 1 6
+            lassign [list $y_coll $w_coll] bus width
         } else {
-            rect via1 [expr {$x - 0.25}] 1.8  [expr {$x + 0.25}] 2.0
-            rect m2   [expr {$x - 0.3}]  1.74 [expr {$x + 0.3}]  4.9
-            rect via2 [expr {$x - 0.25}] 4.06 [expr {$x + 0.25}] 4.84
+            lassign [list $y_dump $w_dump] bus width
         }
+        set top [expr {$bus + $width}]
+        rect  m1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] $top
+        stack [expr {$x - 0.3}] [expr {$bus + 0.1}] [expr {$x + 0.3}] [expr {$top - 0.1}] 1 4
 
         # base down to its stack, its switch line and its bypass
         rect m1 [expr {$x - 0.975}] -5.0 [expr {$x + 0.975}] -1.02
@@ -217,14 +222,22 @@ foreach {line collector slots} $lines {
 }
 
 # ---- common emitter node and the collector buses ----
-# The output bus runs on TopMetal1, clear of the common node and the dump
-# bus: side by side on Metal3 and Metal4 they coupled 55 and 65 fF onto it
-# and read state 8 1.6 dB low.
-rect m3   -146.0 -0.5 146.0 0.5
-rect m4   -146.0 -0.5 146.0 0.5
-rect via3 -145.9 -0.4 145.9 0.4
-rect m3   -160.6  4.0 147.0 4.9
-rect m6   -146.5  2.2 168.0 4.1
+# Each fF from coll to mid deepens state 8 by about 0.05 dB and feeds a
+# negative output conductance near 75 GHz. The mid bus therefore runs below
+# the emitters, the dump bus on Metal3 and Metal4 shields the output bus from
+# the row, and the output bus stays on Metal3 and Metal4 under the tier B
+# plane edge, where TopMetal1 coupled to the emitters and the B plates. Over
+# Q4's legs the output bus keeps to Metal4.
+rect m3   -146.0 $y_mid 146.0 [expr {$y_mid + 1.0}]
+rect m4   -146.0 $y_mid 146.0 [expr {$y_mid + 1.0}]
+rect via3 -145.9 [expr {$y_mid + 0.1}] 145.9 [expr {$y_mid + 0.9}]
+
+rect m3 -160.6 $y_dump 128.5 [expr {$y_dump + $w_dump}]
+rect m4 -160.6 $y_dump 128.5 [expr {$y_dump + $w_dump}]
+rect m3 -146.0 $y_coll -5.0  [expr {$y_coll + $w_coll}]
+rect m3    5.0 $y_coll 161.5 [expr {$y_coll + $w_coll}]
+rect m4 -146.0 $y_coll 161.5 [expr {$y_coll + $w_coll}]
+stack 158.5 [expr {$y_coll + 0.1}] 161.5 [expr {$y_coll + $w_coll - 0.1}] 3 6
 
 # ---- ground planes and substrate taps ----
 # The tiers' Metal5 plates join into one vss_lb plane, closed round the row
@@ -249,11 +262,11 @@ port make
 # emit pin, its base to the sec pin.
 place npn13G2_nx6 -4.625 8.78 v
 
-# Two Metal5 legs leave room for the centre unit's collector stack.
-stack -5.4 7.39 5.4 7.69 1 5
-foreach {x1 x2} {-4.8 -1.4 1.4 4.8} {
-    rect m5   $x1 -0.5 $x2 7.75
-    rect via4 [expr {$x1 + 0.1}] -0.4 [expr {$x2 - 0.1}] 0.4
+# Two Metal2 legs pass either side of the centre unit's collector stack.
+stack -5.4 7.39 5.4 7.69 1 2
+foreach {x1 x2} {-4.5 -2.5 2.5 4.5} {
+    rect m2   $x1 $y_mid $x2 7.75
+    rect via2 [expr {$x1 + 0.1}] [expr {$y_mid + 0.1}] [expr {$x2 - 0.1}] [expr {$y_mid + 0.9}]
 }
 
 stack -5.3 8.07 5.3 9.5 2 6
@@ -512,9 +525,8 @@ cap 72 -213.4 -63.4
 land -210.0 -30.0 -190.0 -28.0
 
 # ---- dump: Cdump1, Cdump2 and Rdump ----
-rect m3 -160.6 3.5 -158.4 5.5
-stack -160.5 3.5 -158.5 5.5 3 7
-rect m7 -160.5 -108.0 -158.5 5.5
+stack -160.5 1.3 -158.5 3.3 3 7
+rect m7 -160.5 -108.0 -158.5 3.3
 cap 55 -221.9 -131.9
 cap 55 -161.9 -131.9
 land -240.0 -108.0 -200.0 -106.0
