@@ -147,16 +147,18 @@ set pitch      5.8
 set unit_side  14
 set y_below   -15.0
 set y_far     -31.0
-set y_above    12.6
+set y_above    14.4
 set y_track   -9.8
 set track_step 0.8
 
-# Buses along the row, lower edge and width
+# Buses along the row: lower edge and width, and the part of the output
+# bus that the dump shield runs under
 set y_mid     -3.4
 set y_dump     1.4
 set w_dump     0.8
 set y_coll     3.0
 set w_coll     0.9
+set w_shield   0.45
 
 # Three tiers of bypass capacitors, on a pitch of three units: tier A just
 # below the row and tier B above it share the units' grid, tier C under
@@ -191,6 +193,7 @@ foreach {line collector slots} $lines {
         # stub passes under the dump bus on Metal1 alone.
         if {$collector eq "coll"} {
             lassign [list $y_coll $w_coll] bus width
+            lappend coll_x $x
         } else {
             lassign [list $y_dump $w_dump] bus width
         }
@@ -211,8 +214,8 @@ foreach {line collector slots} $lines {
                land [expr {$x - 1.0}] -10.5 [expr {$x + 1.0}] -8.5
                rect m7 [expr {$x - 1.0}] -10.5 [expr {$x + 1.0}] -4.0}
             B {cap $unit_side $xc $y_above
-               land [expr {$x - 1.0}] 6.3 [expr {$x + 1.0}] 8.3
-               rect m7 [expr {$x - 1.0}] -6.0 [expr {$x + 1.0}] 8.3}
+               land [expr {$x - 1.0}] 8.1 [expr {$x + 1.0}] 10.1
+               rect m7 [expr {$x - 1.0}] -6.0 [expr {$x + 1.0}] 10.1}
             C {cap $unit_side $xc $y_far
                land [expr {$x - 1.0}] -26.5 [expr {$x + 1.0}] -24.5
                rect m7 [expr {$x - 1.0}] -26.5 [expr {$x + 1.0}] -4.0}
@@ -224,29 +227,33 @@ foreach {line collector slots} $lines {
 # ---- common emitter node and the collector buses ----
 # Each fF from coll to mid deepens state 8 by about 0.05 dB and feeds a
 # negative output conductance near 75 GHz. The mid bus therefore runs below
-# the emitters, the dump bus on Metal3 and Metal4 shields the output bus from
-# the row, and the output bus stays on Metal3 and Metal4 under the tier B
-# plane edge, where TopMetal1 coupled to the emitters and the B plates. Over
-# Q4's legs the output bus keeps to Metal4.
+# the emitters, and the output bus keeps to Metal4 above the dump bus, whose
+# Metal3 reaches half under it between the output stubs. That shield turns
+# the output's coupling to the row into capacitance to dump, which is held by
+# Cdump. A TopMetal1 output bus coupled to the emitters and the tier B plates.
 rect m3   -146.0 $y_mid 146.0 [expr {$y_mid + 1.0}]
 rect m4   -146.0 $y_mid 146.0 [expr {$y_mid + 1.0}]
 rect via3 -145.9 [expr {$y_mid + 0.1}] 145.9 [expr {$y_mid + 0.9}]
 
-rect m3 -160.6 $y_dump 128.5 [expr {$y_dump + $w_dump}]
+rect m3 -160.6 $y_dump 158.0 [expr {$y_coll - 0.2}]
 rect m4 -160.6 $y_dump 128.5 [expr {$y_dump + $w_dump}]
-rect m3 -146.0 $y_coll -5.0  [expr {$y_coll + $w_coll}]
-rect m3    5.0 $y_coll 161.5 [expr {$y_coll + $w_coll}]
+set edge -146.6
+foreach x [lsort -real $coll_x] {
+    rect m3 $edge [expr {$y_coll - 0.2}] [expr {$x - 0.6}] [expr {$y_coll + $w_shield}]
+    set edge [expr {$x + 0.6}]
+}
+rect m3 $edge [expr {$y_coll - 0.2}] 158.0 [expr {$y_coll + $w_shield}]
 rect m4 -146.0 $y_coll 161.5 [expr {$y_coll + $w_coll}]
-stack 158.5 [expr {$y_coll + 0.1}] 161.5 [expr {$y_coll + $w_coll - 0.1}] 3 6
+stack 158.5 [expr {$y_coll + 0.1}] 161.5 [expr {$y_coll + $w_coll - 0.1}] 4 6
 
 # ---- ground planes and substrate taps ----
 # The tiers' Metal5 plates join into one vss_lb plane, closed round the row
 # ends; the row's own rings carry no contacts, so the taps sit at its ends.
 rect m5 -155.5 -38.6  155.5 -7.4
-rect m5 -155.5   5.0   -9.8 20.2
-rect m5    9.8   5.0  155.5 20.2
-rect m5 -155.5  -7.4 -149.5  5.0
-rect m5  149.5  -7.4  155.5  5.0
+rect m5 -155.5   6.8   -9.8 22.0
+rect m5    9.8   6.8  155.5 22.0
+rect m5 -155.5  -7.4 -149.5  6.8
+rect m5  149.5  -7.4  155.5  6.8
 foreach x {-153.0 150.0} {
     ptap $x -6.5 [expr {$x + 3.0}] -4.0
     stack [expr {$x + 0.2}] -6.3 [expr {$x + 2.8}] -4.2 1 5
