@@ -147,9 +147,18 @@ set pitch      5.8
 set unit_side  14
 set y_below   -15.0
 set y_far     -31.0
-set y_above    12.6
+set y_above    14.4
 set y_track   -9.8
 set track_step 0.8
+
+# Buses along the row: lower edge and width, and the part of the output
+# bus that the dump shield runs under
+set y_mid     -3.4
+set y_dump     1.4
+set w_dump     0.8
+set y_coll     3.0
+set w_coll     0.9
+set w_shield   0.45
 
 # Three tiers of bypass capacitors, on a pitch of three units: tier A just
 # below the row and tier B above it share the units' grid, tier C under
@@ -177,21 +186,20 @@ foreach {line collector slots} $lines {
         set line_east($line) [expr {max($line_east($line), $x + 0.3)}]
 
         # emitter to the common node
-        rect via2 [expr {$x - 0.8}] -0.4 [expr {$x + 0.8}] 0.4
+        rect via2 [expr {$x - 0.3}] -0.7 [expr {$x + 0.3}] -0.1
+        rect m3   [expr {$x - 0.3}] [expr {$y_mid + 0.9}] [expr {$x + 0.3}] -0.1
 
-        # Collector up to its bus on a narrow Metal1 stub, clear of the
-        # emitter's Metal2: each unit's collector wiring beside its emitter
-        # adds to the output's coupling to the common node, which reads
-        # state 8 low.
-        rect m1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] 2.1
+        # Collector up to its bus on a narrow Metal1 stub. An output-side
+        # stub passes under the dump bus on Metal1 alone.
         if {$collector eq "coll"} {
-            rect m1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] 3.0
-            stack [expr {$x - 0.5}] 2.4 [expr {$x + 0.5}] 3.3 1 6
+            lassign [list $y_coll $w_coll] bus width
+            lappend coll_x $x
         } else {
-            rect via1 [expr {$x - 0.25}] 1.8  [expr {$x + 0.25}] 2.0
-            rect m2   [expr {$x - 0.3}]  1.74 [expr {$x + 0.3}]  4.9
-            rect via2 [expr {$x - 0.25}] 4.06 [expr {$x + 0.25}] 4.84
+            lassign [list $y_dump $w_dump] bus width
         }
+        set top [expr {$bus + $width}]
+        rect  m1 [expr {$x - 0.3}] 1.01 [expr {$x + 0.3}] $top
+        stack [expr {$x - 0.3}] [expr {$bus + 0.1}] [expr {$x + 0.3}] [expr {$top - 0.1}] 1 4
 
         # base down to its stack, its switch line and its bypass
         rect m1 [expr {$x - 0.975}] -5.0 [expr {$x + 0.975}] -1.02
@@ -206,8 +214,8 @@ foreach {line collector slots} $lines {
                land [expr {$x - 1.0}] -10.5 [expr {$x + 1.0}] -8.5
                rect m7 [expr {$x - 1.0}] -10.5 [expr {$x + 1.0}] -4.0}
             B {cap $unit_side $xc $y_above
-               land [expr {$x - 1.0}] 6.3 [expr {$x + 1.0}] 8.3
-               rect m7 [expr {$x - 1.0}] -6.0 [expr {$x + 1.0}] 8.3}
+               land [expr {$x - 1.0}] 8.1 [expr {$x + 1.0}] 10.1
+               rect m7 [expr {$x - 1.0}] -6.0 [expr {$x + 1.0}] 10.1}
             C {cap $unit_side $xc $y_far
                land [expr {$x - 1.0}] -26.5 [expr {$x + 1.0}] -24.5
                rect m7 [expr {$x - 1.0}] -26.5 [expr {$x + 1.0}] -4.0}
@@ -217,23 +225,35 @@ foreach {line collector slots} $lines {
 }
 
 # ---- common emitter node and the collector buses ----
-# The output bus runs on TopMetal1, clear of the common node and the dump
-# bus: side by side on Metal3 and Metal4 they coupled 55 and 65 fF onto it
-# and read state 8 1.6 dB low.
-rect m3   -146.0 -0.5 146.0 0.5
-rect m4   -146.0 -0.5 146.0 0.5
-rect via3 -145.9 -0.4 145.9 0.4
-rect m3   -160.6  4.0 147.0 4.9
-rect m6   -146.5  2.2 168.0 4.1
+# Each fF from coll to mid deepens state 8 by about 0.05 dB and feeds a
+# negative output conductance near 75 GHz. The mid bus therefore runs below
+# the emitters, and the output bus keeps to Metal4 above the dump bus, whose
+# Metal3 reaches half under it between the output stubs. That shield turns
+# the output's coupling to the row into capacitance to dump, which is held by
+# Cdump. A TopMetal1 output bus coupled to the emitters and the tier B plates.
+rect m3   -146.0 $y_mid 146.0 [expr {$y_mid + 1.0}]
+rect m4   -146.0 $y_mid 146.0 [expr {$y_mid + 1.0}]
+rect via3 -145.9 [expr {$y_mid + 0.1}] 145.9 [expr {$y_mid + 0.9}]
+
+rect m3 -160.6 $y_dump 158.0 [expr {$y_coll - 0.2}]
+rect m4 -160.6 $y_dump 128.5 [expr {$y_dump + $w_dump}]
+set edge -146.6
+foreach x [lsort -real $coll_x] {
+    rect m3 $edge [expr {$y_coll - 0.2}] [expr {$x - 0.6}] [expr {$y_coll + $w_shield}]
+    set edge [expr {$x + 0.6}]
+}
+rect m3 $edge [expr {$y_coll - 0.2}] 158.0 [expr {$y_coll + $w_shield}]
+rect m4 -146.0 $y_coll 161.5 [expr {$y_coll + $w_coll}]
+stack 158.5 [expr {$y_coll + 0.1}] 161.5 [expr {$y_coll + $w_coll - 0.1}] 4 6
 
 # ---- ground planes and substrate taps ----
 # The tiers' Metal5 plates join into one vss_lb plane, closed round the row
 # ends; the row's own rings carry no contacts, so the taps sit at its ends.
 rect m5 -155.5 -38.6  155.5 -7.4
-rect m5 -155.5   5.0   -9.8 20.2
-rect m5    9.8   5.0  155.5 20.2
-rect m5 -155.5  -7.4 -149.5  5.0
-rect m5  149.5  -7.4  155.5  5.0
+rect m5 -155.5   6.8   -9.8 22.0
+rect m5    9.8   6.8  155.5 22.0
+rect m5 -155.5  -7.4 -149.5  6.8
+rect m5  149.5  -7.4  155.5  6.8
 foreach x {-153.0 150.0} {
     ptap $x -6.5 [expr {$x + 3.0}] -4.0
     stack [expr {$x + 0.2}] -6.3 [expr {$x + 2.8}] -4.2 1 5
@@ -249,11 +269,11 @@ port make
 # emit pin, its base to the sec pin.
 place npn13G2_nx6 -4.625 8.78 v
 
-# Two Metal5 legs leave room for the centre unit's collector stack.
-stack -5.4 7.39 5.4 7.69 1 5
-foreach {x1 x2} {-4.8 -1.4 1.4 4.8} {
-    rect m5   $x1 -0.5 $x2 7.75
-    rect via4 [expr {$x1 + 0.1}] -0.4 [expr {$x2 - 0.1}] 0.4
+# Two Metal2 legs pass either side of the centre unit's collector stack.
+stack -5.4 7.39 5.4 7.69 1 2
+foreach {x1 x2} {-4.5 -2.5 2.5 4.5} {
+    rect m2   $x1 $y_mid $x2 7.75
+    rect via2 [expr {$x1 + 0.1}] [expr {$y_mid + 0.1}] [expr {$x2 - 0.1}] [expr {$y_mid + 0.9}]
 }
 
 stack -5.3 8.07 5.3 9.5 2 6
@@ -512,9 +532,8 @@ cap 72 -213.4 -63.4
 land -210.0 -30.0 -190.0 -28.0
 
 # ---- dump: Cdump1, Cdump2 and Rdump ----
-rect m3 -160.6 3.5 -158.4 5.5
-stack -160.5 3.5 -158.5 5.5 3 7
-rect m7 -160.5 -108.0 -158.5 5.5
+stack -160.5 1.3 -158.5 3.3 3 7
+rect m7 -160.5 -108.0 -158.5 3.3
 cap 55 -221.9 -131.9
 cap 55 -161.9 -131.9
 land -240.0 -108.0 -200.0 -106.0
