@@ -15,7 +15,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 NPN_SIZES    := 1 6 8 10
 PCELLS       := $(NPN_SIZES:%=build/pcells/npn13G2_nx%.gds)
-LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl layout/kit.tcl,$(wildcard layout/*.tcl)))
 
 .PHONY: netlists layouts typ corners run-corner check test crossings pex model clean
 
@@ -49,7 +49,7 @@ build/pcells/npn13G2_nx%.gds: layout/npn_pcell.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd nx=$* -rd out=$@ -r $<
 
-build/gds/%.gds: layout/%.tcl layout/draw.tcl $(PCELLS) $(wildcard layout/*_pcells.py)
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/kit.tcl $(PCELLS) layout/rppd_pcells.py
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

@@ -34,7 +34,7 @@ proc mos {name device turn x y args} {
 # EXTBlock and emitter layers, which Magic would not write back.
 file mkdir build/pcells/bias_mirror
 exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-    klayout -zz -rd out=build/pcells/bias_mirror/rppd.gds -r layout/bias_mirror_pcells.py
+    klayout -zz -rd cell=bias_mirror -rd out=build/pcells/bias_mirror/rppd.gds -r layout/rppd_pcells.py
 
 # A fixed seed keeps the generated cell names, and so the GDS, the same.
 random seed 1

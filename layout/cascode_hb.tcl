@@ -1,22 +1,13 @@
 # =============================================================================
 # cascode_hb.tcl  High-band cascode with its common-centroid steering array
 # =============================================================================
-crashbackups stop
-drc off
-snap internal
-units microns
-
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set env(KLAYOUT_PATH) $pdk_root/ihp-sg13g2/libs.tech/klayout
+source layout/kit.tcl
 
 # ---- kit devices ----
-file mkdir build/pcells/cascode_hb
-exec klayout -zz -rd out=build/pcells/cascode_hb/rppd.gds -r layout/cascode_hb_pcells.py
-
 gds readonly true
 gds read build/pcells/npn13G2_nx1.gds
 gds read build/pcells/npn13G2_nx10.gds
-gds read build/pcells/cascode_hb/rppd.gds
+rppd_cells cascode_hb
 
 cellname create cascode_hb
 load cascode_hb -silent

@@ -1,24 +1,15 @@
 # =============================================================================
 # cascode_lb.tcl  Low-band cascode, Q4 and its steering array
 # =============================================================================
-crashbackups stop
-drc off
-snap internal
-units microns
-
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set env(KLAYOUT_PATH) $pdk_root/ihp-sg13g2/libs.tech/klayout
+source layout/kit.tcl
 
 # ---- kit devices ----
-file mkdir build/pcells/cascode_lb
-exec klayout -zz -rd out=build/pcells/cascode_lb/rppd.gds -r layout/cascode_lb_pcells.py
-
 # A fixed seed keeps the generated cell names, and so the GDS, the same.
 random seed 1
 gds readonly true
 gds read build/pcells/npn13G2_nx1.gds
 gds read build/pcells/npn13G2_nx6.gds
-gds read build/pcells/cascode_lb/rppd.gds
+rppd_cells cascode_lb
 
 cellname create cascode_lb
 load cascode_lb -silent

@@ -1,22 +1,12 @@
 # =============================================================================
 # lna_split.tcl  Common-base band-split pair, Q2 and Q3 about split
 # =============================================================================
-crashbackups stop
-drc off
-snap internal
-units microns
-
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set env(KLAYOUT_PATH) $pdk_root/ihp-sg13g2/libs.tech/klayout
+source layout/kit.tcl
 
 # ---- kit devices ----
-file mkdir build/pcells/lna_split
-exec klayout -zz -rd out=build/pcells/lna_split/rppd_w1_l0p5.gds \
-    -r layout/lna_split_pcells.py
-
 gds readonly true
 gds read build/pcells/npn13G2_nx6.gds
-gds read build/pcells/lna_split/rppd_w1_l0p5.gds
+rppd_cells lna_split
 
 load lna_split -silent
 
