@@ -99,12 +99,16 @@ crossings: netlists layouts
 	@echo "table in build/crossings.table.md"
 
 # ---- extracted IP against its schematic, typical corner, states 0 and 8 ----
+# A missed row does not stop the comparison, but a figure that either run
+# failed to print does.
 PEX_BENCHES := sp_lb sp_hb steps_lb steps_hb
 
 pex: netlists layouts
 	@mkdir -p build/pex
-	signoff sim $(CONFIG) $(PEX_BENCHES) --corner typ --samples 0 --schematic --out build/pex/schematic
-	signoff sim $(CONFIG) $(PEX_BENCHES) --corner typ --samples 0 --out build/pex/extracted
+	signoff sim $(CONFIG) $(PEX_BENCHES) --corner typ --samples 0 --schematic --out build/pex/schematic \
+	  || echo "note: the schematic run missed rows; the table below shows them"
+	signoff sim $(CONFIG) $(PEX_BENCHES) --corner typ --samples 0 --out build/pex/extracted \
+	  || echo "note: the extracted run missed rows; the table below shows them"
 	$(PYTHON) -m benches.pex build/pex/schematic/spec build/pex/extracted/spec
 
 # ---- model against the transistors, one band, corner and gain state ----

@@ -35,6 +35,9 @@ def compare(schematic, extracted):
     shared = [key for key in schematic if key in extracted]
     if not shared:
         raise ReaderError("the two runs share no figure")
+    missing = sorted(set(schematic) ^ set(extracted))
+    if missing:
+        raise ReaderError(f"only one run has {', '.join(f'{row} at {where}' for row, where in missing)}")
     lines = [f"{'row':<20} {'corner':<10} {'schematic':>10} {'extracted':>10} {'change':>8}  unit"]
     for key in shared:
         before, unit, _ = schematic[key]

@@ -198,3 +198,11 @@ def test_a_state_figure_missing_from_one_run_fails(tmp_path):
     log.write_text(log.read_text().replace("nf_8_db", "nf_9_db"))
     with pytest.raises(ReaderError):
         pex.compare_states(tmp_path / "s", tmp_path / "e")
+
+
+def test_a_row_that_only_one_run_printed_fails(tmp_path):
+    schematic = write_values(tmp_path / "s.csv", [("gain_lb", "typ", 21.0, "schematic"),
+                                                  ("nf_lb", "typ", 2.9, "schematic")])
+    extracted = write_values(tmp_path / "e.csv", [("gain_lb", "typ", 19.5, "extracted")])
+    with pytest.raises(ReaderError):
+        pex.compare(pex.read_values(schematic), pex.read_values(extracted))
