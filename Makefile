@@ -120,7 +120,7 @@ model: netlists layouts
 	@mkdir -p build/model
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	$(PYTHON) -m model.plot $(MODEL)/model_$(BAND)_s$(STATE).txt \
-	  "model and transistors, $(BAND) mode, state $(STATE), $(CORNER) corner, drawn core extracted" \
+	  "model and transistors, $(BAND) mode, state $(STATE), $(CORNER) corner, every cell extracted" \
 	  build/model/model_$(BAND)_s$(STATE)_$(CORNER).png
 	@grep "_$(BAND)_" $(MODEL)/command.log
 	@echo "plot in build/model/model_$(BAND)_s$(STATE)_$(CORNER).png"

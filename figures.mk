@@ -39,6 +39,9 @@ figures: netlists layouts flow
 
 	$(MAKE) --no-print-directory model BAND=lb CORNER=typ
 	cp build/model/model_lb_s0_typ.png $(FIGURES)/model_lb_typ.png
-	$(MAKE) --no-print-directory model BAND=hb CORNER=typ
-	cp build/model/model_hb_s0_typ.png $(FIGURES)/model_hb_typ.png
+	$(PYTHON) -m model.plot build/model/typ/spec/model/typ/model_hb_s0.txt \
+	  "model and transistors, hb mode, state 0, typ corner, every cell extracted" \
+	  $(FIGURES)/model_hb_typ.png
+	$(MAKE) --no-print-directory model BAND=hb CORNER=slow STATE=8
+	cp build/model/model_hb_s8_slow.png $(FIGURES)/model_hb_s8_slow.png
 	@echo "plots in $(FIGURES)"
