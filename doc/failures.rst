@@ -322,3 +322,36 @@ stacked bypass plates came 1.6 um apart against 1.64 um on TopMetal1
 (TM1.b). In the LB cell, Nfoot had no substrate tap within 20 um (LU.b) and
 the sec pad sat too close to Csec's top plate (TM1.b). Each was moved or
 widened.
+
+32. LB output unstable above 70 GHz
+===================================
+
+With both cascodes extracted and Lo retuned, |S22| of the LB path rose to
+1.002 from 70 to 80 GHz at fast (mu 0.998 at 80 GHz, mu' -1.23 at 71 GHz).
+Co from 6 to 10 um and Lo from 140 to 170 pH changed nothing. About 15 fF
+between the output bus and the array's common emitter node fed the
+common-base array back from its collector, which gives a negative
+conductance at the output where alpha lags. The common emitter bus was moved
+below the emitters, the dump bus was laid between it and the output bus with
+a Metal3 shield under the output bus, and Q4's legs went down to Metal2. The
+coupling fell to 6.1 fF, mu' at fast rose to 1.18, and the cell's state 8
+came back inside its row (-8.48 dB at slow).
+
+33. State 8 noise of the drawn LB cascode
+=========================================
+
+With Lo at 155 pH for the output bus, Lo's parallel resistance at Q = 10
+fell from 440 to 270 Ohm, and the LB NF of state 8 at slow rose from 5.37
+to 5.58 dB against 5.5 dB. Q4's emitter coil went from 500 to 400 pH, which
+puts more gain ahead of the array and brought state 8 to 5.29 dB (5.40 dB
+after the output bus was reworked). Q4's DC current rose from 3.9 to 4.3 mA
+at typ with the coil's lower series resistance.
+
+34. Gain-state fault lost in the extraction
+===========================================
+
+The gain-state fault wired a dump-side unit to the output in the steering
+array's schematic only. With the LB cascode simulated from its layout, the
+extracted netlist no longer carried it. The fault now moves that unit's
+collector in the drawn cell and in the schematic alike, so LVS still matches
+and the state error row reads 0.71 dB at typ.

@@ -40,11 +40,11 @@ codes n = 0 to 8, and codes 9 to 15 act as 8. The decoder gain_control
 (SystemVerilog, mapped to the kit's standard cells and routed by the
 OpenROAD flow) drives one thermometer shared by both cascodes, whose steering
 arrays move groups of units from the output to a dump node. The datasheet
-(doc/datasheet.rst section 5) gives every state's gain, phase and NF.
+(the datasheet, section 5) gives every state's gain, phase and NF.
 
 ## Results
 
-The datasheet's summary (doc/datasheet.rst section 1.1) lists every row of
+The datasheet's summary (section 1.1) lists every row of
 signoff/erraband.toml with its limit, its worst figure and corner, the
 netlist it was measured on and the run that made it. Every cell of the
 signal path, both cascodes included, is simulated from its extracted layout,
