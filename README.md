@@ -39,8 +39,8 @@ The pins gain[3:0] (CMOS levels on vcc) set the gain n dB below code 0 for
 codes n = 0 to 8, and codes 9 to 15 act as 8. The decoder gain_control
 (SystemVerilog, mapped to the kit's standard cells and routed by the
 OpenROAD flow) drives one thermometer shared by both cascodes, whose steering
-arrays move groups of units from the output to a dump node. The datasheet
-(the datasheet, section 5) gives every state's gain, phase and NF.
+arrays move groups of units from the output to a dump node. Section 5 of the
+datasheet in doc/ gives every state's gain, phase and NF.
 
 ## Results
 
