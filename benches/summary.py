@@ -57,7 +57,12 @@ def worst(row, figures):
     return min(figures, key=lambda item: min(item[1] - row["min"], row["max"] - item[1]))
 
 
-def summary(config, values_path, name):
+# Command benches whose figures do not come from the simulated netlist
+SOURCES = {"model": "model", "logic": "RTL and gates", "flow": "routed decoder"}
+
+
+def summary(config, values_path, name, source):
+    """Rows with their worst figures; source names the netlist of the simulated rows."""
     values = read_values(values_path)
     pending = pending_rows(name)
     lines = []
@@ -67,18 +72,19 @@ def summary(config, values_path, name):
         if not figures:
             lines.append((row["name"], limit_text(row), "not run", "", "", ""))
             continue
-        where, value, netlist = worst(row, figures)
+        where, value, _ = worst(row, figures)
+        bench = row["figure"].split(".", 1)[0]
         met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
         status = "met" if met else ("missed, pending" if row["name"] in pending else "missed")
         if row.get("stretch"):
             status += ", stretch"
         lines.append((row["name"], limit_text(row), f"{value:.4g} {row.get('unit', '')}".strip(),
-                      where, netlist, status))
+                      where, SOURCES.get(bench, source), status))
     return lines
 
 
 def rst(lines):
-    header = ("Row", "Limit", "Worst", "Corner", "Netlist", "Status")
+    header = ("Row", "Limit", "Worst", "Corner", "Source", "Status")
     text = [".. list-table::", "   :header-rows: 1", "   :widths: 28 16 16 18 11 11", ""]
     for cells in [header, *lines]:
         text.append(f"   * - {cells[0]}")
@@ -87,11 +93,11 @@ def rst(lines):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 -m benches.summary CONFIG VALUES_CSV NAME")
-    config, values_path, name = sys.argv[1:]
+    if len(sys.argv) != 5:
+        sys.exit("usage: python3 -m benches.summary CONFIG VALUES_CSV NAME SOURCE")
+    config, values_path, name, source = sys.argv[1:]
     try:
-        print(rst(summary(config, values_path, name)))
+        print(rst(summary(config, values_path, name, source)))
     except ReaderError as error:
         sys.exit(f"error: {error}")
 

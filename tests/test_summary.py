@@ -19,8 +19,9 @@ def test_every_row_of_the_configuration_is_listed(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\ngain_lb,slow,15.7,dB,extracted\n"
                       "nf_lb,slow,6.1,dB,extracted\n")
-    lines = summary.summary("signoff/erraband.toml", values, "erraband")
+    lines = summary.summary("signoff/erraband.toml", values, "erraband", "extracted IP")
     rows = {line[0]: line for line in lines}
-    assert rows["gain_lb"][2:] == ("15.7 dB", "slow", "extracted", "met")
+    assert rows["gain_lb"][2:] == ("15.7 dB", "slow", "extracted IP", "met")
+    assert rows["model_lb"][2] == "not run"
     assert rows["nf_lb"][5] == "missed"
     assert rows["gain_hb"][2] == "not run"
