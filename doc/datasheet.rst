@@ -15,18 +15,379 @@ output stage with its own 50 Ohm output. Every gain device is an npn13G2, and
 each stack of two HBTs runs from 1.5 V (1.35 to 1.65 V, -40 to 85 C). A 4-bit
 gain code steps the gain down by 1 dB a state over 8 dB, by steering part of
 the active cascode's current into a dump node, for an array's taper. The
-IP draws 16.2 mW (LB) and 18.1 mW (HB) at typical. Each stage returns its
+IP draws 16.8 mW (LB) and 18.1 mW (HB) at typical. Each stage returns its
 current to a ground pin of its own, and every figure below assumes the die's
 ground network of section 3.1 between those pins and the reference.
 
 Unless a table says otherwise, figures come from ``bash .ci/run`` on a clean
-clone of commit 76cd054 on 2026-12-23, written "the CI run" below
-(``signoff run signoff/erraband.toml`` inside ``make check``), with the four
-drawn cells (lna_input, lna_split, band_switch, bias_mirror) simulated from
-their extracted layouts and the two cascode cells and the coils from the
-schematic. This source is written "extracted core" below. signoff labels these rows "met on the schematic",
-because two cells stay schematic by design. Every plot in doc/figures is
-made by ``make figures`` (figures.mk) from runs of its own, named beside it.
+clone of commit 49c0e5c on 2026-12-23, written "the CI run" below
+(``signoff run signoff/erraband.toml`` inside ``make check``), with all six
+drawn cells (lna_input, lna_split, band_switch, bias_mirror, cascode_lb and
+cascode_hb) simulated from their extracted layouts, the coils as lumped
+models and the decoder as its standard cells' transistors. This source is
+written "extracted IP" below. signoff labels these rows "met on the
+schematic", because the decoder's gates are simulated from the kit's SPICE
+netlists and not from an extraction of the routed layout. The plots in
+doc/figures were drawn from the CI run's files with the plotters that
+``make figures`` (figures.mk) calls, except where a plot names its own run.
+
+1.1 Summary
+-----------
+
+The table lists every row of signoff/erraband.toml with its worst figure
+over the corners typ, slow, slow_cold and fast (mismatch rows over their 10
+fixed-seed samples), from the CI run. It is written by benches/summary.py
+from the run's values.csv. "Extracted IP" means the simulated circuit with
+every drawn cell extracted, the coils lumped and the decoder as its standard
+cells' transistors. Stretch rows gate nothing, and a row that is missed
+stands on signoff/pending with its attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 16 18 11 11
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Status
+   * - gain_lb
+     - >= 12 dB
+     - 14.79 dB
+     - slow
+     - extracted IP
+     - met
+   * - gain_hb
+     - >= 10 dB
+     - 13.46 dB
+     - slow
+     - extracted IP
+     - met
+   * - nf_lb
+     - <= 5.5 dB
+     - 4.027 dB
+     - slow
+     - extracted IP
+     - met
+   * - nf_hb
+     - <= 6 dB
+     - 4.578 dB
+     - slow
+     - extracted IP
+     - met
+   * - s11_lb
+     - <= -6 dB
+     - -10.09 dB
+     - fast
+     - extracted IP
+     - met
+   * - s11_hb
+     - <= -6 dB
+     - -11.66 dB
+     - slow
+     - extracted IP
+     - met
+   * - rejection_lb
+     - >= 6 dB
+     - 18.37 dB
+     - fast
+     - extracted IP
+     - met
+   * - rejection_hb
+     - >= 6 dB
+     - 18.11 dB
+     - slow
+     - extracted IP
+     - met
+   * - mu_lb
+     - >= 1
+     - 1
+     - fast
+     - extracted IP
+     - met
+   * - mu_hb
+     - >= 1
+     - 1
+     - typ
+     - extracted IP
+     - met
+   * - power_lb
+     - <= 24 mW
+     - 16.78 mW
+     - typ
+     - extracted IP
+     - met
+   * - power_hb
+     - <= 24 mW
+     - 18.11 mW
+     - typ
+     - extracted IP
+     - met
+   * - function_typ
+     - >= 0 dB
+     - 6.126 dB
+     - typ
+     - extracted IP
+     - met
+   * - function
+     - >= 0 dB
+     - 2.29 dB
+     - slow
+     - extracted IP
+     - met
+   * - gain_lb_mismatch
+     - >= 12 dB
+     - 17.54 dB
+     - typ sample 10
+     - extracted IP
+     - met
+   * - gain_hb_mismatch
+     - >= 10 dB
+     - 15.48 dB
+     - typ sample 1
+     - extracted IP
+     - met
+   * - model_lb
+     - <= 1 dB
+     - 0.394 dB
+     - typ
+     - model
+     - met
+   * - model_hb
+     - <= 1 dB
+     - 0.372 dB
+     - slow
+     - model
+     - met
+   * - ip1db_lb
+     - >= -20 dBm
+     - -21.36 dBm
+     - fast
+     - extracted IP
+     - missed, stretch
+   * - ip1db_hb
+     - >= -20 dBm
+     - -22.32 dBm
+     - fast
+     - extracted IP
+     - missed, stretch
+   * - iip3_lb
+     - >= -10 dBm
+     - -9.285 dBm
+     - fast
+     - model
+     - met, stretch
+   * - iip3_hb
+     - >= -10 dBm
+     - -8.588 dBm
+     - fast
+     - model
+     - met, stretch
+   * - startup
+     - <= 20 ns
+     - 15.5 ns
+     - typ
+     - extracted IP
+     - met
+   * - band_change
+     - <= 20 ns
+     - 6.25 ns
+     - slow_cold
+     - extracted IP
+     - met
+   * - standby_current
+     - <= 0.15 mA
+     - 0.0837 mA
+     - fast
+     - extracted IP
+     - met
+   * - off_device_vce
+     - <= 1.6 V
+     - 1.208 V
+     - typ
+     - extracted IP
+     - met
+   * - vcc_overshoot
+     - <= 50 mV
+     - 34.83 mV
+     - fast
+     - extracted IP
+     - met
+   * - s11_lb_mismatch
+     - <= -6 dB
+     - -7.615 dB
+     - fast sample 5
+     - extracted IP
+     - met
+   * - s11_hb_mismatch
+     - <= -6 dB
+     - -11.19 dB
+     - typ sample 6
+     - extracted IP
+     - met
+   * - reverse_veb
+     - <= 1 V
+     - 0.7398 V
+     - fast
+     - extracted IP
+     - met
+   * - ip1db_lb_target
+     - >= -20 dBm
+     - -21.36 dBm
+     - fast
+     - extracted IP
+     - missed, pending
+   * - ip1db_hb_target
+     - >= -20 dBm
+     - -22.32 dBm
+     - fast
+     - extracted IP
+     - missed, pending
+   * - state_error_lb
+     - <= 0.5 dB
+     - 0.3161 dB
+     - slow
+     - extracted IP
+     - met
+   * - state_error_lb_mismatch
+     - <= 0.5 dB
+     - 0.4389 dB
+     - typ sample 8
+     - extracted IP
+     - met
+   * - phase_spread_lb
+     - <= 5 deg
+     - 2.12 deg
+     - slow
+     - extracted IP
+     - met
+   * - s11_states_lb
+     - <= -6 dB
+     - -9.8 dB
+     - fast
+     - extracted IP
+     - met
+   * - nf_states_lb
+     - <= 5.5 dB
+     - 5.402 dB
+     - slow
+     - extracted IP
+     - met
+   * - supply_states_lb
+     - <= 2 %
+     - 0 %
+     - typ
+     - extracted IP
+     - met
+   * - gain_change_lb
+     - <= 20 ns
+     - 8.8 ns
+     - fast
+     - extracted IP
+     - met
+   * - state_error_hb
+     - <= 0.5 dB
+     - 0.4308 dB
+     - slow
+     - extracted IP
+     - met
+   * - state_error_hb_mismatch
+     - <= 0.5 dB
+     - 0.6361 dB
+     - typ sample 1
+     - extracted IP
+     - missed, pending
+   * - phase_spread_hb
+     - <= 5 deg
+     - 3.717 deg
+     - slow
+     - extracted IP
+     - met
+   * - s11_states_hb
+     - <= -6 dB
+     - -11.51 dB
+     - slow
+     - extracted IP
+     - met
+   * - nf_states_hb
+     - <= 6 dB
+     - 5.808 dB
+     - slow
+     - extracted IP
+     - met
+   * - supply_states_hb
+     - <= 2 %
+     - 0.0001 %
+     - typ
+     - extracted IP
+     - met
+   * - gain_change_hb
+     - <= 20 ns
+     - 9.8 ns
+     - fast
+     - extracted IP
+     - met
+   * - model_states_lb
+     - <= 0.5 dB
+     - 0.394 dB
+     - typ
+     - model
+     - met
+   * - model_states_hb
+     - <= 0.5 dB
+     - 0.5314 dB
+     - slow_cold
+     - model
+     - missed, pending
+   * - logic
+     - <= 0
+     - 0
+     - typ
+     - RTL and gates
+     - met
+   * - flow_setup_slow
+     - >= 0 ns
+     - 5.13 ns
+     - typ
+     - routed decoder
+     - met
+   * - flow_hold_slow
+     - >= 0 ns
+     - 0.0633 ns
+     - typ
+     - routed decoder
+     - met
+   * - flow_setup_fast
+     - >= 0 ns
+     - 5.618 ns
+     - typ
+     - routed decoder
+     - met
+   * - flow_hold_fast
+     - >= 0 ns
+     - 0.0301 ns
+     - typ
+     - routed decoder
+     - met
+   * - flow_drc
+     - <= 0
+     - 0
+     - typ
+     - routed decoder
+     - met
+   * - flow_antenna
+     - <= 0
+     - 0
+     - typ
+     - routed decoder
+     - met
+   * - flow_cells
+     - <= 60
+     - 21
+     - typ
+     - routed decoder
+     - met
 
 2. Block diagram
 ================
@@ -136,20 +497,17 @@ pins. The damping branches (10.9 Ohm and 26.9 pF in four MIM instances in
 each cascode cell) stay on vcc. With one vcc net,
 Lp's decoupling on vss_in and Lo's on the cascode's pin put the domains in
 parallel behind their bumps, which cost the HB path 2.5 dB of rejection at
-fast (schematic, doc/failures.rst section 13). The feeds cost 9 mV of Q4's
-VCE at slow_cold (0.346 V in the function bench).
+fast (schematic, failure notes, section 13). The feeds cost about 9 mV of
+Q4's VCE at slow_cold (schematic cascodes, before the gain steps).
 
 With ideal returns S12 stayed below -75 dB, so the mu rows said little. With
-this network and the extracted core, S12 reaches -37.0 dB near 79 GHz and
-lies between -56.2 and -50.0 dB at the band centres (CI run, every corner).
-Before the gain steps it reached -21.1 dB at 80 GHz (CI run of commit
-73c221f), through the extracted cells' parasitics. It fell by 16 dB with
-the gain steps. The steering arrays' substrate ties, which go to the
-cascodes' own pins and not to vss (section 5.2), are the likely cause, but
-no run has isolated it. S12 was read from the runs' Touchstone
-files and is not a row. mu stays above 1 from 1 to 80 GHz in both modes, and
-a slip that returns Q1's emitter to vss_lb is caught by the S11 rows
-(section 12).
+this network and every cell extracted, S12 stays below -47.6 dB from 1 to
+80 GHz and peaks inside the active band, -51.5 to -53.9 dB (LB) and -47.7 to
+-48.6 dB (HB) over the corners (CI run, read from its Touchstone files, not a
+row). With the schematic cascodes it reached -37.0 dB near 79 GHz (CI run of
+commit 76cd054), and before the gain steps -21.1 dB at 80 GHz (CI run of
+commit 73c221f). mu stays above 1 from 1 to 80 GHz in both modes, and a slip
+that returns Q1's emitter to vss_lb is caught by the S11 rows (section 12).
 
 4. Band codes
 =============
@@ -157,8 +515,8 @@ a slip that returns Q1's emitter to vss_lb is caught by the S11 rows
 The band pins select the mode as shown below, and the gain code acts in every
 mode that has a path on. Every code is safe at gain states 0 and 8: the
 highest collector-emitter voltage of an off HBT is 1.21 V (row
-off_device_vce) and the largest reverse emitter-base voltage of any HBT is
-0.74 V (row reverse_veb, on the off split device at fast), both from an
+off_device_vce, typ) and the largest reverse emitter-base voltage of any HBT
+is 0.74 V (row reverse_veb, in low-band mode at fast), both from an
 operating point in each code and state of the codes bench in the CI run.
 
 .. list-table::
@@ -172,7 +530,7 @@ operating point in each code and state of the codes bench in the CI run.
    * - 1
      - 0
      - Low band: Q2 and the LB cascode on
-     - 10.65 / 10.64 mA
+     - 11.01 / 11.01 mA
    * - 0
      - 1
      - High band: Q3 and the HB cascode on
@@ -185,7 +543,7 @@ operating point in each code and state of the codes bench in the CI run.
    * - 1
      - 1
      - Both paths on, each with about half of Q1's current
-     - 17.22 / 17.12 mA
+     - 17.58 / 17.48 mA
 
 5. Gain steps
 =============
@@ -280,7 +638,8 @@ The array's design values are given below.
        output side, 19 in groups of 3, 3, 2, 3, 2, 2, 2, 2 with dump-side
        partners (51 HBTs a band)
    * - Current density
-     - 0.125 mA a unit (LB, Q4 at 4 mA), about 0.2 mA (HB, Q4 of Nx = 10)
+     - 0.13 mA a unit (LB, Q4 at 4.3 mA) and 0.17 mA (HB, Q4 of Nx = 10 at
+       5.35 mA), at typ (model bench)
    * - On level
      - vcc_lb or vcc_hb, through a PMOS switch of 1 um a unit
    * - Off level
@@ -325,58 +684,58 @@ state 0 less n dB, and the phase is S21's at band centre against state 0.
      - HB typ: gain (error), phase, NF
      - HB slow: gain (error), phase, NF
    * - 0
-     - 19.24 dB, 0.00 deg, 2.85 dB
-     - 15.73 dB, 0.00 deg, 3.95 dB
-     - 18.79 dB, 0.00 deg, 3.04 dB
-     - 15.55 dB, 0.00 deg, 4.51 dB
+     - 18.42 dB, 0.00 deg, 2.88 dB
+     - 14.79 dB, 0.00 deg, 4.03 dB
+     - 16.71 dB, 0.00 deg, 3.08 dB
+     - 13.46 dB, 0.00 deg, 4.58 dB
    * - 1
-     - 18.29 (+0.04), +0.06, 2.93
-     - 14.81 (+0.07), +0.26, 4.06
-     - 17.84 (+0.05), -0.23, 3.12
-     - 14.62 (+0.07), +0.19, 4.62
+     - 17.47 (+0.05), -0.03, 2.95
+     - 13.85 (+0.06), +0.17, 4.13
+     - 15.75 (+0.04), -0.03, 3.15
+     - 12.54 (+0.08), +0.39, 4.68
    * - 2
-     - 17.26 (+0.02), +0.19, 3.03
-     - 13.81 (+0.08), +0.55, 4.19
-     - 16.82 (+0.02), -0.36, 3.21
-     - 13.62 (+0.07), +0.44, 4.75
+     - 16.44 (+0.02), -0.03, 3.03
+     - 12.84 (+0.05), +0.35, 4.26
+     - 14.72 (+0.01), -0.01, 3.24
+     - 11.55 (+0.09), +0.82, 4.80
    * - 3
-     - 16.53 (+0.29), +0.31, 3.11
-     - 13.09 (+0.36), +0.76, 4.30
-     - 16.08 (+0.29), -0.41, 3.29
-     - 12.91 (+0.35), +0.64, 4.85
+     - 15.70 (+0.28), +0.01, 3.10
+     - 12.10 (+0.32), +0.51, 4.36
+     - 13.98 (+0.27), +0.02, 3.30
+     - 10.84 (+0.37), +1.14, 4.89
    * - 4
-     - 15.34 (+0.09), +0.54, 3.25
-     - 11.92 (+0.19), +1.10, 4.49
-     - 14.89 (+0.09), -0.39, 3.42
-     - 11.73 (+0.18), +1.00, 5.03
+     - 14.49 (+0.07), +0.13, 3.22
+     - 10.90 (+0.11), +0.80, 4.55
+     - 12.79 (+0.08), +0.13, 3.43
+     - 9.68 (+0.22), +1.68, 5.06
    * - 5
-     - 14.46 (+0.22), +0.74, 3.37
-     - 11.05 (+0.32), +1.36, 4.65
-     - 14.01 (+0.21), -0.34, 3.53
-     - 10.87 (+0.32), +1.28, 5.17
+     - 13.60 (+0.18), +0.26, 3.32
+     - 10.01 (+0.22), +1.04, 4.70
+     - 11.92 (+0.20), +0.23, 3.53
+     - 8.83 (+0.36), +2.09, 5.20
    * - 6
-     - 13.50 (+0.25), +0.97, 3.51
-     - 10.10 (+0.36), +1.63, 4.84
-     - 13.05 (+0.26), -0.26, 3.66
-     - 9.93 (+0.37), +1.59, 5.35
+     - 12.62 (+0.20), +0.43, 3.45
+     - 9.03 (+0.24), +1.32, 4.88
+     - 10.96 (+0.25), +0.37, 3.65
+     - 7.89 (+0.43), +2.55, 5.36
    * - 7
-     - 12.42 (+0.18), +1.23, 3.69
-     - 9.03 (+0.30), +1.92, 5.07
-     - 11.98 (+0.19), -0.17, 3.82
-     - 8.87 (+0.32), +1.94, 5.56
+     - 11.53 (+0.11), +0.67, 3.60
+     - 7.94 (+0.15), +1.68, 5.11
+     - 9.91 (+0.20), +0.53, 3.80
+     - 6.86 (+0.40), +3.09, 5.56
    * - 8
-     - 11.21 (-0.04), +1.53, 3.91
-     - 7.81 (+0.08), +2.25, 5.37
-     - 10.79 (-0.01), -0.03, 4.02
-     - 7.69 (+0.13), +2.32, 5.83
+     - 10.30 (-0.12), +0.99, 3.80
+     - 6.70 (-0.09), +2.12, 5.40
+     - 8.74 (+0.03), +0.75, 3.98
+     - 5.70 (+0.24), +3.72, 5.81
 
 S11 moves by at most 0.3 dB over the states in any corner: the highest in any
-state is -9.7 dB (LB, fast) and -11.6 dB (HB, slow). The supply current changes
+state is -9.8 dB (LB, fast) and -11.5 dB (HB, slow). The supply current changes
 by under 0.001% over the states, and the on bases of each array stay within
 0.03 mV of each other (operating points of the steps benches).
 
-The rows of the project's own on the gain states are met at every corner, as
-given below with their worst figures.
+The rows of the project's own on the gain states are given below with their
+worst figures over the corners, from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -388,37 +747,43 @@ given below with their worst figures.
      - Worst HB
    * - State error, states 1 to 8
      - <= 0.5 dB
-     - 0.36 dB (slow)
-     - 0.37 dB (slow)
+     - 0.32 dB (slow)
+     - 0.43 dB (slow)
    * - State error, 10 mismatch samples at typ
      - <= 0.5 dB
-     - 0.43 dB (sample 8)
-     - 0.37 dB (sample 10)
+     - 0.44 dB (sample 8)
+     - 0.64 dB (sample 1), missed, pending
    * - Phase spread over the states
      - <= 5 deg
-     - 2.25 deg (slow)
-     - 2.91 deg (fast)
+     - 2.12 deg (slow)
+     - 3.72 deg (slow)
    * - Highest S11 in any state
      - <= -6 dB
-     - -9.7 dB (fast)
-     - -11.6 dB (slow)
+     - -9.8 dB (fast)
+     - -11.5 dB (slow)
    * - Highest NF in any state
      - <= 5.5 / 6 dB
-     - 5.37 dB (slow, state 8)
-     - 5.83 dB (slow, state 8)
+     - 5.40 dB (slow, state 8)
+     - 5.81 dB (slow, state 8)
    * - Supply current change over the states
      - <= 2%
      - 0.0000%
      - 0.0001%
    * - Output settling after a change between states 0 and 8
      - <= 20 ns
-     - 5.1 ns (slow)
-     - 6.7 ns (fast)
+     - 8.8 ns (fast)
+     - 9.8 ns (fast)
 
-The NF rises by 0.95 to 1.42 dB (LB) and 0.81 to 1.31 dB (HB) from state 0
-to state 8, through the partition noise of the steering. The HB path takes
-more current in Q4 (Nx = 10) and a heavier primary load than the LB path to
-keep its state 8 within the 6 dB limit at slow.
+The HB state error in mismatch misses its row in 2 of the 10 samples. The
+nominal HB states read up to 0.27 dB high at typ (state 3, where 24 of 32
+units give -2.50 dB against -3 dB), and the kit's area draw of 10% for each
+single-unit instance adds the rest. Before the cascodes were drawn the worst
+sample read 0.37 dB. The NF rises by 0.76 to 1.38 dB (LB) and 0.72 to
+1.23 dB (HB) from state 0 to state 8, through the partition noise of the
+steering and the output node's own noise. The HB path takes more current in
+Q4 (Nx = 10) and a heavier primary load than the LB path to keep its state 8
+within the 6 dB limit at slow, and the LB path takes a 400 pH emitter coil on
+Q4 for the same reason (failure notes, section 33).
 
 .. image:: figures/steps_lb_typ.png
 
@@ -438,204 +803,12 @@ so the supply current cannot show the change. Each steering line is a PMOS of
 6. Electrical characteristics
 =============================
 
-The table gives each row of the specification and of the project's own
-configuration with its worst figure over the corners typ, slow, slow_cold and
-fast (``signoff/corners.limits.toml``), at gain state 0. Mismatch rows are 10
-fixed-seed samples, at typical for the gain and at typical and fast for S11.
-Stretch rows gate nothing. The rows on the gain states are in section 5.3.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 12 12 16 16
-
-   * - Row
-     - Limit
-     - Worst
-     - Corner
-     - Source
-     - Bench
-   * - Gain at 28 GHz, LB
-     - >= 12 dB
-     - 15.7 dB
-     - slow
-     - extracted core
-     - sp_lb
-   * - Gain at 39 GHz, HB
-     - >= 10 dB
-     - 15.6 dB
-     - slow
-     - extracted core
-     - sp_hb
-   * - NF at 28 GHz, LB
-     - <= 5.5 dB
-     - 3.95 dB
-     - slow
-     - extracted core
-     - sp_lb (.noise)
-   * - NF at 39 GHz, HB
-     - <= 6 dB
-     - 4.51 dB
-     - slow
-     - extracted core
-     - sp_hb (.noise)
-   * - S11, 24.25 to 29.5 GHz, LB
-     - <= -6 dB
-     - -10.0 dB
-     - fast
-     - extracted core
-     - sp_lb
-   * - S11, 37 to 43.5 GHz, HB
-     - <= -6 dB
-     - -11.6 dB
-     - slow
-     - extracted core
-     - sp_hb
-   * - Rejection, LB path
-     - >= 6 dB
-     - 13.8 dB
-     - fast
-     - extracted core
-     - sp_lb
-   * - Rejection, HB path
-     - >= 6 dB
-     - 15.4 dB
-     - slow
-     - extracted core
-     - sp_hb
-   * - mu, 1 to 80 GHz, LB
-     - > 1
-     - 1.0001
-     - every corner, at 1 GHz
-     - extracted core
-     - sp_lb
-   * - mu, 1 to 80 GHz, HB
-     - > 1
-     - 1.0001
-     - every corner, at 1 GHz
-     - extracted core
-     - sp_hb
-   * - Supply power at typ, LB
-     - <= 24 mW
-     - 16.2 mW
-     - typ
-     - extracted core
-     - function
-   * - Supply power at typ, HB
-     - <= 24 mW
-     - 18.1 mW
-     - typ
-     - extracted core
-     - function
-   * - Transient gain margin, both modes
-     - >= 0 dB
-     - 3.27 dB
-     - slow
-     - extracted core
-     - function
-   * - Gain in mismatch, LB
-     - >= 12 dB
-     - 17.9 dB
-     - typ, sample 5
-     - extracted core
-     - sp_lb
-   * - Gain in mismatch, HB
-     - >= 10 dB
-     - 17.9 dB
-     - typ, sample 6
-     - extracted core
-     - sp_hb
-   * - Model gain error, LB
-     - <= 1 dB
-     - 0.33 dB
-     - slow_cold
-     - model
-     - model
-   * - Model gain error, HB
-     - <= 1 dB
-     - 0.31 dB
-     - slow
-     - model
-     - model
-   * - Input P1dB at 28 GHz (stretch)
-     - >= -20 dBm
-     - -20.5 dBm, missed
-     - fast
-     - extracted core
-     - p1db_lb
-   * - Input P1dB at 39 GHz (stretch)
-     - >= -20 dBm
-     - -21.3 dBm, missed
-     - fast
-     - extracted core
-     - p1db_hb
-   * - IIP3 at 28 GHz (stretch)
-     - >= -10 dBm
-     - -8.7 dBm
-     - fast
-     - model
-     - model
-   * - IIP3 at 39 GHz (stretch)
-     - >= -10 dBm
-     - -8.5 dBm
-     - fast
-     - model
-     - model
-   * - Settling after power-up (own)
-     - <= 20 ns
-     - 16.2 ns
-     - typ
-     - extracted core
-     - function
-   * - Settling after a band change (own)
-     - <= 20 ns
-     - 6.3 ns
-     - slow_cold
-     - extracted core
-     - function
-   * - Standby supply current (own)
-     - <= 0.15 mA
-     - 0.084 mA
-     - fast
-     - extracted core
-     - codes
-   * - Highest off-device VCE (own)
-     - <= 1.6 V
-     - 1.21 V
-     - typ
-     - extracted core
-     - codes
-   * - Largest reverse VEB (own)
-     - <= 1.0 V
-     - 0.74 V
-     - fast
-     - extracted core
-     - codes
-   * - vcc overshoot (own)
-     - <= 50 mV
-     - 34 mV
-     - fast
-     - extracted core
-     - codes
-   * - S11 in mismatch, LB (own)
-     - <= -6 dB
-     - -7.54 dB
-     - fast, sample 5
-     - extracted core
-     - sp_lb
-   * - S11 in mismatch, HB (own)
-     - <= -6 dB
-     - -11.4 dB
-     - typ, sample 6
-     - extracted core
-     - sp_hb
-   * - Decoder testbench failures (own)
-     - <= 0
-     - 0
-     - no corner
-     - RTL and gates
-     - logic
-
-The figures at every corner are given below, from the same run.
+Every row of the specification and of the project's own configuration is
+listed with its worst figure in the summary (section 1.1). The rows hold at
+gain state 0 unless they name the states, and the corners are those of
+``signoff/corners.limits.toml``. Mismatch rows are 10 fixed-seed samples at
+typical, and at typical and fast for S11. The figures at every corner are
+given below, from the CI run (extracted IP).
 
 .. list-table::
    :header-rows: 1
@@ -647,73 +820,74 @@ The figures at every corner are given below, from the same run.
      - slow_cold
      - fast
    * - Gain LB / HB (dB)
-     - 19.2 / 18.8
-     - 15.7 / 15.6
-     - 18.9 / 19.3
-     - 20.8 / 20.1
+     - 18.4 / 16.7
+     - 14.8 / 13.5
+     - 18.1 / 17.3
+     - 20.4 / 18.4
    * - Gain peak LB / HB (GHz)
-     - 27.8 / 41.0
-     - 26.5 / 38.3
-     - 27.0 / 39.5
-     - 29.3 / 44.0
+     - 27.5 / 40.0
+     - 26.5 / 38.5
+     - 26.8 / 39.2
+     - 28.8 / 41.8
    * - NF LB / HB (dB)
-     - 2.85 / 3.04
-     - 3.95 / 4.51
-     - 2.66 / 2.96
-     - 1.98 / 1.94
+     - 2.88 / 3.08
+     - 4.03 / 4.58
+     - 2.69 / 2.99
+     - 1.99 / 1.96
    * - S11 LB / HB (dB)
-     - -13.4 / -12.6
-     - -16.1 / -11.6
+     - -13.4 / -12.5
+     - -15.8 / -11.7
      - -14.9 / -13.1
-     - -10.0 / -14.7
+     - -10.1 / -15.0
    * - S22 LB / HB (dB)
-     - -5.7 / -8.9
-     - -4.3 / -6.4
-     - -4.9 / -7.1
-     - -3.4 / -5.7
+     - -5.5 / -4.0
+     - -4.5 / -3.5
+     - -5.0 / -3.8
+     - -4.3 / -4.7
    * - Rejection LB / HB (dB)
-     - 21.9 / 17.9
-     - 27.2 / 15.4
-     - 27.1 / 17.2
-     - 13.8 / 18.4
+     - 25.6 / 20.6
+     - 29.8 / 18.1
+     - 29.4 / 19.7
+     - 18.4 / 21.2
    * - Lowest mu' LB / HB, and where (GHz)
-     - 1.19 at 1 / 1.16 at 68.8
-     - 1.21 at 1 / 1.17 at 67.8
-     - 1.21 at 1 / 1.16 at 67.5
-     - 1.18 at 1 / 1.12 at 70.0
+     - 1.18 at 75 / 1.17 at 74
+     - 1.16 at 73.25 / 1.16 at 72.75
+     - 1.17 at 73.5 / 1.16 at 72.75
+     - 1.18 at 1 / 1.18 at 75.5
    * - Input P1dB LB / HB (dBm)
-     - -20.1 / -19.0
-     - -18.8 / -16.7
-     - -20.0 / -20.2
-     - -20.5 / -21.3
+     - -20.6 / -19.8
+     - -19.0 / -17.2
+     - -21.3 / -21.0
+     - -21.4 / -22.3
    * - Settling, power-up / band change (ns)
-     - 16.2 / 5.4
-     - 15.6 / 5.8
-     - 15.8 / 6.3
-     - 15.3 / 5.1
+     - 15.5 / 5.3
+     - 14.2 / 5.7
+     - 14.4 / 6.2
+     - 14.8 / 5.0
 
 mu itself has its minimum at 1 GHz in every corner, where both ports are
 almost lossless reactances, so the source-side mu' above gives the real
-margin: 1.12 at 70 GHz in the HB path at fast. The P1dB benches of the CI
-run ran past the 30 minutes a run then allowed at LB fast, HB slow_cold and
-HB fast, with a staircase up to 0 dBm. The staircase now stops at -10 dBm
-and the benches may take 60 minutes. LB at fast (-20.53 dBm), HB at
-slow_cold (-20.24 dBm) and HB at fast (-21.33 dBm) come from one run each of
-the cut staircase (``signoff sim``, commit b78061b).
+margin: 1.16 near 73 GHz at slow and slow_cold. Before the LB cascode's
+output bus was moved clear of the array's emitter node, the magnitude of S22 in the LB path
+rose just above 1 from 70 to 80 GHz at fast (mu 0.998 at 80 GHz, single
+``signoff sim`` run, failure notes, section 32). The P1dB staircases stop
+at -10 dBm and each run may take 60 minutes.
 
 S22 is the highest output match over the active band, and the gain peak is
 the frequency of the highest S21 from 1 to 80 GHz (figures s22_max_db and
-gain_peak_ghz of the sp benches, which no row reads). The LB output match
-reaches -5.3 dB at slow, and no row of the specification limits it. The HB
-gain peaks above its band at typ (44.5 GHz) and fast (48.3 GHz), and inside
-it at slow (39.5 GHz).
+gain_peak_ghz of the sp benches, which no row reads). No row of the
+specification limits the output match, which reaches -3.5 dB (HB, slow)
+with Lo and Co tuned for gain across the drawn output bus. S12 is below
+-47.6 dB from 1 to 80 GHz in both modes at every corner, with its highest
+values inside the active band (read from the run's Touchstone files, not a
+row).
 
 7. Frequency response
 =====================
 
 S21, S11 and NF against frequency in each mode at every corner are plotted
-below, from ``make figures`` (sp_lb and sp_hb at the four corners, extracted
-core).
+below, drawn from the sp_lb and sp_hb runs of the CI run (extracted IP) with
+the plotter that ``make figures`` calls.
 
 .. image:: figures/sp_lb_corners.png
 
@@ -734,10 +908,11 @@ against vss_in, the secondary, its cold end and the output against the
 band's pin), so the die's ground network sits inside the measured
 admittances. The model then
 cascades gain node by node, noise by Friis and third-order intercepts, and
-places each network's lossless poles and zero. ``make model BAND=lb
-CORNER=slow`` prints one band and corner and plots the model over the
-transistors. The model runs at gain state 0. Every figure below is from the
-CI run (model, against the extracted core).
+places each network's lossless poles and zero at gain state 0, and steps
+the gain and NF to the other states as section 8.1 describes. ``make model
+BAND=lb CORNER=slow STATE=0`` prints one band and corner and plots the model
+over the transistors in one state. Every figure below is from the CI run
+(model, against the extracted IP).
 
 .. list-table::
    :header-rows: 1
@@ -749,53 +924,53 @@ CI run (model, against the extracted core).
      - slow_cold
      - fast
    * - Gain LB, model / transistors (dB)
-     - 18.92 / 19.24
-     - 15.49 / 15.73
-     - 18.53 / 18.86
-     - 20.68 / 20.84
+     - 18.03 / 18.42
+     - 14.53 / 14.79
+     - 17.76 / 18.09
+     - 20.13 / 20.42
    * - Gain HB, model / transistors (dB)
-     - 18.92 / 18.79
-     - 15.87 / 15.55
-     - 19.50 / 19.34
-     - 20.12 / 20.11
+     - 16.90 / 16.71
+     - 13.84 / 13.46
+     - 17.56 / 17.28
+     - 18.42 / 18.40
    * - LB poles even / odd, zero (GHz)
-     - 27.7 / 35.6, 42.4
-     - 26.6 / 33.7, 39.8
-     - 26.6 / 33.8, 40.0
-     - 28.8 / 37.6, 45.7
+     - 27.3 / 34.7, 41.5
+     - 26.2 / 32.8, 39.0
+     - 26.3 / 33.0, 39.2
+     - 28.4 / 36.6, 44.7
    * - HB poles odd / even, zero (GHz)
-     - 34.8 / 45.1, 30.5
-     - 33.2 / 43.4, 28.2
-     - 33.4 / 43.6, 28.5
-     - 36.5 / 47.0, 32.9
+     - 34.7 / 44.9, 29.8
+     - 33.0 / 43.4, 27.7
+     - 33.3 / 43.4, 28.0
+     - 36.5 / 46.1, 32.3
    * - Notch depth LB / HB (dB)
-     - 32.8 / 25.3
-     - 31.1 / 27.4
-     - 31.2 / 27.3
-     - 35.5 / 19.3
+     - 32.9 / 27.1
+     - 31.4 / 28.7
+     - 31.6 / 28.4
+     - 35.9 / 22.9
    * - IIP3 LB / HB (dBm)
-     - -7.7 / -6.9
-     - -6.3 / -5.0
-     - -7.9 / -7.0
-     - -8.7 / -8.5
+     - -8.3 / -7.3
+     - -7.2 / -5.6
+     - -8.7 / -7.4
+     - -9.3 / -8.6
    * - NF LB, model / transistors (dB)
-     - 2.86 / 2.85
-     - 3.95 / 3.95
-     - 2.66 / 2.66
-     - 1.99 / 1.98
+     - 2.89 / 2.88
+     - 4.03 / 4.03
+     - 2.70 / 2.69
+     - 2.00 / 1.99
    * - NF HB, model / transistors (dB)
-     - 3.03 / 3.04
-     - 4.49 / 4.51
-     - 2.95 / 2.96
-     - 1.94 / 1.94
+     - 3.07 / 3.08
+     - 4.57 / 4.58
+     - 2.98 / 2.99
+     - 1.96 / 1.96
    * - NF error LB / HB (dB)
-     - 0.008 / 0.013
-     - 0.005 / 0.022
-     - 0.005 / 0.010
-     - 0.005 / 0.004
+     - 0.009 / 0.007
+     - 0.004 / 0.009
+     - 0.004 / 0.003
+     - 0.006 / 0.000
 
-The HB network's Cp (24.7 fF at typ) is as large as the capacitance at its
-secondary (25.2 fF, with Q4 of Nx = 10), so its odd pole lies below its even
+The HB network's Cp (25.8 fF at typ) is as large as the capacitance at its
+secondary (26.1 fF, with Q4 of Nx = 10), so its odd pole lies below its even
 pole. The poles are lossless
 natural frequencies of the network with the stage capacitances, and the
 loaded passband peaks lower. The plots below compare the model's S21 with the
@@ -832,20 +1007,124 @@ noise from .noise runs of the transistors, so the NF error checks the split and 
 a noise model of the devices. The model prints it as nf_error_lb_db and
 nf_error_hb_db beside the gain errors.
 
+8.1 Gain states
+---------------
+
+Each state's gain follows from the steering equation with the unit areas of
+the schematic netlist. With f the output side's share of the conducting
+emitter area in state n and k the output current per unit of dumped current,
+which reaches the output node through the dump node's feed, Lo's cold end,
+Lo and Rsh,
+
+::
+
+    G(n) = G(0) + 20 log10 |f + (1 - f) k|
+
+The dump node's 9 pF hold k near -52 dB at both band centres, so f alone
+sets the steps. Steering adds partition noise 2qI·f(1-f) at the output node,
+with I the array's current, and the output node's own noise i_o^2 (Rsh, Lo's
+loss and the load) rises against a signal that falls as f. With H the
+collector current per volt of source EMF in state 0, taken as Q4's emitter
+current,
+
+::
+
+    F(n) = F(0) + [2qI f(1 - f) + i_o^2 (1 - f^2)] / (f^2 4 k T0 Z0 |H|^2)
+
+The model prints the gain and NF of every state against a whole-circuit run
+in that state (state_gain_error_lb_db, state_gain_error_hb_db and the NF
+errors), and the rows model_states_lb and model_states_hb hold the gain error
+to 0.5 dB in every state at every corner. ``make model BAND=hb CORNER=slow
+STATE=8`` plots one state against the transistors.
+
+The model's states at the slow corner, where the NF of state 8 is nearest
+its limits, are given below against the transistors (CI run, model bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 22 22
+
+   * - State
+     - LB gain, model / transistors (dB)
+     - LB NF, model / transistors (dB)
+     - HB gain, model / transistors (dB)
+     - HB NF, model / transistors (dB)
+   * - 0
+     - 14.53 / 14.79
+     - 4.03 / 4.03
+     - 13.84 / 13.46
+     - 4.57 / 4.58
+   * - 1
+     - 13.67 / 13.85
+     - 4.11 / 4.13
+     - 12.98 / 12.54
+     - 4.66 / 4.68
+   * - 2
+     - 12.72 / 12.84
+     - 4.20 / 4.26
+     - 12.03 / 11.55
+     - 4.77 / 4.80
+   * - 3
+     - 12.02 / 12.10
+     - 4.28 / 4.36
+     - 11.33 / 10.84
+     - 4.86 / 4.89
+   * - 4
+     - 10.86 / 10.90
+     - 4.43 / 4.55
+     - 10.16 / 9.68
+     - 5.02 / 5.06
+   * - 5
+     - 9.98 / 10.01
+     - 4.55 / 4.70
+     - 9.29 / 8.83
+     - 5.16 / 5.20
+   * - 6
+     - 9.01 / 9.03
+     - 4.70 / 4.88
+     - 8.32 / 7.89
+     - 5.34 / 5.36
+   * - 7
+     - 7.91 / 7.94
+     - 4.90 / 5.11
+     - 7.22 / 6.86
+     - 5.56 / 5.56
+   * - 8
+     - 6.66 / 6.70
+     - 5.16 / 5.40
+     - 5.97 / 5.70
+     - 5.85 / 5.81
+
+The largest gain errors over the states are 0.39, 0.26, 0.33 and 0.29 dB (LB)
+and 0.44, 0.49, 0.53 and 0.27 dB (HB) at typ, slow, slow_cold and fast, and
+the largest NF errors 0.25 dB (LB) and 0.08 dB (HB). The HB row misses at
+slow_cold and stands on signoff/pending. State 0's own error is 0.28 dB there,
+and the transistors' HB states 3 to 6 sit up to 0.25 dB deeper than the unit
+areas give. The drawn output bus couples about 6 fF to the array's emitter
+node, which is positive feedback round the common-base array and strongest
+in state 0, and the steering equation leaves it out. The NF of state 8 is
+within 0.25 dB, so the partition noise and the output node's own noise
+account for the rise of the NF over the states.
+
+.. image:: figures/model_hb_s8_slow.png
+
 9. Drawn cells
 ==============
 
 Each drawn cell is built by its Magic Tcl script in layout/, with npn13G2
-from the kit's KLayout PCell, and is judged in its own configuration of kind
-analog. Its plot is drawn from the built GDS by layout/gds_png.py. All four end SIGNOFF PASS with zero
-DRC errors and an LVS match in the CI run. Each has one row measured on the
-cell alone, in a bench with the die's ground network of section 3.1. In
-lna_input and lna_split the capacitor plates are labelled vss_in and the one
-substrate tap, on Metal1 only, vss.
+and rppd from the kit's KLayout PCells and MIMs from Magic's generator, and
+is judged in its own configuration of kind analog with one row measured on
+the cell alone, in a bench with the die's ground network of section 3.1.
+Its plot is drawn from the built GDS by layout/gds_png.py. In lna_input and
+lna_split the capacitor plates are labelled vss_in and the one substrate tap,
+on Metal1 only, vss. Every substrate tap of a cascode cell is on that
+cascode's own pin (vss_lb or vss_hb), since two grounds that both tap the
+substrate would be joined in the extraction. The table gives each cell's
+size and own row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 30 12 12 12
+   :widths: 14 18 32 12 12 12
 
    * - Cell
      - Size
@@ -877,6 +1156,24 @@ substrate tap, on Metal1 only, vss.
      - <= 0.95 V
      - 0.81 V
      - slow_cold
+   * - cascode_lb
+     - 445.4 x 324.0 um
+     - State 8 against state 0 at 28 GHz, Lo on coll
+     - -8.5 to -7.5 dB
+     - -8.48 dB
+     - slow
+   * - cascode_hb
+     - 517.2 x 254.5 um
+     - State 8 against state 0 at 39 GHz, Lo on coll
+     - -8.5 to -7.5 dB
+     - -8.23 dB
+     - fast
+
+The figures come from ``signoff run --release`` on each cell's configuration
+at commit 49c0e5c, where every one of the six ended SIGNOFF PASS with zero
+DRC errors, an LVS match and its planted layout fault (band_switch and both
+cascodes) caught by LVS. The kit's density and antenna rules were not run on
+these cells.
 
 .. image:: figures/layout_lna_input.png
 
@@ -886,58 +1183,139 @@ substrate tap, on Metal1 only, vss.
 
 .. image:: figures/layout_bias_mirror.png
 
-``make pex`` prints the typical sp figures of the extracted core beside the
-schematic's. In its run on a fresh clone of commit b5bf69b, extraction moved
-the LB gain by +0.50 dB, the HB gain by -0.82 dB, the LB rejection by
-+2.4 dB, the HB rejection by -1.9 dB, the LB S11 by -0.96 dB, the HB S11 by
--1.8 dB and each NF by at most +0.21 dB.
+9.1 Cascodes
+------------
+
+Each cascode places its 51 array HBTs (13 always on the output side and 19
+pairs) on one row, 5.8 um (LB) and 6.7 um (HB) apart, in an order where the
+output-side units of the fixed line and of every group line sum to the row's
+centre, so the conducting output area of every state is centred. Each base's
+0.3 pF bypass sits in a tier just above or below its unit, at most about
+21 um of wire away, and Q4 sits at the row's centre (HB) or above it (LB),
+its collector joined to the array's common emitter node by a few um of
+metal. The output bus runs the length of the row on TopMetal1, clear of the
+common emitter node, because coupling from the output back to that node is
+positive feedback round the common-base array: each fF deepens state 8 by
+about 0.05 dB. About 0.15 fF a unit of it sits inside the kit's npn13G2 cell.
+The bus adds about 100 fF (LB) and 120 fF (HB) to the output node, which Lo
+resonates (155 pH and 70 pH). The coil terminals are pins on TopMetal2.
+
+.. image:: figures/layout_cascode_lb.png
+
+.. image:: figures/layout_cascode_hb.png
+
+9.2 Decoder
+-----------
+
+The decoder's gate netlist (benches/gates.py, 21 cells) is placed and routed
+by the OpenROAD flow scripts on the ihp-sg13g2 platform (flow/, ``make
+flow``) and timed with OpenSTA on the routed result, one corner at a time,
+with a 5% derate on cells and nets. Its ports are held to a 10 ns virtual
+clock with 2 ns input and output delays, half of the 20 ns allowed for a gain
+change. The flow adds no port buffer and no hold delay cell, so the routed
+netlist is the one that every bench simulates. The routed layout is built in
+CI and not committed.
+
+The flow bench's figures are given below, from ``python3 -m benches.flow``
+on commit 694960d (the CI run's figures are in section 12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow (1.35 V, 125 C)
+     - Fast (1.65 V, -40 C)
+   * - Setup slack, 5% derate
+     - 5.14 ns
+     - 5.62 ns
+   * - Hold slack, 5% derate
+     - 0.063 ns
+     - 0.030 ns
+   * - DRC violations after routing
+     - 0
+     - 0
+   * - Antenna violations
+     - 0
+     - 0
+   * - Standard cells (fill excluded)
+     - 21
+     - 21
+
+The core is 23.5 x 18.9 um (444.5 um2) inside a 39.8 um square die, with a
+power grid of its own on Metal1 rails and Metal4 stripes, because the
+platform's grid on the top metals does not fit a core this small.
+
+.. image:: figures/layout_gain_control.png
+
+``make pex`` prints the extracted IP's typical figures beside the
+schematic's, in gain states 0 and 8 of both bands. The schematic cells carry
+no wiring estimate, while Lo is tuned for the drawn output buses, so the
+schematic's output node sits about 100 fF light and off its band. In the run
+on a fresh clone of commit 8ff7e04, extraction raised the gain by 3.7 dB (LB) and
+5.3 dB (HB) in state 0 and by 3.4 and 4.7 dB in state 8, moved each NF by at
+most +0.20 dB, lowered the LB and HB S11 by 1.0 and 1.8 dB and brought the HB
+state error from 0.78 to 0.27 dB. The schematic's LB rejection (7.5 dB) shows
+the same detuning.
 
 10. Start-up and band change
 ============================
 
 The function bench ramps vcc from 0 in 5 ns through 0.5 nH, holds a -40 dBm
 tone at 28 GHz in low-band mode, changes band at 33 ns and holds a 39 GHz
-tone. The supply current settles within 2% at most 16.2 ns after the ramp
-(typ) and 6.3 ns after the band change (slow_cold), against a budget of 20 ns,
+tone. The supply current settles within 2% at most 15.5 ns after the ramp
+(typ) and 6.2 ns after the band change (slow_cold), against a budget of 20 ns,
 and each window opens 22 ns after its event. Start-up takes longer than
 before the gain steps (8.7 ns), as the off levels and the steering bases'
-bypasses charge through their dividers and switches. The plot is from ``make figures`` at
-typical. The waveforms of the function, codes and gain_change benches of the
-CI run were read at typ and slow_cold, and each window opens after the supply
-current and the outputs have settled. The P1dB waveforms of this run were not
-read.
+bypasses charge through their dividers and switches. The plot is drawn from
+the CI run's typical corner. The waveforms of the function, P1dB and
+gain_change benches of the CI run were read at typ and slow_cold: each
+window opens after the supply current and the outputs have settled, and
+every step of the P1dB staircases holds a flat envelope.
 
 .. image:: figures/startup_typ.png
 
 11. Limits of the design
 ========================
 
-- The input P1dB misses the stretch row's -20 dBm in both bands, by at most
-  0.53 dB (LB, fast, -20.53 dBm) and 1.33 dB (HB, fast, -21.33 dBm).
-  The LB figure was -36.7 dBm in the first circuit, -21.3 dBm after the gain
-  was brought to its budget, -20.9 dBm with the drawn core, -21.2 dBm with
-  the die's ground, and -20.5 dBm with the steering arrays at state 0. More
-  current in the LB Q4 (Nx = 8, one run each at fast and slow_cold on commit
-  b5bf69b's netlists) read -21.1 and -20.5 dBm, worse as the gain rose, and
-  was not adopted. The
-  HB path met -20 dBm (-19.7 dBm at worst) until its Q4 grew to Nx = 10 for
-  the NF of state 8. The output stage compresses at a fixed swing, so more
-  P1dB needs less gain or more current in the cascode. Both stand as rows of
-  the project's own on signoff/pending. The model's IIP3 meets -10 dBm at
-  every corner (-8.7 dBm at worst, LB, fast).
-- The model runs at gain state 0. Its steering equation and partition noise
-  are not built yet, so the states' figures come from the transistors only.
-- The model's IIP3 is quasi-static and leaves out the output swing.
-- The cascode cells, with their steering arrays, and the coils are not
-  drawn. The decoder has not been through the OpenROAD flow. The coils are lumped with a
+- The input P1dB misses the stretch row's -20 dBm in both bands (-21.36 dBm
+  LB and -22.32 dBm HB at fast, CI run).
+  Three attempts in each band locate the compression in the front stage. A
+  lighter output load (Rsh 0.64 kOhm LB, 255 Ohm HB) and more degeneration in
+  the HB cascode (Le4 350 pH) moved it by under 0.1 dB while the gain fell by
+  0.55 to 1.6 dB. More degeneration in Q1 (Le1 48 pH) met the limit
+  (-18.70 dBm LB, -19.78 dBm HB at fast) but raised the LB S11 at fast from
+  -10.0 to -8.1 dB, within the mismatch spread of its -6 dB row, and the NF
+  at slow by 0.13 dB in both bands. The attempts are recorded with each row
+  (out_of_reach in signoff/erraband.toml), and both rows stand on
+  signoff/pending. Earlier LB figures were -36.7 dBm in the first circuit,
+  -21.3 dBm after the gain was brought to its budget, -20.9 dBm with the
+  drawn core and -21.2 dBm with the die's ground, and LB Q4 of Nx = 8 read
+  -21.1 dBm. The model's IIP3 meets -10 dBm at every corner.
+- The model's IIP3 is quasi-static and leaves out the output swing. Its
+  gain states follow the unit areas and leave out the drawn output bus's
+  coupling to the array's emitter node, which puts the HB states up to
+  0.53 dB from the transistors at slow_cold (section 8.1, pending).
+- The HB gain-state error reaches 0.64 dB in 1 of 10 mismatch samples at
+  typ (section 5.3, pending). The unit counts were chosen on the schematic
+  and were not revisited with the drawn cells, because each count is drawn
+  into the common-centroid order of both layouts.
+- The drawn cascodes are 445 x 324 um (LB) and 517 x 255 um (HB), mostly
+  MIM. Their output buses run the length of the array row and add about
+  100 fF to the output node, so Lo is 155 pH (LB) and 70 pH (HB) and its
+  parallel resistance at Q = 10 is low. The output match, which no row
+  limits, reaches -3.5 dB (HB, slow). The wire resistance of the long
+  emitter and output buses was not extracted, and current density was not
+  checked.
+- The coils are not drawn. They are lumped with a
   fixed series resistance, so their DC resistance in the model is the RF one.
   The Q4 replicas carry six times that resistance to match.
 - The replica base resistor of Q1 was sized for a 1 nH Lsh. With 1.3 nH,
   under 0.1 mV of base drop is not tracked.
 - mu approaches 1 below 10 GHz at every corner (1.0001 at worst), where both
   ports are nearly lossless reactances.
-- The LB S11 spreads in mismatch to -7.5 dB over the 10 samples at fast
-  (nominal -10.0 dB, CI run; -7.7 dB before the gain steps), which
+- The LB S11 spreads in mismatch to -7.6 dB over the 10 samples at fast
+  (nominal -10.1 dB, CI run; -7.7 dB before the gain steps), which
   the rows s11_lb_mismatch and s11_hb_mismatch now hold at -6 dB. The cause
   is Q1's own area draw. The kit draws one area factor for each npn13G2
   instance whatever its Nx, and Q1 is one instance of Nx = 8, so it takes the
@@ -951,31 +1329,54 @@ read.
   moved S11 by 0.75 dB. Drawing Q1 as four instances of Nx = 2 narrowed the
   spread to 1.6 dB in a trial on the extracted netlist, but it needs a new
   layout of lna_input and was not adopted.
-- The lowest VCE of Q1 or Q4 over the tone's swing is 0.397 V at slow_cold
-  (function bench), at the 0.4 V edge of the range the kit's HBT model was
-  fitted over, so the slow_cold figures rest partly on extrapolation. The
-  steering units' lower current density gives Q4 about 50 mV more than the
-  single Q5 did.
+- The lowest VCE of Q1 or Q4 over the tone's swing is 0.394 V at slow_cold
+  (function bench, CI run), at the 0.4 V edge of the range the kit's HBT
+  model was fitted over, so the slow_cold figures rest partly on
+  extrapolation.
 - The drawn bias_mirror's three switches are single 20 um fingers, above the
   10 um a finger that the kit's PCell draws. They are DRC clean and LVS
   matched, and stand on signoff/pending until the cell is redrawn.
-- The crossings (doc/crossings.rst) were run outside CI with the die's
+- The crossings (the crossings notes) were run outside CI with the die's
   ground network, on commit 36ba68e, before the gain steps, and met every
-  row. They were not run again with the steering arrays. DRC density and antenna rules, electromigration and wire resistance of
-  the drawn cells (band_switch excepted) were not checked.
+  row. They were not run again with the steering arrays or the drawn
+  cascodes. DRC density and antenna rules, electromigration and wire
+  resistance of the drawn cells (band_switch excepted) were not checked.
+- The decoder is timed on the flow's own parasitics at one RC corner, with
+  the 5% derate standing for the RC spread. Its routed layout is not
+  extracted into the analog benches, which simulate its gates from the kit's
+  SPICE netlists.
 
 12. Sign-off status
 ===================
 
-The CI run ended with signoff/erraband.toml at SIGNOFF FAIL, for three
-reasons: three of its P1dB runs passed the 30 minutes then allowed a run,
-the P1dB misses were not yet on signoff/pending, and the first gain-state
-fault was not caught (doc/failures.rst section 24). Every other row was met
-as tabulated above, and the four drawn cells' configurations ended SIGNOFF
-PASS. Each of the three was then mended (a shorter P1dB staircase and 60
-minutes a run, the pending rows, a new fault checked at typ and fast).
-``signoff run --release`` was last run on commit b427092, before the ground
-pins and the gain steps, and was not run again.
+The six drawn cells' configurations ended SIGNOFF PASS in the CI run, and
+``signoff run --release`` on each of them ended SIGNOFF PASS at commit
+49c0e5c. In signoff/erraband.toml every binding row of the specification is
+met at every corner with every cell extracted. The CI run ended SIGNOFF FAIL
+on four items, each mended after it in the ways given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item of the CI run
+     - What followed
+   * - state_error_hb_mismatch, 0.64 dB in sample 1
+     - On signoff/pending with its figures (section 5.3), no attempt made
+   * - model_states_hb, 0.53 dB at slow_cold
+     - On signoff/pending with its figures (section 8.1), no attempt made
+   * - ip1db_lb_target and ip1db_hb_target, whose records of attempts were
+       written as text where signoff reads file names
+     - Each attempt is a file in doc/attempts, three a band; both rows stay
+       on signoff/pending as out of reach
+   * - dump_unit_on_output, planted in the schematic only, which the
+       extracted cell no longer carried
+     - Planted in the drawn cell and its schematic alike; 0.71 dB at typ
+       in a single steps_lb run (failure notes, section 34)
+
+``signoff run --release`` on signoff/erraband.toml was not run: two of its
+pending rows have no recorded attempts, so the release bars would refuse
+it, and a whole run takes over an hour of the machine.
 
 The planted faults are listed below with the row that catches each.
 
@@ -993,9 +1394,16 @@ The planted faults are listed below with the row that catches each.
      - s11_lb_mismatch at fast
    * - thermometer_off_by_one (the decoder's compare one group late)
      - logic (240 failures on the RTL and the gates)
-   * - dump_unit_on_output (one LB dump-side unit wired to the output)
-     - state_error_lb (0.77 dB at typ in a check run)
+   * - dump_unit_on_output (one LB dump-side unit wired to the output, in
+       the drawn cell and its schematic)
+     - state_error_lb (0.71 dB at typ in a single steps_lb run)
    * - band_switch_enable_short (layout, in band_switch's configuration)
+     - LVS
+   * - cascode_lb bypass_short_strip (layout: the upper tier's base strips
+       stop short of their bypasses, in cascode_lb's configuration)
+     - LVS
+   * - cascode_hb bypass_tab_short (layout: the lower tier's bypass tabs
+       left off, in cascode_hb's configuration)
      - LVS
 
 13. Changes from the published design

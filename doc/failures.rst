@@ -326,8 +326,8 @@ widened.
 32. LB output unstable above 70 GHz
 ===================================
 
-With both cascodes extracted and Lo retuned, |S22| of the LB path rose to
-1.002 from 70 to 80 GHz at fast (mu 0.998 at 80 GHz, mu' -1.23 at 71 GHz).
+With both cascodes extracted and Lo retuned, the magnitude of S22 in the LB
+path rose to 1.002 from 70 to 80 GHz at fast (mu 0.998 at 80 GHz, mu' -1.23 at 71 GHz).
 Co from 6 to 10 um and Lo from 140 to 170 pH changed nothing. About 15 fF
 between the output bus and the array's common emitter node fed the
 common-base array back from its collector, which gives a negative
