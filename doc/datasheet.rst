@@ -1372,7 +1372,9 @@ on four items, each mended after it in the ways given below.
    * - dump_unit_on_output, planted in the schematic only, which the
        extracted cell no longer carried
      - Planted in the drawn cell and its schematic alike; 0.71 dB at typ
-       in a single steps_lb run (failure notes, section 34)
+       in a single steps_lb run, and caught by ``signoff run`` on a
+       scratch configuration that held only this fault, its row and the
+       steps_lb bench (failure notes, section 34)
 
 ``signoff run --release`` on signoff/erraband.toml was not run: two of its
 pending rows have no recorded attempts, so the release bars would refuse

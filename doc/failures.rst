@@ -355,3 +355,10 @@ array's schematic only. With the LB cascode simulated from its layout, the
 extracted netlist no longer carried it. The fault now moves that unit's
 collector in the drawn cell and in the schematic alike, so LVS still matches
 and the state error row reads 0.71 dB at typ.
+
+35. Model bench past its time on a loaded machine
+=================================================
+
+``make model BAND=hb CORNER=slow STATE=8`` on a fresh clone, run at low
+priority beside a CI run, stopped when the model bench passed signoff's 30
+minutes a run. Alone it takes 3 to 8 minutes. The bench now may take 60.
