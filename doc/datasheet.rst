@@ -1376,6 +1376,13 @@ on four items, each mended after it in the ways given below.
        scratch configuration that held only this fault, its row and the
        steps_lb bench (failure notes, section 34)
 
+A second ``bash .ci/run`` on a clean clone of commit 9803b47, with those
+mends and an empty environment, passed in 75 minutes. signoff/erraband.toml
+ended SIGNOFF OPEN with the figures of the first run, every fault caught (5
+of 5) and four rows open on signoff/pending: both P1dB targets as out of
+reach, state_error_hb_mismatch and model_states_hb. The six drawn cells'
+configurations ended SIGNOFF PASS.
+
 ``signoff run --release`` on signoff/erraband.toml was not run: two of its
 pending rows have no recorded attempts, so the release bars would refuse
 it, and a whole run takes over an hour of the machine.
