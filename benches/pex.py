@@ -5,6 +5,7 @@ import csv
 import sys
 from pathlib import Path
 
+from benches.table import read_figures
 from rf.sparams import ReaderError
 
 
@@ -52,13 +53,11 @@ def read_printed(path):
     if not path.is_file():
         raise ReaderError(f"{path}: no such log")
     figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise ReaderError(f"{path}: {line!r} is not a figure") from None
+    for name, value in read_figures(path).items():
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ReaderError(f"{path}: {name} = {value!r} is not a figure") from None
     if not figures:
         raise ReaderError(f"{path}: no figure in it")
     return figures
