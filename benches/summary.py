@@ -67,12 +67,12 @@ def summary(config, values_path, name, source):
     pending = pending_rows(name)
     lines = []
     for row in read_rows(config):
-        figures = [(where, value, netlist) for (row_name, where), (value, _, netlist) in values.items()
+        figures = [(where, value) for (row_name, where), (value, _, _) in values.items()
                    if row_name == row["name"]]
         if not figures:
             lines.append((row["name"], limit_text(row), "not run", "", "", ""))
             continue
-        where, value, _ = worst(row, figures)
+        where, value = worst(row, figures)
         bench = row["figure"].split(".", 1)[0]
         met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
         status = "met" if met else ("missed, pending" if row["name"] in pending else "missed")

@@ -5,7 +5,7 @@ from benches import summary
 
 
 def test_worst_is_the_figure_nearest_its_limit():
-    figures = [("typ", 19.2, "extracted"), ("slow", 15.7, "extracted"), ("fast", 20.8, "extracted")]
+    figures = [("typ", 19.2), ("slow", 15.7), ("fast", 20.8)]
     assert summary.worst({"min": 12}, figures)[0] == "slow"
     assert summary.worst({"max": 25}, figures)[0] == "fast"
     assert summary.worst({"min": 15, "max": 21}, figures)[0] == "fast"
