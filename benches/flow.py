@@ -83,7 +83,7 @@ def read_sta(text):
 
 
 def run_sta(corner, folder):
-    liberty = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    liberty = gates.kit_cells() / "lib"
     environment = {**os.environ,
                    "SLACK_LIBERTY": str(liberty / LIBERTY[corner]),
                    "SLACK_RESULTS": str(RESULTS.resolve()),
