@@ -658,12 +658,15 @@ The array's design values are given below.
 Quantisation and the array's own loss set the counts. With 32 equal units
 plain rounding of 32·10^(-n/20) lands every state within 0.18 dB of its
 step, but the output swing reaches the output-side bases through their
-collector-base capacitance and costs each state a further 0.14 to 0.48 dB,
-so the counts lean to the higher gain. The kit draws one area factor per
+collector-base capacitance and costs each state a further 0.14 to 0.48 dB
+(steps benches on the schematic cascodes, before the counts were leaned), so
+the counts lean to the higher gain. The kit draws one area factor per
 HBT instance, so each unit is an instance of its own. The array's substrate
 ties go to the cascode's own pin: with them on vss, the 32 output-side
 collectors returned about 45 fF of collector-substrate current through the
-bias domain and the HB path read mu 0.61 near 66 GHz at fast.
+bias domain and the HB path read mu 0.61 near 66 GHz at fast (sp_hb, a
+single ``signoff sim`` run on the schematic cascodes; failure notes, section
+18).
 
 5.3 Gain states
 ---------------

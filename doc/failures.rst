@@ -362,3 +362,19 @@ and the state error row reads 0.71 dB at typ.
 ``make model BAND=hb CORNER=slow STATE=8`` on a fresh clone, run at low
 priority beside a CI run, stopped when the model bench passed signoff's 30
 minutes a run. Alone it takes 3 to 8 minutes. The bench now may take 60.
+
+36. make pex stopped by the schematic's misses
+==============================================
+
+On a fresh clone, ``make pex`` stopped after its schematic run, because
+``signoff sim`` exits non-zero when a row misses, and the schematic cascodes,
+with Lo tuned for the drawn buses, miss the HB state error. A missed row no
+longer stops the comparison, and benches/pex.py fails instead when a figure
+is missing from either run.
+
+37. Attempts written where signoff reads files
+==============================================
+
+The P1dB rows first gave out_of_reach as sentences, and the CI run of commit
+49c0e5c reported each as a missing file. Each attempt is now a record of its
+own under doc/attempts, and the rows name the files.
