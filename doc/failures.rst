@@ -378,3 +378,17 @@ is missing from either run.
 The P1dB rows first gave out_of_reach as sentences, and the CI run of commit
 49c0e5c reported each as a missing file. Each attempt is now a record of its
 own under doc/attempts, and the rows name the files.
+
+38. Model states of the drawn HB cascode
+========================================
+
+With the cascodes drawn, the model's HB states read up to 0.53 dB above the
+transistors at slow_cold against 0.5 dB. The cell alone with its output
+shorted follows the unit areas within 0.11 dB, so the missing depth came
+from the output node. The output swing reaches each conducting output-side
+base through its Cbc (2.0 fF) and the base's own 0.29 pF bypass, and moves
+the split where both sides conduct. The steering equation now divides by
+1 + f(1 - f) gm Cbc / (Cbc + Cb) Zc, with Cbc from a one-unit deck at zero
+base-collector bias and Zc from the collector voltage of the transfer deck.
+The HB error fell to 0.33, 0.43, 0.40 and 0.11 dB at typ, slow, slow_cold
+and fast (model bench, one run per corner, all cells extracted).

@@ -198,7 +198,7 @@ def band_figures(folder, band, f, y):
     return values, s21_model
 
 
-def state_figures(folder, band, f, s21_model, nf_model_db):
+def state_figures(folder, band, f, s21_model, nf_model_db, header):
     """Gain and NF of each gain state from the steering equation, against the transistors.
 
     The unit table and the cascode's passives come from the schematic netlist.
@@ -217,23 +217,36 @@ def state_figures(folder, band, f, s21_model, nf_model_db):
     lo_resistance = network.coil_resistance(lo, fc)
     coupling = steering.dump_coupling(f, passives, lo, lo_resistance)
 
-    _, transfer = read_columns(folder / f"transfer_{band}.txt", ["emitter_re", "emitter_im"])
+    _, transfer = read_columns(folder / f"transfer_{band}.txt",
+                               ["emitter_re", "emitter_im", "collector_re", "collector_im"])
     collector = transfer["emitter_re"][0] + 1j * transfer["emitter_im"][0]
+    collector_impedance = -(transfer["collector_re"][0] + 1j * transfer["collector_im"][0]) / collector
     _, rest = read_columns(folder / f"states_op_{band}_0.txt", "emitter_ma")
     current = rest["emitter_ma"][0] / 1e3
     try:
         temperature = 273.15 + float(os.environ["SIGNOFF_TEMP"])
     except KeyError:
         raise ModelError("SIGNOFF_TEMP is not set; run the model through signoff") from None
+
+    # base loading of the output-side units
+    on_area = sum(unit.area for unit in units if steering.conducts(unit, 0))
+    run_deck(folder, f"unit_{band}.sp", decks.unit_deck(band, header, current / on_area))
+    _, unit = read_columns(folder / f"unit_{band}.txt", "cbc_ff")
+    cbc = unit["cbc_ff"][0] * 1e-15
+    bypass = steering.read_bypass(text, band)
+    loading = steering.base_loading(current, temperature, cbc, bypass, collector_impedance)
     load = steering.output_noise(f0, passives, lo, lo_resistance, temperature)
     factor = cascade.db_to_ratio(nf_model_db)
 
     values = {f"array_current_{band}_ma": current * 1e3,
-              f"dump_coupling_{band}_db": 20 * np.log10(abs(coupling[at]))}
+              f"dump_coupling_{band}_db": 20 * np.log10(abs(coupling[at])),
+              f"unit_cbc_{band}_ff": cbc * 1e15,
+              f"collector_impedance_{band}_ohm": abs(collector_impedance),
+              f"base_loading_{band}": abs(loading)}
     gain_errors, nf_errors = [], []
     for state in steering.STATES:
         fraction = steering.output_fraction(units, state)
-        model = s21_model * steering.state_transfer(fraction, coupling)
+        model = s21_model * steering.state_transfer(fraction, coupling, loading)
         f_state, data = read_columns(folder / f"states_{band}_{state}.txt", ["s21_re", "s21_im"])
         if not np.allclose(f, f_state):
             raise ModelError(f"state {state}: the sweep differs from the block sweep")
@@ -283,7 +296,7 @@ def main():
             values.update(figures)
             values.update(stage_intercepts(folder, band))
             values.update(noise_figures(folder, band, header, netlist, y[at]))
-            values.update(state_figures(folder, band, f, s21_model, values[f"nf_model_{band}_db"]))
+            values.update(state_figures(folder, band, f, s21_model, values[f"nf_model_{band}_db"], header))
     except (ModelError, decks.DeckError) as error:
         sys.exit(f"error: {error}")
 

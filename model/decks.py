@@ -221,7 +221,8 @@ def transfer_deck(band, header, netlist):
         f"rother rfout_{other} vss_{other} 50",
     ])
     names = {"base": "v(xdut.base1)", "secondary": f"v(xdut.sec_{band})",
-             "output": f"v(rfout_{band}, vss_{band})", "emitter": f"i(l.xdut.xle4_{band}.l1)"}
+             "output": f"v(rfout_{band}, vss_{band})", "emitter": f"i(l.xdut.xle4_{band}.l1)",
+             "collector": f"v(xdut.coll_{band}, vss_{band})"}
     lets = "\n".join(f"let {name}_re = real({node})\nlet {name}_im = imag({node})"
                       for name, node in names.items())
     columns = " ".join(f"{name}_re {name}_im" for name in names)
@@ -329,3 +330,28 @@ def states_deck(band, header, netlist):
         "end", ".endc"])
     return "\n".join([f"* model reference, gain states, {band} mode", preamble(header, netlist),
                       top_level(), fixture(band), sources, OPTIONS, control, ".end", ""])
+
+
+def unit_deck(band, header, current):
+    """Base-collector capacitance of one array unit at its rest point, at the band centre.
+
+    The unit's base sits on its cascode's supply and its collector reaches the
+    same supply through Lo, so it works at zero base-collector bias. The
+    collector is driven and the base current read, the emitter fed at the
+    unit's share of the array current.
+    """
+    f0 = BANDS[band]["center"]
+    return "\n".join([
+        f"* model unit, {band} mode",
+        f".include {header}",
+        "vsupply vcc 0 dc 1.5",
+        "vcoll   coll vcc dc 0 ac 1",
+        "vbase   base vcc dc 0",
+        f"iemit   emit 0 dc {current:.6g}",
+        "xunit   coll base emit 0 npn13G2 Nx=1",
+        OPTIONS,
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        f"ac lin 2 {f0:g} {f0 + 1e6:g}",
+        f"let cbc_ff = imag(i(vbase)) / (2 * pi * {f0:g}) * 1e15",
+        f"wrdata unit_{band}.txt cbc_ff",
+        ".endc", ".end", ""])

@@ -86,6 +86,18 @@ def read_passives(text, band):
     return values
 
 
+def read_bypass(text, band):
+    """Capacitance (F) of a unit's base bypass, the same MIM for every unit of the array."""
+    values = set()
+    for line in subcircuit(text, f"steer_{band}"):
+        tokens = line.split()
+        if "cap_cmim" in tokens:
+            values.add(CMIM_AREA * parameter(tokens, "w") * parameter(tokens, "l"))
+    if len(values) != 1:
+        raise ModelError(f"steer_{band} needs one bypass size, found {len(values)}")
+    return values.pop()
+
+
 # ---- steering ---------------------------------------------------------------
 def conducts(unit, state):
     """Group g's output-side bases are on up to state g, its dump-side bases above it."""
@@ -125,9 +137,26 @@ def dump_coupling(f, passives, lo, lo_resistance):
     return share * cold * into_output
 
 
-def state_transfer(fraction, coupling):
-    """Output current in a state over that in state 0: G(n) = G(0) + 20 log10 |f + (1 - f) k|."""
-    return fraction + (1 - fraction) * coupling
+def base_loading(current, temperature, cbc, bypass, collector_impedance):
+    """Loop gain of the output swing through the on bases, gm Cbc / (Cbc + Cb) Zc.
+
+    The output swing reaches each conducting output-side base through its Cbc
+    and that base's own bypass Cb, and steers part of the emitter node's
+    current to the output side against the swing.
+    """
+    gm = CHARGE * current / (BOLTZMANN * temperature)
+    return gm * cbc / (cbc + bypass) * collector_impedance
+
+
+def state_transfer(fraction, coupling, loading=0.0):
+    """Output current in a state over that in state 0.
+
+    G(n) = G(0) + 20 log10 |(f + (1 - f) k) / (1 + f (1 - f) L)|
+
+    The base loading L moves the split only where both sides conduct, so it
+    drops out in state 0.
+    """
+    return (fraction + (1 - fraction) * coupling) / (1 + fraction * (1 - fraction) * loading)
 
 
 # ---- noise ------------------------------------------------------------------

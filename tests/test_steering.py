@@ -29,6 +29,22 @@ def test_passives_read_at_their_nominal_values(band):
     assert passives["Cdump1"] == pytest.approx(4.54e-12, rel=0.01)
 
 
+@pytest.mark.parametrize("band", ["lb", "hb"])
+def test_unit_bypass_read_from_its_mim(band):
+    bypass = steering.read_bypass((NETLISTS / f"cascode_{band}.spice").read_text(), band)
+    assert bypass == pytest.approx(1.5e-3 * 14e-6 * 14e-6)
+
+
+def test_unit_bypass_of_two_sizes_fails():
+    text = (".subckt steer_hb emit out dump\n"
+            "XCa b_f vss_band cap_cmim w=14e-6 l=14e-6 m=1\n"
+            "XCb b_o0 vss_band cap_cmim w=10e-6 l=14e-6 m=1\n.ends\n")
+    with pytest.raises(ModelError, match="one bypass size"):
+        steering.read_bypass(text, "hb")
+    with pytest.raises(ModelError, match="no subcircuit"):
+        steering.read_bypass(text, "lb")
+
+
 def test_group_switches_to_the_dump_side_above_its_state():
     output = steering.Unit("out", "b_o2", 1)
     dump = steering.Unit("dump", "b_d2", 1)
@@ -42,6 +58,24 @@ def test_group_switches_to_the_dump_side_above_its_state():
 def test_state_transfer_is_the_area_ratio_without_coupling():
     assert steering.state_transfer(0.4, 0.0) == pytest.approx(0.4)
     assert steering.state_transfer(1.0, 0.3) == pytest.approx(1.0)
+
+
+def test_base_loading_deepens_the_shared_states_only():
+    loading = 0.1
+    assert steering.state_transfer(1.0, 0.0, loading) == pytest.approx(1.0)
+    half = steering.state_transfer(0.5, 0.0, loading)
+    assert half == pytest.approx(0.5 / 1.025)
+    # strongest where both sides conduct alike
+    assert abs(steering.state_transfer(0.5, 0.0, loading) / 0.5) < abs(steering.state_transfer(0.9, 0.0, loading) / 0.9)
+    assert abs(steering.state_transfer(0.5, 0.0, loading) / 0.5) < abs(steering.state_transfer(0.1, 0.0, loading) / 0.1)
+
+
+def test_base_loading_is_gm_times_the_base_divider_times_the_collector_impedance():
+    temperature = 300.0
+    gm = steering.CHARGE * 6e-3 / (1.380649e-23 * temperature)
+    loading = steering.base_loading(6e-3, temperature, 2e-15, 298e-15, 60.0)
+    assert loading == pytest.approx(gm * 2e-15 / 300e-15 * 60.0)
+    assert steering.base_loading(3e-3, temperature, 2e-15, 298e-15, 60.0) == pytest.approx(loading / 2)
 
 
 def test_dump_coupling_is_small_with_the_dump_node_decoupled():
