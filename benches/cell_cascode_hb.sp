@@ -16,7 +16,7 @@ iemit   emit   vss_hb dc 6.4m ac 1
 
 * ---- interstage coils, output coil and load ----
 xnet    vcc_in pri sec vb4 coupled_coils lp=400p ls=330p k=-0.3 fc=39g
-xlo     vcc_hb coll coil l=70p fc=39g
+xlo     vcc_hb coll coil l=65p fc=39g
 vsense  rfout  load   dc 0
 rload   load   0      50
 

@@ -44,9 +44,10 @@ proc stack {lo hi x1 y1 x2 y2} {
 
 set mos {l 0.13 m 1 guard 0 topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0}
 set mim {wmax 75 lmax 75}
+variant hb_switch_w4 sg13_lv_pmos w 4   nf 1 {*}$mos
 variant hb_switch_w3 sg13_lv_pmos w 3   nf 1 {*}$mos
 variant hb_switch_w2 sg13_lv_pmos w 2   nf 1 {*}$mos
-variant hb_pfix      sg13_lv_pmos w 6.5 nf 2 {*}$mos
+variant hb_pfix      sg13_lv_pmos w 7.5 nf 2 {*}$mos
 variant hb_phold     sg13_lv_pmos w 10  nf 2 {*}$mos
 variant hb_nfoot     sg13_lv_nmos w 8   nf 1 {*}$mos
 variant hb_cap14     cap_cmim w 14   l 14   {*}$mim
@@ -58,20 +59,20 @@ variant hb_cap67     cap_cmim w 67   l 67   {*}$mim
 variant hb_cap72     cap_cmim w 72   l 72   {*}$mim
 
 # =============================================================================
-# Steering array: 51 units on one row, Q4 at its centre
+# Steering array: 59 units on one row, Q4 at its centre
 # =============================================================================
-# Slots -27..-3 and 3..28 at a 6.7 um pitch, where the units' pSD rings abut,
+# Slots -31..-3 and 3..32 at a 6.7 um pitch, where the units' pSD rings abut,
 # and Q4 fills the gap. Every output-side set (b_f and each b_oN) sums to slot
-# zero, so the conducting output area of every state is centred on Q4. Slot 28
-# is the one left over, on a dump side.
+# zero, so the conducting output area of every state is centred on Q4. The
+# row has one slot more on the right, which the dump sets take up.
 set pitch 6.7
 set row {
-    d3 f  f  d6 f  d7 f  d1 o1 d5 d4 o3 o4 o0 f  o5 d0 o2 o0 o6 o7 o1 f  d2 d0
-    d1 f  o3 d2 o7 o6 f  o2 o3 o5 d3 f  o4 d0 d4 d1 f  d3 f  f  o0 f  o1 d6 d5 d7
+    o2 f  d7 o7 f  d2 f  o3 o4 d1 o0 o6 d0 d3 o5 o0 f  d4 d3 d0 f  f  o1 f  o1 o4 d5 d6 f
+    d4 o2 d2 d6 d1 f  o3 f  d5 f  o0 d4 o3 o1 o5 d1 f  o6 d0 d2 f  o0 f  d0 o2 o7 o4 d7 d3 f
 }
 set slots {}
-for {set k -27} {$k <= -3} {incr k} {lappend slots $k}
-for {set k 3}   {$k <= 28} {incr k} {lappend slots $k}
+for {set k -31} {$k <= -3} {incr k} {lappend slots $k}
+for {set k 3}   {$k <= 32} {incr k} {lappend slots $k}
 
 # Base line tracks on Metal3 below the bypass tiers: b_f, b_o0, b_d0, ...
 proc track {line} {
@@ -121,8 +122,8 @@ foreach k $slots line $row {
 }
 
 # ---- buses along the row ----
-set row_left  [expr {-27 * $pitch - 0.925}]
-set row_right [expr {28 * $pitch + 0.925}]
+set row_left  [expr {-31 * $pitch - 0.925}]
+set row_right [expr {32 * $pitch + 0.925}]
 # Each fF between coll and mid, a path round the steering, moves state 8 by
 # about 0.05 dB. The mid bus therefore keeps 0.8 um below the collector strips,
 # and the dump bus runs between mid and coll.
@@ -137,25 +138,25 @@ foreach layer {metal3 metal4} {
 # ---- base line tracks ----
 for {set index 0} {$index < 17} {incr index} {
     set y [expr {-40.0 - 0.8 * $index}]
-    rect metal3 -193.0 [expr {$y - 0.2}] 200.0 [expr {$y + 0.2}]
+    rect metal3 -219.8 [expr {$y - 0.2}] 226.8 [expr {$y + 0.2}]
 }
 
 # ---- bypass return: Metal5 sheets of the tiers ----
-rect metal5 -199.8 -34.9 -13.4 -4.0
-rect metal5   13.4 -34.9 205.0 -4.0
-rect metal5 -199.8  10.2 -27.4 40.8
+rect metal5 -226.6 -34.9 -13.4 -4.0
+rect metal5   13.4 -34.9 231.8 -4.0
+rect metal5 -226.6  10.2 -27.4 40.8
 rect metal5 -27.4   25.4 -13.4 40.8
-rect metal5   27.4  10.2 205.0 40.8
+rect metal5   27.4  10.2 231.8 40.8
 rect metal5   13.4  25.4  27.4 40.8
 
 # ---- substrate ties along the row ----
 # One strip each side of Q4, tied to the B sheet between every two units.
-foreach {x1 x2} {-193.0 -14.0 14.0 200.0} {
+foreach {x1 x2} {-219.8 -14.0 14.0 226.8} {
     rect psd    $x1 -4.37 $x2 -3.93
     rect psc    [expr {$x1 + 0.07}] -4.3 [expr {$x2 - 0.07}] -4.0
     rect metal1 $x1 -4.35 $x2 -3.95
 }
-foreach k [concat $slots 29] {
+foreach k [concat $slots 33] {
     set x [expr {($k - 0.5) * $pitch}]
     stack 1 5 [expr {$x - 0.5}] -4.4 [expr {$x + 0.5}] -3.9
 }
@@ -226,9 +227,9 @@ foreach x {17.5 24.5 31.5} {
 rect metal1 10.5 11.63 14.5 13.63
 stack 1 7   10.5 11.63 12.5 13.63
 
-place hb_cap55 -227.9 0.1
-place hb_cap55  233.1 0.1
-foreach {x1 x2 plate} {-198.0 -193.0 -201.5 193.0 198.0 206.5} {
+place hb_cap55 -254.7 0.1
+place hb_cap55  259.9 0.1
+foreach {x1 x2 plate} {-224.8 -219.8 -228.3 219.8 224.8 233.3} {
     rect metal3 [expr {min($x1, $row_left)}] 4.0 [expr {max($x2, $row_right)}] 5.5
     rect metal4 [expr {min($x1, $row_left)}] 4.0 [expr {max($x2, $row_right)}] 5.5
     stack 3 6 $x1 3.5 $x2 6.0
@@ -288,6 +289,7 @@ set vss_rail {-67.5 -66.9}
 
 # strip ends and gate pad centre of each switch, from the generator
 proc switch_geometry {width} {
+    if {$width == 4} {return {2.025 -1.835 -2.125}}
     if {$width == 3} {return {1.525 -1.335 -1.625}}
     return {1.025 -0.835 -1.125}
 }
@@ -335,8 +337,8 @@ proc pair {x width gate first second} {
 }
 
 # ---- thermometer groups ----
-# Switch width follows the group's unit count (3 or 2 pairs).
-foreach group {0 1 2 3 4 5 6 7} width {3 3 2 3 2 2 2 2} {
+# Switch width follows the group's unit count (4, 3 or 2 pairs).
+foreach group {0 1 2 3 4 5 6 7} width {4 3 3 3 3 2 2 2} {
     set x [expr {-38.0 + 9.5 * $group}]
     pair $x $width steer$group [list on o$group] [list off d$group]
     pair [expr {$x + 4.5}] $width steer_n$group [list off o$group] [list on d$group]
@@ -345,13 +347,13 @@ foreach group {0 1 2 3 4 5 6 7} width {3 3 2 3 2 2 2 2} {
 # ---- Pfix: b_f held at the on level, gate on vss_hb ----
 set x -43.0
 place hb_pfix $x $ys
-drain [expr {$x - 0.255}] [expr {$ys + 3.275}] f
+drain [expr {$x - 0.255}] [expr {$ys + 3.775}] f
 foreach offset {-0.255 0.765} {
-    source [expr {$x + $offset}] [expr {$ys - 3.085}] $on_rail
+    source [expr {$x + $offset}] [expr {$ys - 3.585}] $on_rail
 }
-rect metal1 [expr {$x - 0.2}] [expr {$ys - 4.0}] [expr {$x + 0.2}] [expr {$ys - 3.295}]
-rect via1   [expr {$x - 0.1}] [expr {$ys - 3.9}]  [expr {$x + 0.1}] [expr {$ys - 3.7}]
-rect metal2 [expr {$x - 0.1}] [lindex $vss_rail 0] [expr {$x + 0.1}] [expr {$ys - 3.6}]
+rect metal1 [expr {$x - 0.2}] [expr {$ys - 4.5}] [expr {$x + 0.2}] [expr {$ys - 3.795}]
+rect via1   [expr {$x - 0.1}] [expr {$ys - 4.4}]  [expr {$x + 0.1}] [expr {$ys - 4.2}]
+rect metal2 [expr {$x - 0.1}] [lindex $vss_rail 0] [expr {$x + 0.1}] [expr {$ys - 4.1}]
 rect via2   [expr {$x - 0.1}] [expr {[lindex $vss_rail 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $vss_rail 1] - 0.1}]
 
 # ---- rails ----
@@ -449,7 +451,7 @@ pin vb4 metal7 -128.0 -62.0 -124.0 -58.0
 rect metal5 -145.0 -62.8 -135.0 -34.4
 
 # ---- ground pin ----
-pin vss_hb metal5 -199.8 -20.0 -197.8 -10.0
+pin vss_hb metal5 -226.6 -20.0 -224.6 -10.0
 
 # ---- output ----
 select top cell

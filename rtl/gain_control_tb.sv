@@ -14,12 +14,12 @@ module gain_control_tb;
   function automatic int units(input int band, input int group);
     case (group)
       //                 LB   HB
-      0: return band == LB ? 13 : 13;
-      1: return band == LB ?  3 :  3;
+      0: return band == LB ? 13 : 15;
+      1: return band == LB ?  3 :  4;
       2: return band == LB ?  3 :  3;
-      3: return band == LB ?  2 :  2;
+      3: return band == LB ?  2 :  3;
       4: return band == LB ?  3 :  3;
-      5: return band == LB ?  2 :  2;
+      5: return band == LB ?  2 :  3;
       6: return band == LB ?  2 :  2;
       7: return band == LB ?  2 :  2;
       8: return band == LB ?  2 :  2;

@@ -47,6 +47,6 @@ xcas_hb  pri_hb sec_hb vb4_hb emit4_hb coll_hb rfout_hb vcc vss_hb vss_in vss vc
 + steer_n0 steer_n1 steer_n2 steer_n3 steer_n4 steer_n5 steer_n6 steer_n7
 + band_hb_line cascode_hb
 xle4_hb  emit4_hb vss_hb coil l=250p fc=39g
-xlo_hb   vcc_hb coll_hb  coil l=70p fc=39g
+xlo_hb   vcc_hb coll_hb  coil l=65p fc=39g
 
 .ends erraband

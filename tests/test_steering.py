@@ -10,7 +10,8 @@ from model import steering
 from model.blocks import ModelError
 
 NETLISTS = Path(__file__).resolve().parents[1] / "build" / "netlists"
-COUNTS   = [32, 29, 26, 24, 21, 19, 17, 15, 13]
+COUNTS   = {"lb": [32, 29, 26, 24, 21, 19, 17, 15, 13],
+            "hb": [37, 33, 30, 27, 24, 21, 19, 17, 15]}
 
 
 # ---- unit table of the schematics ----
@@ -19,7 +20,7 @@ def test_output_fraction_follows_the_unit_table(band):
     text = (NETLISTS / f"cascode_{band}.spice").read_text()
     units = steering.read_units(text, band)
     fractions = [steering.output_fraction(units, state) for state in steering.STATES]
-    assert np.allclose(fractions, np.array(COUNTS) / 32)
+    assert np.allclose(fractions, np.array(COUNTS[band]) / COUNTS[band][0])
 
 
 @pytest.mark.parametrize("band", ["lb", "hb"])

@@ -3,8 +3,9 @@
 # =============================================================================
 """Run from the project root: python3 xschem/steer_array.py
 
-The array has 102 devices and 32 control pins, so its schematic and symbol are
-written from the unit table below rather than drawn by hand.
+The arrays hold 102 (low band) and 118 (high band) devices on 16 control pins
+each, so their schematics and symbols are written from the unit table below
+rather than drawn by hand.
 """
 from pathlib import Path
 
@@ -12,14 +13,20 @@ HERE = Path(__file__).resolve().parent
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
 
 # ---- unit table ----
-# 32 npn13G2 of Nx=1 on the output side at state 0. Group k moves to the dump
-# side in every state from k on, so the output side holds 32, 29, 26, 24, 21,
-# 19, 17, 15, 13 units in states 0 to 8. Plain rounding of 32*10^(-n/20)
+# npn13G2 units of Nx=1, always-on units and then the eight switched groups.
+# Group k moves to the dump side in every state from k on. The low band holds
+# 32, 29, 26, 24, 21, 19, 17, 15, 13 output-side units in states 0 to 8, the
+# high band 37, 33, 30, 27, 24, 21, 19, 17, 15. Plain rounding of N*10^(-n/20)
 # reads up to 0.5 dB low, as the output swing reaches the output-side bases
 # through their collector-base capacitance and the dumped current couples back
-# through the dump node, so the counts lean to the higher gain.
-FIXED = 13
-GROUPS = [3, 3, 2, 3, 2, 2, 2, 2]
+# through the dump node, so the counts lean to the higher gain. At 39 GHz one
+# unit of 32 is 0.3 to 0.6 dB, too coarse for 1 dB steps, so the high band
+# has 37.
+#            fixed   groups
+UNITS = {
+    "lb": (13, [3, 3, 2, 3, 2, 2, 2, 2]),
+    "hb": (15, [4, 3, 3, 3, 3, 2, 2, 2]),
+}
 
 # ---- unit base network ----
 # Each unit's base sits on its group's line with a bypass of its own, and each
@@ -70,6 +77,7 @@ def unit(prefix, x, y, collector, line):
 
 
 def schematic(cell):
+    fixed, groups = UNITS[cell.removeprefix("steer_")]
     lines = [HEADER.rstrip(), "K {}", "V {}", "S {}", "E {}",
              f"T {{{'=' * 60}\n{cell}.sch  Steering array of one cascode\n{'=' * 60}\n"
              f"Written by xschem/steer_array.py from its unit table}} 0 -700 0 0 0.35 0.35 {{}}"]
@@ -81,14 +89,14 @@ def schematic(cell):
         lines.append(f"C {{devices/{direction}.sym}} -400 {index * 40} 0 0 {{name=p{index + 1} lab={pin}}}")
 
     # ---- always-on units ----
-    lines.append(f"T {{{FIXED} units always on the output side}} 0 -540 0 0 0.3 0.3 {{}}")
-    lines += switch("Pfix", 0, -420, "substrate", "on", "b_f", FIXED)
+    lines.append(f"T {{{fixed} units always on the output side}} 0 -540 0 0 0.3 0.3 {{}}")
+    lines += switch("Pfix", 0, -420, "substrate", "on", "b_f", fixed)
     lines.append("T {gate held low: the same switch\nin every unit's base path} 60 -470 0 0 0.2 0.2 {}")
-    for number in range(1, FIXED + 1):
+    for number in range(1, fixed + 1):
         lines += unit(f"f{number}", 200 * number, -420, "out", "b_f")
 
     # ---- switched groups ----
-    for group, size in enumerate(GROUPS):
+    for group, size in enumerate(groups):
         y = 400 + 900 * group
         lines.append(f"T {{group {group + 1}: {size} unit pairs, dumped from state {group + 1}}} "
                      f"0 {y - 260} 0 0 0.3 0.3 {{}}")
