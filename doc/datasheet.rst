@@ -406,7 +406,7 @@ band centre and sit outside the drawn core.
     band lines --[band_switch]--> en_lb, en_hb, replica sources on and off
     iref --[bias_mirror]--> vb1, vb4_lb, vb4_hb
     vcc --4 Ohm || 4 Ohm--> vcc_in (Lp of both bands)    vcc --2 Ohm--> vcc_lb, vcc_hb (Lo, arrays)
-    Q5 of each band: 32 steering units, each sending its share of Q4's current
+    Q5: 32 (LB) or 37 (HB) steering units, each sending its share of Q4's current
     to the output or to the dump node, as steer sets them
 
 3. Ports
@@ -551,9 +551,9 @@ operating point in each code and state of the codes bench in the CI run.
 A 4-bit code on gain[3:0] sets the gain n dB below code 0 for n = 0 to 8, so
 that an element can follow an array's amplitude taper, and codes 9 to 15 act
 as 8. The gain is stepped after Q4, by current steering: Q5 of each cascode is
-an array of 32 npn13G2 units of Nx = 1 whose emitters share Q4's collector.
-Thirteen units always feed the output. The other 19 are unit pairs in eight
-groups, each pair with one collector on the output node and one on a dump
+an array of npn13G2 units of Nx = 1 whose emitters share Q4's collector, 32
+in the LB array and 37 in the HB array. Thirteen (LB) or fifteen (HB) units
+always feed the output. The others are unit pairs in eight groups, each pair with one collector on the output node and one on a dump
 node of its own, and exactly one of the two conducting. Group k moves to the
 dump side in every state from k on. The input stage, the split pair and the
 interstage network see the same bias and impedances in every state, so the
@@ -634,9 +634,10 @@ The array's design values are given below.
    * - Item
      - Value
    * - Units
-     - 32 npn13G2 of Nx = 1, each a separate instance, 13 always on the
-       output side, 19 in groups of 3, 3, 2, 3, 2, 2, 2, 2 with dump-side
-       partners (51 HBTs a band)
+     - LB: 32 npn13G2 of Nx = 1, each a separate instance, 13 always on
+       the output side, 19 in groups of 3, 3, 2, 3, 2, 2, 2, 2 with
+       dump-side partners (51 HBTs). HB: 37 units, 15 always on the output
+       side, 22 in groups of 4, 3, 3, 3, 3, 2, 2, 2 (59 HBTs)
    * - Current density
      - 0.13 mA a unit (LB, Q4 at 4.3 mA) and 0.17 mA (HB, Q4 of Nx = 10 at
        5.35 mA), at typ (model bench)
@@ -661,7 +662,12 @@ step, but the output swing reaches the output-side bases through their
 collector-base capacitance and costs each state a further 0.14 to 0.48 dB
 (steps benches on the schematic cascodes, before the counts were leaned), so
 the counts lean to the higher gain. The kit draws one area factor per
-HBT instance, so each unit is an instance of its own. The array's substrate
+HBT instance, so each unit is an instance of its own. That draw sets how many
+units the HB array needs. At 32 units its states missed their steps by up to
+0.27 dB at typ and one of 10 mismatch samples read 0.64 dB against 0.5 dB,
+while at 37 units the nominal error is 0.14 dB and the worst sample 0.41 dB
+(steps_hb at typ with every cell extracted, attempt records of the HB state
+error in mismatch). The array's substrate
 ties go to the cascode's own pin: with them on vss, the 32 output-side
 collectors returned about 45 fF of collector-substrate current through the
 bias domain and the HB path read mu 0.61 near 66 GHz at fast (sp_hb, a
@@ -1021,10 +1027,15 @@ Lo and Rsh,
 
 ::
 
-    G(n) = G(0) + 20 log10 |f + (1 - f) k|
+    G(n) = G(0) + 20 log10 |(f + (1 - f) k) / (1 + f (1 - f) L)|,   L = gm Cbc / (Cbc + Cb) Zc
 
-The dump node's 9 pF hold k near -52 dB at both band centres, so f alone
-sets the steps. Steering adds partition noise 2qI·f(1-f) at the output node,
+The dump node's 9 pF hold k near -52 dB at both band centres. L is the
+output swing's pull on the split. The swing reaches every conducting
+output-side base through its Cbc (2.0 fF at zero base-collector bias, from a
+one-unit deck) and that base's own bypass Cb (0.29 pF), and gm is the whole
+array's, so the output side's share falls where both sides conduct and not
+in state 0. With the collector node's impedance Zc of 57 to 73 Ohm, L is
+about 0.09 and deepens the middle states by up to 0.2 dB. Steering adds partition noise 2qI·f(1-f) at the output node,
 with I the array's current, and the output node's own noise i_o^2 (Rsh, Lo's
 loss and the load) rises against a signal that falls as f. With H the
 collector current per volt of source EMF in state 0, taken as Q4's emitter
@@ -1166,14 +1177,16 @@ size and own row.
      - -8.48 dB
      - slow
    * - cascode_hb
-     - 517.2 x 254.5 um
+     - 570.8 x 254.5 um
      - State 8 against state 0 at 39 GHz, Lo on coll
      - -8.5 to -7.5 dB
-     - -8.23 dB
+     - -8.34 dB
      - fast
 
 The figures come from ``signoff run --release`` on each cell's configuration
-at commit 49c0e5c, where every one of the six ended SIGNOFF PASS with zero
+at commit 49c0e5c, and for cascode_hb after its array grew to 37 units (section
+5.2) from the same command on the commit that grew it. Every one of the six
+ended SIGNOFF PASS with zero
 DRC errors, an LVS match and its planted layout fault (band_switch and both
 cascodes) caught by LVS. The kit's density and antenna rules were not run on
 these cells.
@@ -1189,8 +1202,8 @@ these cells.
 9.1 Cascodes
 ------------
 
-Each cascode places its 51 array HBTs (13 always on the output side and 19
-pairs) on one row, 5.8 um (LB) and 6.7 um (HB) apart, in an order where the
+Each cascode places its array HBTs (51 in the LB cell, 59 in the HB cell)
+on one row, 5.8 um (LB) and 6.7 um (HB) apart, in an order where the
 output-side units of the fixed line and of every group line sum to the row's
 centre, so the conducting output area of every state is centred. Each base's
 0.3 pF bypass sits in a tier just above or below its unit, at most about
@@ -1201,7 +1214,7 @@ common emitter node, because coupling from the output back to that node is
 positive feedback round the common-base array: each fF deepens state 8 by
 about 0.05 dB. About 0.15 fF a unit of it sits inside the kit's npn13G2 cell.
 The bus adds about 100 fF (LB) and 120 fF (HB) to the output node, which Lo
-resonates (155 pH and 70 pH). The coil terminals are pins on TopMetal2.
+resonates (155 pH and 65 pH). The coil terminals are pins on TopMetal2.
 
 .. image:: figures/layout_cascode_lb.png
 
@@ -1296,16 +1309,17 @@ every step of the P1dB staircases holds a flat envelope.
   drawn core and -21.2 dBm with the die's ground, and LB Q4 of Nx = 8 read
   -21.1 dBm. The model's IIP3 meets -10 dBm at every corner.
 - The model's IIP3 is quasi-static and leaves out the output swing. Its
-  gain states follow the unit areas and leave out the drawn output bus's
-  coupling to the array's emitter node, which puts the HB states up to
-  0.53 dB from the transistors at slow_cold (section 8.1, pending).
-- The HB gain-state error reaches 0.64 dB in 1 of 10 mismatch samples at
-  typ (section 5.3, pending). The unit counts were chosen on the schematic
-  and were not revisited with the drawn cells, because each count is drawn
-  into the common-centroid order of both layouts.
-- The drawn cascodes are 445 x 324 um (LB) and 517 x 255 um (HB), mostly
+  gain states leave out the drawn output bus's coupling to the array's
+  emitter node, and its HB states sit up to 0.46 dB above the transistors
+  at slow_cold against 0.5 dB (model bench, single run after the HB array
+  grew to 37 units).
+- The HB gain states in mismatch are held by the 37-unit array with about
+  0.1 dB to spare in the worst of 10 samples (0.41 dB at typ, 0.44 dB at
+  slow, steps_hb single runs). The kit's one area draw per instance sets
+  that spread, and 10 samples estimate it to about 25 %.
+- The drawn cascodes are 445 x 324 um (LB) and 571 x 255 um (HB), mostly
   MIM. Their output buses run the length of the array row and add about
-  100 fF to the output node, so Lo is 155 pH (LB) and 70 pH (HB) and its
+  100 fF to the output node, so Lo is 155 pH (LB) and 65 pH (HB) and its
   parallel resistance at Q = 10 is low. The output match, which no row
   limits, reaches -3.5 dB (HB, slow). The wire resistance of the long
   emitter and output buses was not extracted, and current density was not
@@ -1475,7 +1489,7 @@ table below gives each change from that design with its reason.
        parallel behind their bumps, which cost the HB path 2.5 dB of
        rejection at fast (sp_hb on the schematic, section 3.1).
    * - The gain steps in 1 dB states by current steering in the cascode,
-       Q5 of each band being an array of 32 units.
+       Q5 of each band being an array of 32 (LB) or 37 (HB) units.
      - Array tapering needs gain steps that leave the input match and the
        phase alone, which steering after Q4 does.
    * - The control logic is the kit's standard cells on vcc.

@@ -20,7 +20,7 @@ Result
   adopted.
 
 Cause
-  With output shorted the cell's states follow the unit areas within
+  With its output shorted the cell's states follow the unit areas within
   0.11 dB, so the transistors' extra depth of up to 0.3 dB comes from the
   output node. Its conductance at 39 GHz rises by 1.36 mS from state 0 to
   state 8, about 1.6(1 - f) + 1.7 f(1 - f) mS for an output share f. At 32
