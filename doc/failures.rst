@@ -392,3 +392,19 @@ the split where both sides conduct. The steering equation now divides by
 base-collector bias and Zc from the collector voltage of the transfer deck.
 The HB error fell to 0.33, 0.43, 0.40 and 0.11 dB at typ, slow, slow_cold
 and fast (model bench, one run per corner, all cells extracted).
+
+39. HB gain states in mismatch at 32 units
+==========================================
+
+With the cascodes drawn, one of the 10 mismatch samples put an HB state
+0.64 dB from its step at typ against 0.5 dB. The nominal states already
+missed by up to 0.27 dB, because at 32 units one unit is 0.3 to 0.6 dB and
+the output node's loading deepens the middle states by up to 0.3 dB. The
+kit's area draw of one factor an instance then spread state 8 by 0.23 dB
+over the samples. Moving units between groups at 32 left 0.63 dB, and two
+instances a unit did not narrow the later states in 10 samples. The HB
+array grew to 37 output-side units (59 HBTs), which brought the nominal
+error to 0.14 dB and the worst sample to 0.41 dB at typ. The longer output
+bus moved the gain peak to 38.3 GHz, so HB Lo went from 70 to 65 pH, and the
+HB gain at typ fell from 16.7 to 15.9 dB (attempt records of the HB state
+error in mismatch, steps_hb and sp_hb at typ).
