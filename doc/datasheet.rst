@@ -1350,9 +1350,6 @@ every step of the P1dB staircases holds a flat envelope.
   (function bench, CI run), at the 0.4 V edge of the range the kit's HBT
   model was fitted over, so the slow_cold figures rest partly on
   extrapolation.
-- The drawn bias_mirror's three switches are single 20 um fingers, above the
-  10 um a finger that the kit's PCell draws. They are DRC clean and LVS
-  matched, and stand on signoff/pending until the cell is redrawn.
 - The crossings (the crossings notes) were run outside CI with the die's
   ground network, on commit 36ba68e, before the gain steps, and met every
   row. They were not run again with the steering arrays or the drawn

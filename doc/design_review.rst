@@ -378,8 +378,8 @@ and repaired with the gain steps. Figures are from the CI run of commit
        tests/test_device_ranges.py reads every schematic netlist against
        the kit's PCell ranges. It also found four band_switch PMOS of one
        32 um finger in the schematic, drawn as four 8 um fingers, now ng=4
-       (LVS matched), and three bias_mirror switches drawn as one 20 um
-       finger, a listed miss on signoff/pending.
+       (LVS matched), and three bias_mirror switches of one 20 um finger,
+       since redrawn as two 10 um fingers each (ng=2).
      - device-range test in make test
    * - R34
      - Cdamp is one cap_cmim of 26.9 pF, above the kit's 8 pF.

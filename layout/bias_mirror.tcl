@@ -163,21 +163,27 @@ rect via2   6.175 10.9 7.825 18.7
 # =============================================================================
 # The switches lie on their side with the gate contact towards the pull-downs,
 # so that all three NMOS stay within 20 um (LU.b) of the one substrate tap.
+# Magic's generator takes w per finger.
 set ys 24.8
-mos ms1  sg13_lv_pmos  90  1.0 $ys w 20 l 0.13 nf 1 topc 1 botc 0 viagate 0
-mos ms4l sg13_lv_pmos  90 22.2 $ys w 20 l 0.13 nf 1 topc 1 botc 0 viagate 0
-mos ms4h sg13_lv_pmos 270 44.4 $ys w 20 l 0.13 nf 1 topc 1 botc 0 viagate 0
+mos ms1  sg13_lv_pmos  90 11.0 $ys w 10 l 0.13 nf 2 topc 1 botc 0 viagate 0
+mos ms4l sg13_lv_pmos  90 32.2 $ys w 10 l 0.13 nf 2 topc 1 botc 0 viagate 0
+mos ms4h sg13_lv_pmos 270 44.4 $ys w 10 l 0.13 nf 2 topc 1 botc 0 viagate 0
 
-# source strips (drain_*) and drain strips (rep_*) on metal2
-foreach {x1 x2 rep1 rep2} {
-     1.38 21.24  1.38 21.475
-    22.58 42.44 22.58 42.625
-    44.84 64.70 44.675 64.70
+# middle strip (drain_*) on metal2, outer strips (rep_*) joined by a metal1
+# bar at the far end and taken out on metal2 from the lower one
+foreach {x1 x2 rep1 rep2 bar} {
+    11.38 21.24  6.5   21.475 10.90
+    32.58 42.44 27.7   42.625 32.10
+    44.84 54.70 44.675 54.70  54.92
 } {
     rect metal2 $x1 25.64 $x2 25.9
     rect via1   [expr {$x1 + 0.2}] 25.67 [expr {$x2 - 0.2}] 25.87
     rect metal2 $rep1 25.13 $rep2 25.39
     rect via1   [expr {$x1 + 0.2}] 25.16 [expr {$x2 - 0.2}] 25.36
+
+    rect metal1 $bar 25.13 [expr {$bar + 0.26}] 26.41
+    rect metal1 [expr {min($bar, $x1)}] 25.13 [expr {max($bar + 0.26, $x2)}] 25.39
+    rect metal1 [expr {min($bar, $x1)}] 26.15 [expr {max($bar + 0.26, $x2)}] 26.41
 }
 
 set ym 21.425
@@ -185,9 +191,9 @@ mos mn1  sg13_lv_nmos 0 21.195 $ym w 1 l 0.13 nf 1 topc 1 botc 0 viagate 0
 mos mn4l sg13_lv_nmos 0 42.345 $ym w 1 l 0.13 nf 1 topc 1 botc 0 viagate 0
 mos mn4h sg13_lv_nmos 0 44.145 $ym w 1 l 0.13 nf 1 topc 1 botc 0 viagate 0
 
-# dis_*: switch gate straight down to the pull-down gate
+# dis_*: both switch gates straight down to the pull-down gate
 foreach {x name} {21.47 dis_q1 42.62 dis_lb 44.395 dis_hb} {
-    rect metal1 $x 22.745 [expr {$x + 0.26}] 25.73
+    rect metal1 $x 22.745 [expr {$x + 0.26}] 26.155
     pin $name metal1 $x 23.5 [expr {$x + 0.26}] 24.5
 }
 

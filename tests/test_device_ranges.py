@@ -200,23 +200,9 @@ def check_folder(folder, tech):
 
 
 # ---- the schematics' netlists ------------------------------------------------------
-# Listed misses: the drawn bias_mirror has its three switches as one 20 um finger
-# each, which Magic's generator draws DRC clean but the kit's PCell does not
-# take. They stand on signoff/pending until the cell is redrawn with two fingers.
-KNOWN_MISSES = ("bias_mirror.spice XMS1 ", "bias_mirror.spice XMS4L ", "bias_mirror.spice XMS4H ")
-
-
 def test_schematic_netlists_within_kit_ranges(tech):
     count, found = check_folder(NETLISTS, tech)
-    found = [line for line in found if not line.startswith(KNOWN_MISSES)]
     assert not found, f"{len(found)} of {count} kit devices out of range:\n" + "\n".join(found)
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: bias_mirror switches of one 20 um finger")
-def test_listed_misses_within_kit_ranges(tech):
-    _count, found = check_folder(NETLISTS, tech)
-    misses = [line for line in found if line.startswith(KNOWN_MISSES)]
-    assert not misses, "\n".join(misses)
 
 
 # ---- values and lines ----------------------------------------------------------------

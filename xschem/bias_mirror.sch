@@ -62,12 +62,12 @@ L above minimum for low CLM} 1310 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 120 0 0 {name=MS1
 l=0.13u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {W=20: series switch,
-under 20 mV drop} 1380 90 0 0 0.2 0.2 {}
+T {W=20 in two 10 um fingers:
+series switch, under 20 mV drop} 1380 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1180 340 0 0 {name=QP1
 model=npn13G2
 spiceprefix=X
@@ -127,12 +127,12 @@ Q4 density on Nx=1} 2510 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 120 0 0 {name=MS4L
 l=0.13u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {W=20: series switch,
-under 20 mV drop} 2580 90 0 0 0.2 0.2 {}
+T {W=20 in two 10 um fingers:
+series switch, under 20 mV drop} 2580 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2380 340 0 0 {name=QP4L
 model=npn13G2
 spiceprefix=X
@@ -194,12 +194,12 @@ Q4 density on Nx=1} 3710 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3580 120 0 0 {name=MS4H
 l=0.13u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {W=20: series switch,
-under 20 mV drop} 3780 90 0 0 0.2 0.2 {}
+T {W=20 in two 10 um fingers:
+series switch, under 20 mV drop} 3780 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 3580 340 0 0 {name=QP4H
 model=npn13G2
 spiceprefix=X
