@@ -184,7 +184,7 @@ def plot_steps(folder, band, corner, out):
     magnitude.legend(fontsize=8, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=5,
                      frameon=False)
     figure.suptitle(f"{MODES[band]} (steps_{band}), S21 in gain states 0 to 8, {corner} corner\n"
-                    f"drawn core extracted, cascodes and coils from the schematic", fontsize=10)
+                    f"{SOURCE}", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
     plt.close(figure)

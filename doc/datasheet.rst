@@ -20,7 +20,7 @@ current to a ground pin of its own, and every figure below assumes the die's
 ground network of section 3.1 between those pins and the reference.
 
 Unless a table says otherwise, figures come from ``bash .ci/run`` on a clean
-clone of commit 49c0e5c on 2026-12-23, written "the CI run" below
+clone of commit b8d51b3 on 2026-12-23, written "the CI run" below
 (``signoff run signoff/erraband.toml`` inside ``make check``), with all six
 drawn cells (lna_input, lna_split, band_switch, bias_mirror, cascode_lb and
 cascode_hb) simulated from their extracted layouts, the coils as lumped
@@ -60,7 +60,7 @@ stands on signoff/pending with its attempts.
      - met
    * - gain_hb
      - >= 10 dB
-     - 13.46 dB
+     - 12.4 dB
      - slow
      - extracted IP
      - met
@@ -72,7 +72,7 @@ stands on signoff/pending with its attempts.
      - met
    * - nf_hb
      - <= 6 dB
-     - 4.578 dB
+     - 4.611 dB
      - slow
      - extracted IP
      - met
@@ -84,19 +84,19 @@ stands on signoff/pending with its attempts.
      - met
    * - s11_hb
      - <= -6 dB
-     - -11.66 dB
+     - -11.79 dB
      - slow
      - extracted IP
      - met
    * - rejection_lb
      - >= 6 dB
-     - 18.37 dB
+     - 18.36 dB
      - fast
      - extracted IP
      - met
    * - rejection_hb
      - >= 6 dB
-     - 18.11 dB
+     - 17.64 dB
      - slow
      - extracted IP
      - met
@@ -126,13 +126,13 @@ stands on signoff/pending with its attempts.
      - met
    * - function_typ
      - >= 0 dB
-     - 6.126 dB
+     - 5.47 dB
      - typ
      - extracted IP
      - met
    * - function
      - >= 0 dB
-     - 2.29 dB
+     - 1.824 dB
      - slow
      - extracted IP
      - met
@@ -144,19 +144,19 @@ stands on signoff/pending with its attempts.
      - met
    * - gain_hb_mismatch
      - >= 10 dB
-     - 15.48 dB
+     - 14.92 dB
      - typ sample 1
      - extracted IP
      - met
    * - model_lb
      - <= 1 dB
-     - 0.394 dB
+     - 0.3666 dB
      - typ
      - model
      - met
    * - model_hb
      - <= 1 dB
-     - 0.372 dB
+     - 0.3797 dB
      - slow
      - model
      - met
@@ -168,19 +168,19 @@ stands on signoff/pending with its attempts.
      - missed, stretch
    * - ip1db_hb
      - >= -20 dBm
-     - -22.32 dBm
+     - -22.05 dBm
      - fast
      - extracted IP
      - missed, stretch
    * - iip3_lb
      - >= -10 dBm
-     - -9.285 dBm
+     - -9.279 dBm
      - fast
      - model
      - met, stretch
    * - iip3_hb
      - >= -10 dBm
-     - -8.588 dBm
+     - -8.601 dBm
      - fast
      - model
      - met, stretch
@@ -210,7 +210,7 @@ stands on signoff/pending with its attempts.
      - met
    * - vcc_overshoot
      - <= 50 mV
-     - 34.83 mV
+     - 34.93 mV
      - fast
      - extracted IP
      - met
@@ -222,7 +222,7 @@ stands on signoff/pending with its attempts.
      - met
    * - s11_hb_mismatch
      - <= -6 dB
-     - -11.19 dB
+     - -11.39 dB
      - typ sample 6
      - extracted IP
      - met
@@ -240,31 +240,31 @@ stands on signoff/pending with its attempts.
      - missed, pending
    * - ip1db_hb_target
      - >= -20 dBm
-     - -22.32 dBm
+     - -22.05 dBm
      - fast
      - extracted IP
      - missed, pending
    * - state_error_lb
      - <= 0.5 dB
-     - 0.3161 dB
+     - 0.316 dB
      - slow
      - extracted IP
      - met
    * - state_error_lb_mismatch
      - <= 0.5 dB
-     - 0.4389 dB
+     - 0.4388 dB
      - typ sample 8
      - extracted IP
      - met
    * - phase_spread_lb
      - <= 5 deg
-     - 2.12 deg
+     - 2.126 deg
      - slow
      - extracted IP
      - met
    * - s11_states_lb
      - <= -6 dB
-     - -9.8 dB
+     - -9.801 dB
      - fast
      - extracted IP
      - met
@@ -288,31 +288,31 @@ stands on signoff/pending with its attempts.
      - met
    * - state_error_hb
      - <= 0.5 dB
-     - 0.4308 dB
+     - 0.327 dB
      - slow
      - extracted IP
      - met
    * - state_error_hb_mismatch
      - <= 0.5 dB
-     - 0.6361 dB
-     - typ sample 1
+     - 0.405 dB
+     - typ sample 10
      - extracted IP
-     - missed, pending
+     - met
    * - phase_spread_hb
      - <= 5 deg
-     - 3.717 deg
+     - 4.378 deg
      - slow
      - extracted IP
      - met
    * - s11_states_hb
      - <= -6 dB
-     - -11.51 dB
+     - -11.56 dB
      - slow
      - extracted IP
      - met
    * - nf_states_hb
      - <= 6 dB
-     - 5.808 dB
+     - 5.858 dB
      - slow
      - extracted IP
      - met
@@ -324,22 +324,22 @@ stands on signoff/pending with its attempts.
      - met
    * - gain_change_hb
      - <= 20 ns
-     - 9.8 ns
+     - 9.45 ns
      - fast
      - extracted IP
      - met
    * - model_states_lb
      - <= 0.5 dB
-     - 0.394 dB
+     - 0.3666 dB
      - typ
      - model
      - met
    * - model_states_hb
      - <= 0.5 dB
-     - 0.5314 dB
+     - 0.464 dB
      - slow_cold
      - model
-     - missed, pending
+     - met
    * - logic
      - <= 0
      - 0
@@ -695,51 +695,51 @@ state 0 less n dB, and the phase is S21's at band centre against state 0.
    * - 0
      - 18.42 dB, 0.00 deg, 2.88 dB
      - 14.79 dB, 0.00 deg, 4.03 dB
-     - 16.71 dB, 0.00 deg, 3.08 dB
-     - 13.46 dB, 0.00 deg, 4.58 dB
+     - 15.86 dB, 0.00 deg, 3.09 dB
+     - 12.40 dB, 0.00 deg, 4.61 dB
    * - 1
      - 17.47 (+0.05), -0.03, 2.95
      - 13.85 (+0.06), +0.17, 4.13
-     - 15.75 (+0.04), -0.03, 3.15
-     - 12.54 (+0.08), +0.39, 4.68
+     - 14.76 (-0.11), +0.17, 3.18
+     - 11.35 (-0.05), +0.59, 4.73
    * - 2
      - 16.44 (+0.02), -0.03, 3.03
      - 12.84 (+0.05), +0.35, 4.26
-     - 14.72 (+0.01), -0.01, 3.24
-     - 11.55 (+0.09), +0.82, 4.80
+     - 13.87 (+0.01), +0.32, 3.25
+     - 10.50 (+0.10), +1.06, 4.83
    * - 3
      - 15.70 (+0.28), +0.01, 3.10
      - 12.10 (+0.32), +0.51, 4.36
-     - 13.98 (+0.27), +0.02, 3.30
-     - 10.84 (+0.37), +1.14, 4.89
+     - 12.91 (+0.05), +0.50, 3.34
+     - 9.58 (+0.18), +1.57, 4.96
    * - 4
      - 14.49 (+0.07), +0.13, 3.22
      - 10.90 (+0.11), +0.80, 4.55
-     - 12.79 (+0.08), +0.13, 3.43
-     - 9.68 (+0.22), +1.68, 5.06
+     - 11.87 (+0.01), +0.71, 3.45
+     - 8.57 (+0.17), +2.13, 5.11
    * - 5
      - 13.60 (+0.18), +0.26, 3.32
      - 10.01 (+0.22), +1.04, 4.70
-     - 11.92 (+0.20), +0.23, 3.53
-     - 8.83 (+0.36), +2.09, 5.20
+     - 10.73 (-0.14), +0.96, 3.59
+     - 7.45 (+0.05), +2.76, 5.30
    * - 6
      - 12.62 (+0.20), +0.43, 3.45
-     - 9.03 (+0.24), +1.32, 4.88
-     - 10.96 (+0.25), +0.37, 3.65
-     - 7.89 (+0.43), +2.55, 5.36
+     - 9.03 (+0.24), +1.33, 4.88
+     - 9.89 (+0.02), +1.15, 3.70
+     - 6.63 (+0.23), +3.23, 5.45
    * - 7
      - 11.53 (+0.11), +0.67, 3.60
      - 7.94 (+0.15), +1.68, 5.11
-     - 9.91 (+0.20), +0.53, 3.80
-     - 6.86 (+0.40), +3.09, 5.56
+     - 8.97 (+0.10), +1.36, 3.83
+     - 5.73 (+0.33), +3.76, 5.64
    * - 8
-     - 10.30 (-0.12), +0.99, 3.80
-     - 6.70 (-0.09), +2.12, 5.40
-     - 8.74 (+0.03), +0.75, 3.98
-     - 5.70 (+0.24), +3.72, 5.81
+     - 10.30 (-0.12), +1.00, 3.80
+     - 6.70 (-0.09), +2.13, 5.40
+     - 7.96 (+0.09), +1.61, 3.99
+     - 4.73 (+0.33), +4.38, 5.86
 
 S11 moves by at most 0.3 dB over the states in any corner: the highest in any
-state is -9.8 dB (LB, fast) and -11.5 dB (HB, slow). The supply current changes
+state is -9.8 dB (LB, fast) and -11.6 dB (HB, slow). The supply current changes
 by under 0.001% over the states, and the on bases of each array stay within
 0.03 mV of each other (operating points of the steps benches).
 
@@ -757,15 +757,15 @@ worst figures over the corners, from the CI run.
    * - State error, states 1 to 8
      - <= 0.5 dB
      - 0.32 dB (slow)
-     - 0.43 dB (slow)
+     - 0.33 dB (slow)
    * - State error, 10 mismatch samples at typ
      - <= 0.5 dB
      - 0.44 dB (sample 8)
-     - 0.64 dB (sample 1), missed, pending
+     - 0.41 dB (sample 10)
    * - Phase spread over the states
      - <= 5 deg
-     - 2.12 deg (slow)
-     - 3.72 deg (slow)
+     - 2.13 deg (slow)
+     - 4.38 deg (slow)
    * - Highest S11 in any state
      - <= -6 dB
      - -9.8 dB (fast)
@@ -773,7 +773,7 @@ worst figures over the corners, from the CI run.
    * - Highest NF in any state
      - <= 5.5 / 6 dB
      - 5.40 dB (slow, state 8)
-     - 5.81 dB (slow, state 8)
+     - 5.86 dB (slow, state 8)
    * - Supply current change over the states
      - <= 2%
      - 0.0000%
@@ -781,14 +781,14 @@ worst figures over the corners, from the CI run.
    * - Output settling after a change between states 0 and 8
      - <= 20 ns
      - 8.8 ns (fast)
-     - 9.8 ns (fast)
+     - 9.5 ns (fast)
 
-The HB state error in mismatch misses its row in 2 of the 10 samples. The
-nominal HB states read up to 0.27 dB high at typ (state 3, where 24 of 32
-units give -2.50 dB against -3 dB), and the kit's area draw of 10% for each
-single-unit instance adds the rest. Before the cascodes were drawn the worst
-sample read 0.37 dB. The NF rises by 0.76 to 1.38 dB (LB) and 0.72 to
-1.23 dB (HB) from state 0 to state 8, through the partition noise of the
+The HB array holds 37 output-side units against 32 in the LB array. At 32
+its nominal states read up to 0.27 dB high at typ and the worst mismatch
+sample 0.64 dB, and at 37 the nominal error is 0.14 dB at typ and the worst
+sample 0.41 dB (section 5.2). The larger array costs the HB path about
+0.9 dB of gain and widens its phase spread at slow to 4.4 deg. The NF rises
+by 0.76 to 1.38 dB (LB) and 0.71 to 1.25 dB (HB) from state 0 to state 8, through the partition noise of the
 steering and the output node's own noise. The HB path takes more current in
 Q4 (Nx = 10) and a heavier primary load than the LB path to keep its state 8
 within the 6 dB limit at slow, and the LB path takes a 400 pH emitter coil on
@@ -1031,11 +1031,12 @@ Lo and Rsh,
 
 The dump node's 9 pF hold k near -52 dB at both band centres. L is the
 output swing's pull on the split. The swing reaches every conducting
-output-side base through its Cbc (2.0 fF at zero base-collector bias, from a
+output-side base through its Cbc (at zero base-collector bias, from a
 one-unit deck) and that base's own bypass Cb (0.29 pF), and gm is the whole
 array's, so the output side's share falls where both sides conduct and not
-in state 0. With the collector node's impedance Zc of 57 to 73 Ohm, L is
-about 0.09 and deepens the middle states by up to 0.2 dB. Steering adds partition noise 2qI·f(1-f) at the output node,
+in state 0. Over the corners Cbc is 1.7 to 2.1 fF, the collector node's
+impedance Zc 47 to 85 Ohm and L 0.055 to 0.106, which deepens the middle
+states by up to 0.2 dB. Steering adds partition noise 2qI·f(1-f) at the output node,
 with I the array's current, and the output node's own noise i_o^2 (Rsh, Lo's
 loss and the load) rises against a signal that falls as f. With H the
 collector current per volt of source EMF in state 0, taken as Q4's emitter
@@ -1064,61 +1065,59 @@ its limits, are given below against the transistors (CI run, model bench).
      - HB gain, model / transistors (dB)
      - HB NF, model / transistors (dB)
    * - 0
-     - 14.53 / 14.79
+     - 14.46 / 14.79
      - 4.03 / 4.03
-     - 13.84 / 13.46
-     - 4.57 / 4.58
+     - 12.78 / 12.40
+     - 4.60 / 4.61
    * - 1
-     - 13.67 / 13.85
+     - 13.58 / 13.85
      - 4.11 / 4.13
-     - 12.98 / 12.54
-     - 4.66 / 4.68
+     - 11.76 / 11.35
+     - 4.70 / 4.73
    * - 2
-     - 12.72 / 12.84
+     - 12.61 / 12.84
      - 4.20 / 4.26
-     - 12.03 / 11.55
-     - 4.77 / 4.80
+     - 10.92 / 10.50
+     - 4.80 / 4.83
    * - 3
-     - 12.02 / 12.10
+     - 11.91 / 12.10
      - 4.28 / 4.36
-     - 11.33 / 10.84
-     - 4.86 / 4.89
+     - 9.99 / 9.58
+     - 4.92 / 4.96
    * - 4
-     - 10.86 / 10.90
+     - 10.73 / 10.90
      - 4.43 / 4.55
-     - 10.16 / 9.68
-     - 5.02 / 5.06
+     - 8.96 / 8.57
+     - 5.07 / 5.11
    * - 5
-     - 9.98 / 10.01
+     - 9.85 / 10.01
      - 4.55 / 4.70
-     - 9.29 / 8.83
-     - 5.16 / 5.20
+     - 7.79 / 7.45
+     - 5.26 / 5.30
    * - 6
-     - 9.01 / 9.03
+     - 8.88 / 9.03
      - 4.70 / 4.88
-     - 8.32 / 7.89
-     - 5.34 / 5.36
+     - 6.91 / 6.63
+     - 5.43 / 5.45
    * - 7
-     - 7.91 / 7.94
+     - 7.78 / 7.94
      - 4.90 / 5.11
-     - 7.22 / 6.86
-     - 5.56 / 5.56
+     - 5.94 / 5.73
+     - 5.63 / 5.64
    * - 8
-     - 6.66 / 6.70
+     - 6.53 / 6.70
      - 5.16 / 5.40
-     - 5.97 / 5.70
-     - 5.85 / 5.81
+     - 4.85 / 4.73
+     - 5.89 / 5.86
 
-The largest gain errors over the states are 0.39, 0.26, 0.33 and 0.29 dB (LB)
-and 0.44, 0.49, 0.53 and 0.27 dB (HB) at typ, slow, slow_cold and fast, and
-the largest NF errors 0.25 dB (LB) and 0.08 dB (HB). The HB row misses at
-slow_cold and stands on signoff/pending. State 0's own error is 0.28 dB there,
-and the transistors' HB states 3 to 6 sit up to 0.25 dB deeper than the unit
-areas give. The drawn output bus couples about 6 fF to the array's emitter
-node, which is positive feedback round the common-base array and strongest
-in state 0, and the steering equation leaves it out. The NF of state 8 is
-within 0.25 dB, so the partition noise and the output node's own noise
-account for the rise of the NF over the states.
+The largest gain errors over the states are 0.37, 0.32, 0.32 and 0.29 dB (LB)
+and 0.39, 0.42, 0.46 and 0.12 dB (HB) at typ, slow, slow_cold and fast, and
+the largest NF errors 0.25 dB (LB) and 0.07 dB (HB). State 0 carries most of
+it (0.35 dB for HB at slow_cold). The output bus's 7 fF to the array's
+emitter node is positive feedback round the common-base array, and the
+steering equation leaves it out. The NF of state 8 is within 0.25 dB, so
+the partition noise and the output node's own noise account for the rise of
+the NF over the states.
 
 .. image:: figures/model_hb_s8_slow.png
 
@@ -1295,7 +1294,7 @@ every step of the P1dB staircases holds a flat envelope.
 ========================
 
 - The input P1dB misses the stretch row's -20 dBm in both bands (-21.36 dBm
-  LB and -22.32 dBm HB at fast, CI run).
+  LB and -22.05 dBm HB at fast, CI run).
   Three attempts in each band locate the compression in the front stage. A
   lighter output load (Rsh 0.64 kOhm LB, 255 Ohm HB) and more degeneration in
   the HB cascode (Le4 350 pH) moved it by under 0.1 dB while the gain fell by
@@ -1363,43 +1362,32 @@ every step of the P1dB staircases holds a flat envelope.
 12. Sign-off status
 ===================
 
-The six drawn cells' configurations ended SIGNOFF PASS in the CI run, and
-``signoff run --release`` on each of them ended SIGNOFF PASS at commit
-49c0e5c. In signoff/erraband.toml every binding row of the specification is
-met at every corner with every cell extracted. The CI run ended SIGNOFF FAIL
-on four items, each mended after it in the ways given below.
+In the CI run every configuration ended as given below, and every binding
+row of the specification is met at every corner with every cell extracted.
+The run took 83 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 24 76
 
-   * - Item of the CI run
-     - What followed
-   * - state_error_hb_mismatch, 0.64 dB in sample 1
-     - On signoff/pending with its figures (section 5.3), no attempt made
-   * - model_states_hb, 0.53 dB at slow_cold
-     - On signoff/pending with its figures (section 8.1), no attempt made
-   * - ip1db_lb_target and ip1db_hb_target, whose records of attempts were
-       written as text where signoff reads file names
-     - Each attempt is a file in doc/attempts, three a band; both rows stay
-       on signoff/pending as out of reach
-   * - dump_unit_on_output, planted in the schematic only, which the
-       extracted cell no longer carried
-     - Planted in the drawn cell and its schematic alike; 0.71 dB at typ
-       in a single steps_lb run, and caught by ``signoff run`` on a
-       scratch configuration that held only this fault, its row and the
-       steps_lb bench (failure notes, section 34)
+   * - Configuration
+     - Verdict of ``signoff run``
+   * - erraband
+     - SIGNOFF OPEN: 50 of 52 rows met, faults 5 of 5 caught. The two open
+       rows are the stretch targets ip1db_lb_target and ip1db_hb_target,
+       each unmet and recorded as out of reach with three attempts
+       (section 11)
+   * - band_switch, bias_mirror, cascode_lb, cascode_hb, lna_input, lna_split
+     - SIGNOFF PASS
 
-A second ``bash .ci/run`` on a clean clone of commit 9803b47, with those
-mends and an empty environment, passed in 75 minutes. signoff/erraband.toml
-ended SIGNOFF OPEN with the figures of the first run, every fault caught (5
-of 5) and four rows open on signoff/pending: both P1dB targets as out of
-reach, state_error_hb_mismatch and model_states_hb. The six drawn cells'
-configurations ended SIGNOFF PASS.
+Two changes followed that commit and were not in the CI run. The bias
+mirror's three switches were redrawn as two 10 um fingers each, within the
+kit's PCell range, and the datasheet and its plots were brought to the run.
+``signoff run --release`` on every configuration was then run on a clean
+clone of commit 65f1628, which holds the redrawn bias mirror. The six cell
+configurations ended SIGNOFF PASS. The erraband verdict is given below.
 
-``signoff run --release`` on signoff/erraband.toml was not run: two of its
-pending rows have no recorded attempts, so the release bars would refuse
-it, and a whole run takes over an hour of the machine.
+RELEASE_ERRABAND
 
 The planted faults are listed below with the row that catches each.
 
