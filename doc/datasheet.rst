@@ -1387,7 +1387,16 @@ kit's PCell range, and the datasheet and its plots were brought to the run.
 clone of commit 65f1628, which holds the redrawn bias mirror. The six cell
 configurations ended SIGNOFF PASS. The erraband verdict is given below.
 
-RELEASE_ERRABAND
+On erraband the release run ended SIGNOFF FAIL, with faults 5 of 5 caught
+and 49 of 52 rows met. The two P1dB targets were unmet as before and
+recorded as out of reach. The third item is state_error_lb_mismatch, 0.519 dB in sample
+6 of 10 at typ against 0.5 dB, where the CI run had read 0.439 dB at worst.
+The redrawn bias mirror changed the extracted netlist, and with it the
+devices that each fixed-seed draw falls on. The LB array still holds 32
+units, whose nominal states read up to 0.28 dB high at typ, so its worst
+sample lands on either side of the limit by the draw, as the HB array's did
+at 32 units (section 5.3). The row stands on signoff/pending, and no
+attempt on the LB array has been made yet.
 
 The planted faults are listed below with the row that catches each.
 

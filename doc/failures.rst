@@ -408,3 +408,14 @@ error to 0.14 dB and the worst sample to 0.41 dB at typ. The longer output
 bus moved the gain peak to 38.3 GHz, so HB Lo went from 70 to 65 pH, and the
 HB gain at typ fell from 16.7 to 15.9 dB (attempt records of the HB state
 error in mismatch, steps_hb and sp_hb at typ).
+
+40. LB gain states in mismatch after the bias mirror redraw
+===========================================================
+
+After the bias mirror's switches were redrawn as two fingers, ``signoff run
+--release`` read state_error_lb_mismatch at 0.519 dB in sample 6 of 10
+against 0.5 dB. The CI run just before read 0.439 dB at worst. The LB array
+itself was not changed, but the redrawn cell moved the extracted devices
+that the fixed-seed draws fall on. The LB array keeps 32 units and up to
+0.28 dB of nominal error at typ, the same margin that failed the HB array
+(section 39). The row is on signoff/pending and not yet mended.
