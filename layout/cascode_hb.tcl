@@ -122,8 +122,8 @@ foreach k $slots line $row {
 }
 
 # ---- buses along the row ----
-set row_left  [expr {-31 * $pitch - 0.925}]
-set row_right [expr {32 * $pitch + 0.925}]
+set row_left  [expr {[lindex $slots 0] * $pitch - 0.925}]
+set row_right [expr {[lindex $slots end] * $pitch + 0.925}]
 # Each fF between coll and mid, a path round the steering, moves state 8 by
 # about 0.05 dB. The mid bus therefore keeps 0.8 um below the collector strips,
 # and the dump bus runs between mid and coll.
@@ -156,7 +156,7 @@ foreach {x1 x2} {-219.8 -14.0 14.0 226.8} {
     rect psc    [expr {$x1 + 0.07}] -4.3 [expr {$x2 - 0.07}] -4.0
     rect metal1 $x1 -4.35 $x2 -3.95
 }
-foreach k [concat $slots 33] {
+foreach k [concat $slots [expr {[lindex $slots end] + 1}]] {
     set x [expr {($k - 0.5) * $pitch}]
     stack 1 5 [expr {$x - 0.5}] -4.4 [expr {$x + 0.5}] -3.9
 }
@@ -337,8 +337,9 @@ proc pair {x width gate first second} {
 }
 
 # ---- thermometer groups ----
-# Switch width follows the group's unit count (4, 3 or 2 pairs).
-foreach group {0 1 2 3 4 5 6 7} width {4 3 3 3 3 2 2 2} {
+# Switch width follows the group's unit count in the row (4, 3 or 2 pairs).
+foreach group {0 1 2 3 4 5 6 7} {
+    set width [llength [lsearch -all -exact $row o$group]]
     set x [expr {-38.0 + 9.5 * $group}]
     pair $x $width steer$group [list on o$group] [list off d$group]
     pair [expr {$x + 4.5}] $width steer_n$group [list off o$group] [list on d$group]
