@@ -277,10 +277,14 @@ and the hold slack stays positive at both corners.
 27. Four flow runs clearing each other's folder
 ===============================================
 
-``signoff sim`` ran the flow bench once at each corner, four at once, although
-the bench says no_corners, and each run cleared build/flow under the others.
-The bench now takes a lock, its rows are judged at typ, and the behaviour
-stands on signoff/pending as a tool item.
+``signoff sim`` ran the flow bench once at each corner, four at once, and each
+run cleared build/flow under the others. signoff runs a command bench once for
+each corner and sample of the rows that read it, and no_corners only excuses a
+bench that prints the same at every corner. The bench was first taken for a
+tool fault and listed as one on signoff/pending. That was wrong: the flow
+rows and the logic row are now judged at typ alone, each with its reason, and
+the pending row is gone. The flow bench keeps its lock, so two runs started
+by hand still take turns.
 
 28. Overlapping bypass capacitors in cascode_lb
 ===============================================
