@@ -55,6 +55,15 @@ foreach state 0 1 2 3 4 5 6 7 8
   noise v(rfout_hb, vss_hb) v1 lin 121 20e9 50e9
   setplot previous
   wrdata noise_hb_{$state}.txt inoise_spectrum
+
+  * each element's output noise at band centre, states 0 and 8 only; a
+  * single point makes no integrated plot, so the spectrum stays current
+  if ($state = 0) | ($state = 8)
+    noise v(rfout_hb, vss_hb) v1 lin 1 39e9 39e9 1
+    set wr_vecnames
+    wrdata budget_hb_{$state}.txt all
+    unset wr_vecnames
+  end
 end
 .endc
 .end

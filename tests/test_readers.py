@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import budget
 from rf import noise, report, source, sparams
 from rf.sparams import ReaderError
 
@@ -36,6 +37,43 @@ def test_pad_gain(pad):
 
 def test_pad_noise_figure(pad):
     assert noise.nf_at(pad / "pad6db_noise.txt", 28e9) == pytest.approx(6.02, abs=0.01)
+
+
+def test_pad_budget(pad):
+    """Each resistor's share of F, r1 beside the source's 50 ohm and r2, r3 four times it."""
+    factor, devices = budget.device_shares(budget.read_budget(pad / "pad6db_budget.txt"))
+    assert factor == pytest.approx(4.0, abs=0.01)
+    assert devices == pytest.approx({"r1": 1 / 3, "r2": 4 / 3, "r3": 4 / 3}, abs=0.005)
+
+
+def test_budget_groups_add_up(pad):
+    factor, groups = budget.shares(pad / "pad6db_budget.txt", "lb")
+    assert sum(groups.values()) == pytest.approx(factor - 1, abs=0.01)
+    assert groups["Bias, ground network and the other band"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:1], "not a header and one point"),
+    (lambda lines: [lines[0], lines[1].rsplit(maxsplit=1)[0]], "names but"),
+    (lambda lines: [lines[0], lines[1].replace("e-10", "e-1O", 1)], "not numeric"),
+    (lambda lines: [lines[0].replace("onoise_spectrum", "onoise_total"), lines[1]],
+     "no onoise_spectrum"),
+])
+def test_broken_budget_refused(pad, tmp_path, edit, message):
+    lines = (pad / "pad6db_budget.txt").read_text().splitlines()
+    broken = tmp_path / "budget.txt"
+    broken.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(ReaderError, match=message):
+        budget.read_budget(broken)
+
+
+def test_budget_names_with_blanks(tmp_path):
+    """OSDI parts carry blanks in their names, and the frequency comes twice."""
+    path = tmp_path / "budget.txt"
+    path.write_text(" frequency frequency inoise_spectrum onoise_n.x1.nr1 onoise_n.x1.nr1_body "
+                    "thermal noise onoise_spectrum\n 2.8e10 2.8e10 1e-9 3e-10 3e-10 4e-10\n")
+    point = budget.read_budget(path)
+    assert budget.device_totals(point) == {"n.x1.nr1": 3e-10}
 
 
 def test_nf_of_source_alone_is_zero():

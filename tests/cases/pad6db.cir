@@ -14,5 +14,10 @@ wrs2p pad6db.s2p
 noise v(out) v1 lin 317 1e9 80e9
 setplot noise1
 wrdata pad6db_noise.txt inoise_spectrum
+* each resistor's share at 28 GHz
+noise v(out) v1 lin 1 28e9 28e9 1
+set wr_singlescale
+set wr_vecnames
+wrdata pad6db_budget.txt all
 .endc
 .end
