@@ -17,7 +17,7 @@ NPN_SIZES    := 1 6 8 10
 PCELLS       := $(NPN_SIZES:%=build/pcells/npn13G2_nx%.gds)
 LAYOUTS      := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/draw.tcl layout/kit.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: netlists layouts typ corners run-corner check test crossings pex model clean
+.PHONY: netlists layouts typ corners run-corner check test crossings pex model datasheet clean
 
 # ---- netlists from the schematics ----
 netlists: $(NETLISTS)
@@ -124,6 +124,15 @@ model: netlists layouts
 	  build/model/model_$(BAND)_s$(STATE)_$(CORNER).png
 	@grep "_$(BAND)_" $(MODEL)/command.log
 	@echo "plot in build/model/model_$(BAND)_s$(STATE)_$(CORNER).png"
+
+# ---- datasheet and README tables from one run ----
+# RUN also names the sp folder of run-corner above, so only a RUN given on the
+# command line is taken here.
+SHEET_RUN = $(if $(filter command line,$(origin RUN)),$(RUN),build/signoff/erraband)
+COMMIT   ?= $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) -m benches.sheet $(SHEET_RUN) $(COMMIT)
 
 clean:
 	rm -rf build

@@ -1,29 +1,49 @@
 # =============================================================================
-# summary.py  Datasheet summary table from a sign-off run
+# summary.py  Rows, limits and worst figures of a sign-off run
 # =============================================================================
-import sys
 import tomllib
 from pathlib import Path
 
-from benches.pex import read_values
 from rf.sparams import ReaderError
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Command benches whose figures do not come from the simulated netlist
+SOURCES = {"model": "model", "logic": "RTL and gates", "flow": "routed decoder"}
+
 
 # ---- configuration ----------------------------------------------------------
-def read_rows(config):
-    """Every [[spec]] of a configuration and the files it includes, in order."""
+def read_config(config):
     path = ROOT / config
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ReaderError(f"{config}: {error}") from None
+
+
+def includes(config):
+    names = read_config(config).get("include", [])
+    return [names] if isinstance(names, str) else names
+
+
+def read_rows(config):
+    """Every [[spec]] of a configuration and the files it includes, in order."""
     rows = []
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
+    for include in includes(config):
         rows += read_rows(include)
-    return rows + data.get("spec", [])
+    return rows + read_config(config).get("spec", [])
+
+
+def read_benches(config):
+    benches = []
+    for include in includes(config):
+        benches += read_benches(include)
+    return benches + read_config(config).get("bench", [])
+
+
+def locked_rows(config):
+    """Names of the rows that the configuration takes from its included files."""
+    return {row["name"] for include in includes(config) for row in read_rows(include)}
 
 
 def pending_rows(name):
@@ -37,7 +57,7 @@ def pending_rows(name):
     return rows
 
 
-# ---- table ------------------------------------------------------------------
+# ---- judging ----------------------------------------------------------------
 def limit_text(row):
     unit = row.get("unit", "")
     bounds = []
@@ -50,6 +70,8 @@ def limit_text(row):
 
 def worst(row, figures):
     """The figure nearest its limit, and where it was taken."""
+    if not figures:
+        raise ReaderError(f"row {row.get('name', '?')} has no figure")
     if "min" in row and "max" not in row:
         return min(figures, key=lambda item: item[1])
     if "max" in row and "min" not in row:
@@ -57,50 +79,13 @@ def worst(row, figures):
     return min(figures, key=lambda item: min(item[1] - row["min"], row["max"] - item[1]))
 
 
-# Command benches whose figures do not come from the simulated netlist
-SOURCES = {"model": "model", "logic": "RTL and gates", "flow": "routed decoder"}
+def met(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def summary(config, values_path, name, source):
-    """Rows with their worst figures; source names the netlist of the simulated rows."""
-    values = read_values(values_path)
-    pending = pending_rows(name)
-    lines = []
-    for row in read_rows(config):
-        figures = [(where, value) for (row_name, where), (value, _, _) in values.items()
-                   if row_name == row["name"]]
-        if not figures:
-            lines.append((row["name"], limit_text(row), "not run", "", "", ""))
-            continue
-        where, value = worst(row, figures)
-        bench = row["figure"].split(".", 1)[0]
-        met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-        status = "met" if met else ("missed, pending" if row["name"] in pending else "missed")
-        if row.get("stretch"):
-            status += ", stretch"
-        lines.append((row["name"], limit_text(row), f"{value:.4g} {row.get('unit', '')}".strip(),
-                      where, SOURCES.get(bench, source), status))
-    return lines
+def status(row, value, pending):
+    text = "met" if met(row, value) else ("missed, pending" if row["name"] in pending else "missed")
+    if row.get("stretch"):
+        text += ", stretch"
+    return text
 
-
-def rst(lines):
-    header = ("Row", "Limit", "Worst", "Corner", "Source", "Status")
-    text = [".. list-table::", "   :header-rows: 1", "   :widths: 28 16 16 18 11 11", ""]
-    for cells in [header, *lines]:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}".rstrip() for cell in cells[1:]]
-    return "\n".join(text)
-
-
-def main():
-    if len(sys.argv) != 5:
-        sys.exit("usage: python3 -m benches.summary CONFIG VALUES_CSV NAME SOURCE")
-    config, values_path, name, source = sys.argv[1:]
-    try:
-        print(rst(summary(config, values_path, name, source)))
-    except ReaderError as error:
-        sys.exit(f"error: {error}")
-
-
-if __name__ == "__main__":
-    main()

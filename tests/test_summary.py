@@ -1,5 +1,5 @@
 # =============================================================================
-# test_summary.py  Tests of the datasheet summary table
+# test_summary.py  Tests of the row limits and worst figures
 # =============================================================================
 from benches import summary
 
@@ -15,13 +15,15 @@ def test_limit_text_gives_both_bounds_with_the_unit():
     assert summary.limit_text({"min": -8.5, "max": -7.5, "unit": "dB"}) == ">= -8.5 dB, <= -7.5 dB"
 
 
-def test_every_row_of_the_configuration_is_listed(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\ngain_lb,slow,15.7,dB,extracted\n"
-                      "nf_lb,slow,6.1,dB,extracted\n")
-    lines = summary.summary("signoff/erraband.toml", values, "erraband", "extracted IP")
-    rows = {line[0]: line for line in lines}
-    assert rows["gain_lb"][2:] == ("15.7 dB", "slow", "extracted IP", "met")
-    assert rows["model_lb"][2] == "not run"
-    assert rows["nf_lb"][5] == "missed"
-    assert rows["gain_hb"][2] == "not run"
+def test_status_names_pending_and_stretch_rows():
+    assert summary.status({"name": "gain_lb", "min": 12}, 15.7, set()) == "met"
+    assert summary.status({"name": "gain_lb", "min": 12}, 11.9, set()) == "missed"
+    assert summary.status({"name": "gain_lb", "min": 12}, 11.9, {"gain_lb"}) == "missed, pending"
+    assert summary.status({"name": "ip1db", "min": -20, "stretch": True}, -21, set()) == \
+        "missed, stretch"
+
+
+def test_locked_rows_are_those_of_the_included_limits():
+    locked = summary.locked_rows("signoff/erraband.toml")
+    assert {"gain_lb", "ip1db_lb", "model_hb"} <= locked
+    assert not {"startup", "state_error_lb", "logic"} & locked
