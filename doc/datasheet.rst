@@ -2,6 +2,8 @@
 Erraband datasheet
 ==================
 
+.. include:: tables/run.rst
+
 1. Description
 ==============
 
@@ -36,358 +38,14 @@ doc/figures were drawn from the CI run's files with the plotters that
 
 The table lists every row of signoff/erraband.toml with its worst figure
 over the corners typ, slow, slow_cold and fast (mismatch rows over their 10
-fixed-seed samples), from the CI run. It is written by benches/summary.py
-from the run's values.csv. "Extracted IP" means the simulated circuit with
-every drawn cell extracted, the coils lumped and the decoder as its standard
-cells' transistors. Stretch rows gate nothing, and a row that is missed
+fixed-seed samples), from the |run|. It is written by ``make datasheet``
+from the run's values.csv and checked against signoff's own table of the
+run. "Extracted IP" means the simulated circuit with every drawn cell
+extracted, the coils lumped and the decoder as its standard cells'
+transistors. Stretch rows gate nothing, and a row that is missed
 stands on signoff/pending with its attempts.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 16 16 18 11 11
-
-   * - Row
-     - Limit
-     - Worst
-     - Corner
-     - Source
-     - Status
-   * - gain_lb
-     - >= 12 dB
-     - 14.79 dB
-     - slow
-     - extracted IP
-     - met
-   * - gain_hb
-     - >= 10 dB
-     - 12.4 dB
-     - slow
-     - extracted IP
-     - met
-   * - nf_lb
-     - <= 5.5 dB
-     - 4.027 dB
-     - slow
-     - extracted IP
-     - met
-   * - nf_hb
-     - <= 6 dB
-     - 4.611 dB
-     - slow
-     - extracted IP
-     - met
-   * - s11_lb
-     - <= -6 dB
-     - -10.09 dB
-     - fast
-     - extracted IP
-     - met
-   * - s11_hb
-     - <= -6 dB
-     - -11.79 dB
-     - slow
-     - extracted IP
-     - met
-   * - rejection_lb
-     - >= 6 dB
-     - 18.36 dB
-     - fast
-     - extracted IP
-     - met
-   * - rejection_hb
-     - >= 6 dB
-     - 17.64 dB
-     - slow
-     - extracted IP
-     - met
-   * - mu_lb
-     - >= 1
-     - 1
-     - fast
-     - extracted IP
-     - met
-   * - mu_hb
-     - >= 1
-     - 1
-     - typ
-     - extracted IP
-     - met
-   * - power_lb
-     - <= 24 mW
-     - 16.78 mW
-     - typ
-     - extracted IP
-     - met
-   * - power_hb
-     - <= 24 mW
-     - 18.11 mW
-     - typ
-     - extracted IP
-     - met
-   * - function_typ
-     - >= 0 dB
-     - 5.47 dB
-     - typ
-     - extracted IP
-     - met
-   * - function
-     - >= 0 dB
-     - 1.824 dB
-     - slow
-     - extracted IP
-     - met
-   * - gain_lb_mismatch
-     - >= 12 dB
-     - 17.54 dB
-     - typ sample 10
-     - extracted IP
-     - met
-   * - gain_hb_mismatch
-     - >= 10 dB
-     - 14.92 dB
-     - typ sample 1
-     - extracted IP
-     - met
-   * - model_lb
-     - <= 1 dB
-     - 0.3666 dB
-     - typ
-     - model
-     - met
-   * - model_hb
-     - <= 1 dB
-     - 0.3797 dB
-     - slow
-     - model
-     - met
-   * - ip1db_lb
-     - >= -20 dBm
-     - -21.36 dBm
-     - fast
-     - extracted IP
-     - missed, stretch
-   * - ip1db_hb
-     - >= -20 dBm
-     - -22.05 dBm
-     - fast
-     - extracted IP
-     - missed, stretch
-   * - iip3_lb
-     - >= -10 dBm
-     - -9.279 dBm
-     - fast
-     - model
-     - met, stretch
-   * - iip3_hb
-     - >= -10 dBm
-     - -8.601 dBm
-     - fast
-     - model
-     - met, stretch
-   * - startup
-     - <= 20 ns
-     - 15.5 ns
-     - typ
-     - extracted IP
-     - met
-   * - band_change
-     - <= 20 ns
-     - 6.25 ns
-     - slow_cold
-     - extracted IP
-     - met
-   * - standby_current
-     - <= 0.15 mA
-     - 0.0837 mA
-     - fast
-     - extracted IP
-     - met
-   * - off_device_vce
-     - <= 1.6 V
-     - 1.208 V
-     - typ
-     - extracted IP
-     - met
-   * - vcc_overshoot
-     - <= 50 mV
-     - 34.93 mV
-     - fast
-     - extracted IP
-     - met
-   * - s11_lb_mismatch
-     - <= -6 dB
-     - -7.615 dB
-     - fast sample 5
-     - extracted IP
-     - met
-   * - s11_hb_mismatch
-     - <= -6 dB
-     - -11.39 dB
-     - typ sample 6
-     - extracted IP
-     - met
-   * - reverse_veb
-     - <= 1 V
-     - 0.7398 V
-     - fast
-     - extracted IP
-     - met
-   * - ip1db_lb_target
-     - >= -20 dBm
-     - -21.36 dBm
-     - fast
-     - extracted IP
-     - missed, pending
-   * - ip1db_hb_target
-     - >= -20 dBm
-     - -22.05 dBm
-     - fast
-     - extracted IP
-     - missed, pending
-   * - state_error_lb
-     - <= 0.5 dB
-     - 0.316 dB
-     - slow
-     - extracted IP
-     - met
-   * - state_error_lb_mismatch
-     - <= 0.5 dB
-     - 0.4388 dB
-     - typ sample 8
-     - extracted IP
-     - met
-   * - phase_spread_lb
-     - <= 5 deg
-     - 2.126 deg
-     - slow
-     - extracted IP
-     - met
-   * - s11_states_lb
-     - <= -6 dB
-     - -9.801 dB
-     - fast
-     - extracted IP
-     - met
-   * - nf_states_lb
-     - <= 5.5 dB
-     - 5.402 dB
-     - slow
-     - extracted IP
-     - met
-   * - supply_states_lb
-     - <= 2 %
-     - 0 %
-     - typ
-     - extracted IP
-     - met
-   * - gain_change_lb
-     - <= 20 ns
-     - 8.8 ns
-     - fast
-     - extracted IP
-     - met
-   * - state_error_hb
-     - <= 0.5 dB
-     - 0.327 dB
-     - slow
-     - extracted IP
-     - met
-   * - state_error_hb_mismatch
-     - <= 0.5 dB
-     - 0.405 dB
-     - typ sample 10
-     - extracted IP
-     - met
-   * - phase_spread_hb
-     - <= 5 deg
-     - 4.378 deg
-     - slow
-     - extracted IP
-     - met
-   * - s11_states_hb
-     - <= -6 dB
-     - -11.56 dB
-     - slow
-     - extracted IP
-     - met
-   * - nf_states_hb
-     - <= 6 dB
-     - 5.858 dB
-     - slow
-     - extracted IP
-     - met
-   * - supply_states_hb
-     - <= 2 %
-     - 0.0001 %
-     - typ
-     - extracted IP
-     - met
-   * - gain_change_hb
-     - <= 20 ns
-     - 9.45 ns
-     - fast
-     - extracted IP
-     - met
-   * - model_states_lb
-     - <= 0.5 dB
-     - 0.3666 dB
-     - typ
-     - model
-     - met
-   * - model_states_hb
-     - <= 0.5 dB
-     - 0.464 dB
-     - slow_cold
-     - model
-     - met
-   * - logic
-     - <= 0
-     - 0
-     - typ
-     - RTL and gates
-     - met
-   * - flow_setup_slow
-     - >= 0 ns
-     - 5.13 ns
-     - typ
-     - routed decoder
-     - met
-   * - flow_hold_slow
-     - >= 0 ns
-     - 0.0633 ns
-     - typ
-     - routed decoder
-     - met
-   * - flow_setup_fast
-     - >= 0 ns
-     - 5.618 ns
-     - typ
-     - routed decoder
-     - met
-   * - flow_hold_fast
-     - >= 0 ns
-     - 0.0301 ns
-     - typ
-     - routed decoder
-     - met
-   * - flow_drc
-     - <= 0
-     - 0
-     - typ
-     - routed decoder
-     - met
-   * - flow_antenna
-     - <= 0
-     - 0
-     - typ
-     - routed decoder
-     - met
-   * - flow_cells
-     - <= 60
-     - 21
-     - typ
-     - routed decoder
-     - met
+.. include:: tables/summary.rst
 
 2. Block diagram
 ================
@@ -518,32 +176,10 @@ highest collector-emitter voltage of an off HBT is 1.21 V (row
 off_device_vce, typ) and the largest reverse emitter-base voltage of any HBT
 is 0.74 V (row reverse_veb, in low-band mode at fast), both from an
 operating point in each code and state of the codes bench in the CI run.
+The supply currents in the table come from the codes bench of the |run|
+(|source|).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 40 36
-
-   * - band_lb
-     - band_hb
-     - Mode
-     - Supply current, state 0 / 8 (typ, codes bench)
-   * - 1
-     - 0
-     - Low band: Q2 and the LB cascode on
-     - 11.01 / 11.01 mA
-   * - 0
-     - 1
-     - High band: Q3 and the HB cascode on
-     - 12.06 / 12.03 mA
-   * - 0
-     - 0
-     - Standby: Q1's replica off, both split bases high, both arrays held
-       on with their dividers off
-     - 0.083 / 0.083 mA
-   * - 1
-     - 1
-     - Both paths on, each with about half of Q1's current
-     - 17.58 / 17.48 mA
+.. include:: tables/band_codes.rst
 
 5. Gain steps
 =============
@@ -677,66 +313,13 @@ single ``signoff sim`` run on the schematic cascodes; failure notes, section
 5.3 Gain states
 ---------------
 
-The figures below come from the steps benches of the CI run (``steps_lb``
+The figures below come from the steps benches of the |run| (``steps_lb``
 and ``steps_hb``: .sp, .noise and an operating point in each state, the code
 set through the gain pins' 200 Ohm sources), at typical and at the slow
 corner, where the gain and the NF are worst. Error is the gain less that of
 state 0 less n dB, and the phase is S21's at band centre against state 0.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 8 23 23 23 23
-
-   * - State
-     - LB typ: gain (error), phase, NF
-     - LB slow: gain (error), phase, NF
-     - HB typ: gain (error), phase, NF
-     - HB slow: gain (error), phase, NF
-   * - 0
-     - 18.42 dB, 0.00 deg, 2.88 dB
-     - 14.79 dB, 0.00 deg, 4.03 dB
-     - 15.86 dB, 0.00 deg, 3.09 dB
-     - 12.40 dB, 0.00 deg, 4.61 dB
-   * - 1
-     - 17.47 (+0.05), -0.03, 2.95
-     - 13.85 (+0.06), +0.17, 4.13
-     - 14.76 (-0.11), +0.17, 3.18
-     - 11.35 (-0.05), +0.59, 4.73
-   * - 2
-     - 16.44 (+0.02), -0.03, 3.03
-     - 12.84 (+0.05), +0.35, 4.26
-     - 13.87 (+0.01), +0.32, 3.25
-     - 10.50 (+0.10), +1.06, 4.83
-   * - 3
-     - 15.70 (+0.28), +0.01, 3.10
-     - 12.10 (+0.32), +0.51, 4.36
-     - 12.91 (+0.05), +0.50, 3.34
-     - 9.58 (+0.18), +1.57, 4.96
-   * - 4
-     - 14.49 (+0.07), +0.13, 3.22
-     - 10.90 (+0.11), +0.80, 4.55
-     - 11.87 (+0.01), +0.71, 3.45
-     - 8.57 (+0.17), +2.13, 5.11
-   * - 5
-     - 13.60 (+0.18), +0.26, 3.32
-     - 10.01 (+0.22), +1.04, 4.70
-     - 10.73 (-0.14), +0.96, 3.59
-     - 7.45 (+0.05), +2.76, 5.30
-   * - 6
-     - 12.62 (+0.20), +0.43, 3.45
-     - 9.03 (+0.24), +1.33, 4.88
-     - 9.89 (+0.02), +1.15, 3.70
-     - 6.63 (+0.23), +3.23, 5.45
-   * - 7
-     - 11.53 (+0.11), +0.67, 3.60
-     - 7.94 (+0.15), +1.68, 5.11
-     - 8.97 (+0.10), +1.36, 3.83
-     - 5.73 (+0.33), +3.76, 5.64
-   * - 8
-     - 10.30 (-0.12), +1.00, 3.80
-     - 6.70 (-0.09), +2.13, 5.40
-     - 7.96 (+0.09), +1.61, 3.99
-     - 4.73 (+0.33), +4.38, 5.86
+.. include:: tables/gain_states.rst
 
 S11 moves by at most 0.3 dB over the states in any corner: the highest in any
 state is -9.8 dB (LB, fast) and -11.6 dB (HB, slow). The supply current changes
@@ -744,44 +327,10 @@ by under 0.001% over the states, and the on bases of each array stay within
 0.03 mV of each other (operating points of the steps benches).
 
 The rows of the project's own on the gain states are given below with their
-worst figures over the corners, from the CI run.
+worst figures over the corners, from the |run| (|source|, the model row
+from the model).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 24 24
-
-   * - Row
-     - Limit
-     - Worst LB
-     - Worst HB
-   * - State error, states 1 to 8
-     - <= 0.5 dB
-     - 0.32 dB (slow)
-     - 0.33 dB (slow)
-   * - State error, 10 mismatch samples at typ
-     - <= 0.5 dB
-     - 0.44 dB (sample 8)
-     - 0.41 dB (sample 10)
-   * - Phase spread over the states
-     - <= 5 deg
-     - 2.13 deg (slow)
-     - 4.38 deg (slow)
-   * - Highest S11 in any state
-     - <= -6 dB
-     - -9.8 dB (fast)
-     - -11.5 dB (slow)
-   * - Highest NF in any state
-     - <= 5.5 / 6 dB
-     - 5.40 dB (slow, state 8)
-     - 5.86 dB (slow, state 8)
-   * - Supply current change over the states
-     - <= 2%
-     - 0.0000%
-     - 0.0001%
-   * - Output settling after a change between states 0 and 8
-     - <= 20 ns
-     - 8.8 ns (fast)
-     - 9.5 ns (fast)
+.. include:: tables/gain_state_rows.rst
 
 The HB array holds 37 output-side units against 32 in the LB array. At 32
 its nominal states read up to 0.27 dB high at typ and the worst mismatch
@@ -817,62 +366,10 @@ listed with its worst figure in the summary (section 1.1). The rows hold at
 gain state 0 unless they name the states, and the corners are those of
 ``signoff/corners.limits.toml``. Mismatch rows are 10 fixed-seed samples at
 typical, and at typical and fast for S11. The figures at every corner are
-given below, from the CI run (extracted IP).
+given below, from the |run| (|source|). S12 is read from the sp benches'
+Touchstone files, and the other figures from what the benches printed.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Figure
-     - typ
-     - slow
-     - slow_cold
-     - fast
-   * - Gain LB / HB (dB)
-     - 18.4 / 16.7
-     - 14.8 / 13.5
-     - 18.1 / 17.3
-     - 20.4 / 18.4
-   * - Gain peak LB / HB (GHz)
-     - 27.5 / 40.0
-     - 26.5 / 38.5
-     - 26.8 / 39.2
-     - 28.8 / 41.8
-   * - NF LB / HB (dB)
-     - 2.88 / 3.08
-     - 4.03 / 4.58
-     - 2.69 / 2.99
-     - 1.99 / 1.96
-   * - S11 LB / HB (dB)
-     - -13.4 / -12.5
-     - -15.8 / -11.7
-     - -14.9 / -13.1
-     - -10.1 / -15.0
-   * - S22 LB / HB (dB)
-     - -5.5 / -4.0
-     - -4.5 / -3.5
-     - -5.0 / -3.8
-     - -4.3 / -4.7
-   * - Rejection LB / HB (dB)
-     - 25.6 / 20.6
-     - 29.8 / 18.1
-     - 29.4 / 19.7
-     - 18.4 / 21.2
-   * - Lowest mu' LB / HB, and where (GHz)
-     - 1.18 at 75 / 1.17 at 74
-     - 1.16 at 73.25 / 1.16 at 72.75
-     - 1.17 at 73.5 / 1.16 at 72.75
-     - 1.18 at 1 / 1.18 at 75.5
-   * - Input P1dB LB / HB (dBm)
-     - -20.6 / -19.8
-     - -19.0 / -17.2
-     - -21.3 / -21.0
-     - -21.4 / -22.3
-   * - Settling, power-up / band change (ns)
-     - 15.5 / 5.3
-     - 14.2 / 5.7
-     - 14.4 / 6.2
-     - 14.8 / 5.0
+.. include:: tables/corners.rst
 
 mu itself has its minimum at 1 GHz in every corner, where both ports are
 almost lossless reactances, so the source-side mu' above gives the real
@@ -890,6 +387,16 @@ with Lo and Co tuned for gain across the drawn output bus. S12 is below
 -47.6 dB from 1 to 80 GHz in both modes at every corner, with its highest
 values inside the active band (read from the run's Touchstone files, not a
 row).
+
+6.1 Response over each band
+---------------------------
+
+The table below gives the lowest and the highest S21 and the highest S22 over
+each active band at every corner, in the band's own mode. The figures are read
+from the Touchstone files of the sp benches of the |run| (|source|), at every
+sweep point inside the band and at both band edges.
+
+.. include:: tables/band_response.rst
 
 7. Frequency response
 =====================
@@ -920,63 +427,10 @@ cascades gain node by node, noise by Friis and third-order intercepts, and
 places each network's lossless poles and zero at gain state 0, and steps
 the gain and NF to the other states as section 8.1 describes. ``make model
 BAND=lb CORNER=slow STATE=0`` prints one band and corner and plots the model
-over the transistors in one state. Every figure below is from the CI run
-(model, against the extracted IP).
+over the transistors in one state. Every figure below is from the |run|
+(model, against the |source|).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 32 17 17 17 17
-
-   * - Figure
-     - typ
-     - slow
-     - slow_cold
-     - fast
-   * - Gain LB, model / transistors (dB)
-     - 18.03 / 18.42
-     - 14.53 / 14.79
-     - 17.76 / 18.09
-     - 20.13 / 20.42
-   * - Gain HB, model / transistors (dB)
-     - 16.90 / 16.71
-     - 13.84 / 13.46
-     - 17.56 / 17.28
-     - 18.42 / 18.40
-   * - LB poles even / odd, zero (GHz)
-     - 27.3 / 34.7, 41.5
-     - 26.2 / 32.8, 39.0
-     - 26.3 / 33.0, 39.2
-     - 28.4 / 36.6, 44.7
-   * - HB poles odd / even, zero (GHz)
-     - 34.7 / 44.9, 29.8
-     - 33.0 / 43.4, 27.7
-     - 33.3 / 43.4, 28.0
-     - 36.5 / 46.1, 32.3
-   * - Notch depth LB / HB (dB)
-     - 32.9 / 27.1
-     - 31.4 / 28.7
-     - 31.6 / 28.4
-     - 35.9 / 22.9
-   * - IIP3 LB / HB (dBm)
-     - -8.3 / -7.3
-     - -7.2 / -5.6
-     - -8.7 / -7.4
-     - -9.3 / -8.6
-   * - NF LB, model / transistors (dB)
-     - 2.89 / 2.88
-     - 4.03 / 4.03
-     - 2.70 / 2.69
-     - 2.00 / 1.99
-   * - NF HB, model / transistors (dB)
-     - 3.07 / 3.08
-     - 4.57 / 4.58
-     - 2.98 / 2.99
-     - 1.96 / 1.96
-   * - NF error LB / HB (dB)
-     - 0.009 / 0.007
-     - 0.004 / 0.009
-     - 0.004 / 0.003
-     - 0.006 / 0.000
+.. include:: tables/model.rst
 
 The HB network's Cp (25.8 fF at typ) is as large as the capacitance at its
 secondary (26.1 fF, with Q4 of Nx = 10), so its odd pole lies below its even
@@ -1053,62 +507,9 @@ to 0.5 dB in every state at every corner. ``make model BAND=hb CORNER=slow
 STATE=8`` plots one state against the transistors.
 
 The model's states at the slow corner, where the NF of state 8 is nearest
-its limits, are given below against the transistors (CI run, model bench).
+its limits, are given below against the transistors (|run|, model bench).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 22 22 22 22
-
-   * - State
-     - LB gain, model / transistors (dB)
-     - LB NF, model / transistors (dB)
-     - HB gain, model / transistors (dB)
-     - HB NF, model / transistors (dB)
-   * - 0
-     - 14.46 / 14.79
-     - 4.03 / 4.03
-     - 12.78 / 12.40
-     - 4.60 / 4.61
-   * - 1
-     - 13.58 / 13.85
-     - 4.11 / 4.13
-     - 11.76 / 11.35
-     - 4.70 / 4.73
-   * - 2
-     - 12.61 / 12.84
-     - 4.20 / 4.26
-     - 10.92 / 10.50
-     - 4.80 / 4.83
-   * - 3
-     - 11.91 / 12.10
-     - 4.28 / 4.36
-     - 9.99 / 9.58
-     - 4.92 / 4.96
-   * - 4
-     - 10.73 / 10.90
-     - 4.43 / 4.55
-     - 8.96 / 8.57
-     - 5.07 / 5.11
-   * - 5
-     - 9.85 / 10.01
-     - 4.55 / 4.70
-     - 7.79 / 7.45
-     - 5.26 / 5.30
-   * - 6
-     - 8.88 / 9.03
-     - 4.70 / 4.88
-     - 6.91 / 6.63
-     - 5.43 / 5.45
-   * - 7
-     - 7.78 / 7.94
-     - 4.90 / 5.11
-     - 5.94 / 5.73
-     - 5.63 / 5.64
-   * - 8
-     - 6.53 / 6.70
-     - 5.16 / 5.40
-     - 4.85 / 4.73
-     - 5.89 / 5.86
+.. include:: tables/model_states.rst
 
 The largest gain errors over the states are 0.37, 0.32, 0.32 and 0.29 dB (LB)
 and 0.39, 0.42, 0.46 and 0.12 dB (HB) at typ, slow, slow_cold and fast, and
@@ -1231,31 +632,9 @@ change. The flow adds no port buffer and no hold delay cell, so the routed
 netlist is the one that every bench simulates. The routed layout is built in
 CI and not committed.
 
-The flow bench's figures are given below, from ``python3 -m benches.flow``
-on commit 694960d (the CI run's figures are in section 12).
+The flow bench's figures in the |run| are given below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Figure
-     - Slow (1.35 V, 125 C)
-     - Fast (1.65 V, -40 C)
-   * - Setup slack, 5% derate
-     - 5.14 ns
-     - 5.62 ns
-   * - Hold slack, 5% derate
-     - 0.063 ns
-     - 0.030 ns
-   * - DRC violations after routing
-     - 0
-     - 0
-   * - Antenna violations
-     - 0
-     - 0
-   * - Standard cells (fill excluded)
-     - 21
-     - 21
+.. include:: tables/flow.rst
 
 The core is 23.5 x 18.9 um (444.5 um2) inside a 39.8 um square die, with a
 power grid of its own on Metal1 rails and Metal4 stripes, because the

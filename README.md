@@ -44,12 +44,24 @@ datasheet in doc/ gives every state's gain, phase and NF.
 
 ## Results
 
-The datasheet's summary (section 1.1) lists every row of
-signoff/erraband.toml with its limit, its worst figure and corner, the
-netlist it was measured on and the run that made it. Every cell of the
-signal path, both cascodes included, is simulated from its extracted layout,
-and every bench models the die's ground. Rows that are not met stand on
-signoff/pending with their best figures and the attempts made.
+The table lists the specification's binding rows, its stretch rows and the
+rows of the gain states. Each has its limit, its worst figure over the corners
+and mismatch samples, where that figure was taken, the netlist it was
+measured on and the commit of the run that made it. "Extracted IP" means every
+drawn cell simulated from its extracted layout, with the coils lumped and the
+decoder as its standard cells' transistors. Stretch rows gate nothing, and
+rows that are not met stand on signoff/pending with their best figures and
+the attempts made. A row that reads met is not a sign-off, because only a
+last line of SIGNOFF PASS from `signoff run` is signed off. The datasheet's
+summary (section 1.1) lists every row from the same run.
+
+The table is written by `make datasheet` from the folder that `make check`
+leaves (build/signoff/erraband), and `make datasheet RUN=FOLDER COMMIT=HASH`
+reads another run. Only the text between the two markers is replaced.
+
+<!-- results: written by make datasheet, edit benches/sheet.py rather than this table -->
+No run has been written into this table yet.
+<!-- end of results -->
 
 ## Use
 
