@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import summary
+from benches import budget, summary
 from benches.pex import read_values
 from benches.table import read_figures
 from rf import source as cell_source
@@ -32,6 +32,7 @@ STATE_CORNERS = ("typ", "slow")
 MODEL_CORNER  = "slow"
 CODES_CORNER  = "typ"
 FLOW_CORNER   = "typ"
+BUDGET_CORNER = "slow"
 
 
 # ---- run folder ---------------------------------------------------------------
@@ -368,6 +369,7 @@ STATE_ROWS = {
     "phase_spread":         "Phase spread over the states",
     "s11_states":           "Highest S11 in any state",
     "nf_states":            "Highest NF in any state",
+    "nf_margin":            "Highest NF in any state, 0.4 dB margin",
     "supply_states":        "Supply current change over the states",
     "gain_change":          "Output settling after a change between states 0 and 8",
     "model_states":         "Model gain against the transistors over the states",
@@ -497,6 +499,28 @@ def band_response_table(run):
                          fixed(float(np.min(s21)), 2), fixed(float(np.max(s21)), 2), fixed(s22, 2)))
     return list_table(("Band", "Corner", "Lowest S21 (dB)", "Highest S21 (dB)", "Highest S22 (dB)"),
                       rows, (28, 18, 18, 18, 18))
+
+
+@table("noise_budget")
+def noise_budget_table(run):
+    """Shares of the noise factor by element, states 0 and 8 at the slow corner."""
+    columns = []
+    for band in BANDS:
+        for state in budget.STATES:
+            path = run.file(f"steps_{band}", BUDGET_CORNER, f"budget_{band}_{state}.txt")
+            factor, shares = budget.shares(path, band)
+            nf = run.figure(f"steps_{band}", BUDGET_CORNER, f"nf_{state}_db")
+            if abs(10 * math.log10(factor) - nf) > 0.01:
+                raise ReaderError(f"{path}: NF {10 * math.log10(factor):.3f} dB against "
+                                  f"{nf:.3f} dB printed by the bench")
+            columns.append((factor, shares))
+    header = ("Contributor", *[f"{band.upper()} state {state}" for band in BANDS
+                               for state in budget.STATES])
+    rows = [("F (NF in dB)", *[f"{factor:.2f} ({10 * math.log10(factor):.2f})"
+                               for factor, _ in columns])]
+    rows += [(name, *[fixed(shares[name], 3) for _, shares in columns])
+             for name in budget.GROUPS]
+    return list_table(header, rows, (32, 17, 17, 17, 17))
 
 
 @table("model")

@@ -56,6 +56,28 @@ def failure(folder, readme, tables):
 
 
 # ---- figures in their cells ----------------------------------------------------
+def test_noise_budget_shares(run):
+    rows = by_first(sheet.WRITERS["noise_budget"](run))
+    excess = 10 ** (run.figure("steps_lb", "slow", "nf_0_db") / 10) - 1
+    weights = [weight for _, weight in make_weights()]
+    assert float(rows["Q1"][0]) == pytest.approx(0.68 / sum(weights) * excess, abs=0.001)
+    assert len(rows) == 2 + len(sheet.budget.GROUPS)
+
+
+def test_missing_budget_fails(copy):
+    folder, readme, tables = copy
+    (folder / "spec" / "steps_hb" / "slow" / "budget_hb_8.txt").unlink()
+    assert "budget_hb_8.txt" in failure(folder, readme, tables)
+
+
+def make_weights():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_sheet_run", CASE.parent / "make_sheet_run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.BUDGET_WEIGHTS
+
+
 def test_summary_rows_carry_worst_corner_source_and_status(run):
     rows = by_first(sheet.WRITERS["summary"](run))
     assert rows["gain_hb"] == (">= 10 dB", "12.48 dB", "slow", "extracted IP", "met")

@@ -148,6 +148,38 @@ ONCE = {
 }
 
 
+# ---- noise budget: shares of F - 1 by element ----
+BUDGET_WEIGHTS = [
+    ("q.xfixture.xdut.xinput.xq1.qnpn13g2",      0.68),
+    ("q.xfixture.xdut.xsplit.{split}.qnpn13g2",  0.21),
+    ("r.xfixture.xdut.xl1.r1",                   0.39),
+    ("r.xfixture.xdut.xnet_{band}.rs",           0.06),
+    ("q.xfixture.xdut.xcas_{band}.xq4.qnpn13g2", 0.03),
+    ("q.xfixture.xdut.xcas_{band}.x110.qnpn13g2", 0.08),
+    ("n.xfixture.xdut.xcas_{band}.x86.nr1",      0.05),
+    ("r.xfixture.xdut.xlo_{band}.r1",            0.02),
+    ("n.xfixture.xdut.xbias.x0.nsg13_lv_pmos",   0.01),
+]
+BUDGET_GAIN = 10.0
+
+
+def write_budget(path, band, nf_db):
+    """One noise point as the steps decks write it, each device's total before its parts."""
+    source = 4 * 1.380649e-23 * 290.0 * 50
+    excess = 10 ** (nf_db / 10) - 1
+    total = sum(weight for _, weight in BUDGET_WEIGHTS)
+    inoise = (excess * source) ** 0.5
+    names, values = ["frequency", "frequency", "inoise_spectrum"], [CENTRE[band]] * 2 + [inoise]
+    for device, weight in BUDGET_WEIGHTS:
+        device = device.format(band=band, split="xq2" if band == "lb" else "xq3")
+        density = BUDGET_GAIN * (weight / total * excess * source) ** 0.5
+        names += [f"onoise_{device}", f"onoise_{device}_body thermal noise"]
+        values += [density, density]
+    names.append("onoise_spectrum")
+    values.append(BUDGET_GAIN * inoise)
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in values) + "\n")
+
+
 # ---- writing ----
 def write_log(path, figures):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -166,6 +198,10 @@ def main():
             write_log(folder / ("command.log" if "command" in benches[bench] else "post.log"), values)
             if bench.startswith("sp_"):
                 write_s2p(folder / f"{bench}.s2p", bench[3:], corner)
+            if bench.startswith("steps_") and corner == "slow":
+                for state in (0, 8):
+                    write_budget(folder / f"budget_{bench[6:]}_{state}.txt", bench[6:],
+                                 round(values[f"nf_{state}_db"], 4))
             if corner == "typ" and "command" not in benches[bench]:
                 marks = [f"* {cell}, extracted by Magic" for cell in DRAWN] + ["* gain_control"]
                 (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n"

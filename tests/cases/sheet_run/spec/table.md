@@ -37,6 +37,7 @@
 | Spread of the S21 phase at 28 GHz over the nine gain states, low-band mode | limit | 2.08 | deg | fast | 1.6 | 2.08 | met on the schematic |
 | Highest S11 over the low band in any gain state | limit | -9.79 | dB | fast | -15.51 | -9.79 | met on the schematic |
 | Highest noise figure at 28 GHz in any gain state, the specification's limit | limit | 5.35 | dB | slow | 3.56 | 5.35 | met on the schematic |
+| Highest noise figure at 28 GHz in any gain state held 0.4 dB inside the specification's 5.5 dB, the margin for the input port's protection | limit | 5.35 | dB | slow | 3.56 | 5.35 | missed, pending |
 | Change of supply current over the nine gain states, low-band mode | limit | 0.0001 | % | typ | 0.0001 | 0.0001 | met on the schematic |
 | Output envelope within 0.1 dB of its final amplitude after a change between states 0 and 8, low-band mode | limit | 8.8 | ns | typ | 8.5 | 8.8 | met on the schematic |
 | Largest error of gain states 1 to 8 against state 0 less n dB at 39 GHz, high-band mode | limit | 0.364 | dB | fast | 0.28 | 0.364 | met on the schematic |
@@ -44,6 +45,7 @@
 | Spread of the S21 phase at 39 GHz over the nine gain states, high-band mode | limit | 2.08 | deg | fast | 1.6 | 2.08 | met on the schematic |
 | Highest S11 over the high band in any gain state | limit | -11.49 | dB | slow | -14.7 | -11.49 | met on the schematic |
 | Highest noise figure at 39 GHz in any gain state, the specification's limit | limit | 5.93 | dB | slow | 3.53 | 5.93 | met on the schematic |
+| Highest noise figure at 39 GHz in any gain state held 0.4 dB inside the specification's 6 dB, the margin for the input port's protection | limit | 5.93 | dB | slow | 3.53 | 5.93 | missed, pending |
 | Change of supply current over the nine gain states, high-band mode | limit | 0.0001 | % | typ | 0.0001 | 0.0001 | met on the schematic |
 | Output envelope within 0.1 dB of its final amplitude after a change between states 0 and 8, high-band mode | limit | 9.45 | ns | typ | 9.15 | 9.45 | met on the schematic |
 | Largest magnitude of model gain less transistor gain at 28 GHz over the nine gain states, the model's states from the steering equation | limit | 0.4 | dB | typ | 0.4 | 0.4 | met on the schematic |
