@@ -17,7 +17,7 @@ vsteern steer_l 0      dc {vdd - steer}
 iemit   emit    vss_lb dc 4m ac 1
 xprim   vcc_in  pri    coil l=380p fc=28g
 xsec    sec     vb4    coil l=380p fc=28g
-xlo     vcc_lb  coll   coil l=155p fc=28g
+xlo     vcc_lb  coll   coil l=133p fc=28g
 vsense  rfout   out_n  dc 0
 rload   out_n   0      50
 rout    out     0      1

@@ -108,29 +108,35 @@ proc ptap {x1 y1 x2 y2} {
 }
 
 # =============================================================================
-# Steering array: one row of 51 npn13G2 of Nx=1
+# Steering array: one row of 62 npn13G2 of Nx=1
 # =============================================================================
-# Slots are numbered from the row centre. Every line's slots sum to zero, so
-# the output-side units that conduct in any state are centred on the row.
+# Slots are numbered from the row centre, 1 to 31 each side. Slot zero stays
+# empty, as no other gap in a row of 62 lets every line's slots sum to zero.
+# The units that conduct in any state, output and dump side alike, are then
+# centred on the row, and each group's output and dump units alternate.
 #  line   collector  slots
 set lines {
-    b_f    coll  {0 -2 2 -6 6 -10 10 -13 13 -18 18 -23 23}
-    b_o0   coll  {-25 11 14}
-    b_d0   dump  {22 -7 -15}
-    b_o1   coll  {25 -11 -14}
-    b_d1   dump  {-19 3 16}
-    b_o2   coll  {-24 24}
-    b_d2   dump  {-21 21}
-    b_o3   coll  {-22 7 15}
-    b_d3   dump  {19 -3 -16}
-    b_o4   coll  {-20 20}
-    b_d4   dump  {-17 17}
-    b_o5   coll  {-12 12}
-    b_d5   dump  {-9 9}
+    b_f    coll  {-2 2 -6 6 -10 10 -14 14 -18 18 -22 22 -26 26 -30 30}
+    b_o0   coll  {-20 20 -29 29}
+    b_d0   dump  {-23 23 -31 31}
+    b_o1   coll  {-24 11 13}
+    b_d1   dump  {24 -11 -13}
+    b_o2   coll  {-16 16 -25 25}
+    b_d2   dump  {-19 19 -27 27}
+    b_o3   coll  {-28 7 21}
+    b_d3   dump  {28 -7 -21}
+    b_o4   coll  {-17 17}
+    b_d4   dump  {-15 15}
+    b_o5   coll  {-12 3 9}
+    b_d5   dump  {12 -3 -9}
     b_o6   coll  {-8 8}
     b_d6   dump  {-5 5}
     b_o7   coll  {-4 4}
     b_d7   dump  {-1 1}
+}
+set row_end 0
+foreach {line collector slots} $lines {
+    foreach slot $slots {set row_end [expr {max($row_end, abs($slot))}]}
 }
 
 #  name        value
@@ -153,12 +159,10 @@ set w_shield   0.45
 
 # Three tiers of bypass capacitors, on a pitch of three units: tier A just
 # below the row and tier B above it share the units' grid, tier C under
-# tier A sits half a unit off it. Q4 takes the centre of tier B, so the
-# centre unit uses tier A.
+# tier A sits half a unit off it. Q4 takes the centre of tier B.
 proc tier {slot} {
-    set m [expr {25 - abs($slot)}]
+    set m [expr {$::row_end - abs($slot)}]
     set out [expr {$slot < 0 ? -1 : 1}]
-    if {$slot == 0} {return [list A 0.0]}
     switch [expr {$m % 3}] {
         0 {return [list C [expr {0.5 * $out}]]}
         1 {return [list B 0.0]}
@@ -222,34 +226,42 @@ foreach {line collector slots} $lines {
 # Metal3 reaches half under it between the output stubs. That shield turns
 # the output's coupling to the row into capacitance to dump, which is held by
 # Cdump. A TopMetal1 output bus coupled to the emitters and the tier B plates.
-rect m3   -146.0 $y_mid 146.0 [expr {$y_mid + 1.0}]
-rect m4   -146.0 $y_mid 146.0 [expr {$y_mid + 1.0}]
-rect via3 -145.9 [expr {$y_mid + 0.1}] 145.9 [expr {$y_mid + 0.9}]
+set reach [expr {$row_end * $pitch}]
+set dump_east -1000
+foreach {line collector slots} $lines {
+    if {$collector eq "dump"} {set dump_east [expr {max($dump_east, $line_east($line))}]}
+}
 
-rect m3 -160.6 $y_dump 158.0 [expr {$y_coll - 0.2}]
-rect m4 -160.6 $y_dump 128.5 [expr {$y_dump + $w_dump}]
-set edge -146.6
+rect m3   [expr {-$reach - 1.0}] $y_mid [expr {$reach + 1.0}] [expr {$y_mid + 1.0}]
+rect m4   [expr {-$reach - 1.0}] $y_mid [expr {$reach + 1.0}] [expr {$y_mid + 1.0}]
+rect via3 [expr {-$reach - 0.9}] [expr {$y_mid + 0.1}] [expr {$reach + 0.9}] [expr {$y_mid + 0.9}]
+
+rect m3 -195.4 $y_dump 192.8 [expr {$y_coll - 0.2}]
+rect m4 -195.4 $y_dump [expr {$dump_east + 0.6}] [expr {$y_dump + $w_dump}]
+set edge [expr {-$reach - 1.6}]
 foreach x [lsort -real $coll_x] {
     rect m3 $edge [expr {$y_coll - 0.2}] [expr {$x - 0.6}] [expr {$y_coll + $w_shield}]
     set edge [expr {$x + 0.6}]
 }
-rect m3 $edge [expr {$y_coll - 0.2}] 158.0 [expr {$y_coll + $w_shield}]
-rect m4 -146.0 $y_coll 161.5 [expr {$y_coll + $w_coll}]
-stack 158.5 [expr {$y_coll + 0.1}] 161.5 [expr {$y_coll + $w_coll - 0.1}] 4 6
+rect m3 $edge [expr {$y_coll - 0.2}] 192.8 [expr {$y_coll + $w_shield}]
+rect m4 [expr {-$reach - 1.0}] $y_coll 196.3 [expr {$y_coll + $w_coll}]
+stack 193.3 [expr {$y_coll + 0.1}] 196.3 [expr {$y_coll + $w_coll - 0.1}] 4 6
 
 # ---- ground planes and substrate taps ----
 # The tiers' Metal5 plates join into one vss_lb plane, closed round the row
 # ends; the row's own rings carry no contacts, so the taps sit at its ends.
-rect m5 -155.5 -38.6  155.5 -7.4
-rect m5 -155.5   6.8   -9.8 22.0
-rect m5    9.8   6.8  155.5 22.0
-rect m5 -155.5  -7.4 -149.5  6.8
-rect m5  149.5  -7.4  155.5  6.8
-foreach x {-153.0 150.0} {
+# Slot zero splits the rings in two, and each half has its own tap.
+set plane [expr {$reach + 10.5}]
+rect m5 -$plane -38.6   $plane -7.4
+rect m5 -$plane   6.8   -9.8   22.0
+rect m5    9.8    6.8   $plane 22.0
+rect m5 -$plane  -7.4 [expr {-$plane + 6.0}] 6.8
+rect m5 [expr {$plane - 6.0}] -7.4 $plane 6.8
+foreach x [list [expr {-$plane + 2.5}] [expr {$plane - 5.5}]] {
     ptap $x -6.5 [expr {$x + 3.0}] -4.0
     stack [expr {$x + 0.2}] -6.3 [expr {$x + 2.8}] -4.2 1 5
 }
-box values 149.5 -7.4 155.5 5.0
+box values [expr {$plane - 6.0}] -7.4 $plane 5.0
 label vss_lb c m5
 port make
 
@@ -260,7 +272,7 @@ port make
 # emit pin, its base to the sec pin.
 place npn13G2_nx6 -4.625 8.78 v
 
-# Two Metal2 legs pass either side of the centre unit's collector stack.
+# Two Metal2 legs take the collector down either side of the empty centre slot.
 stack -5.4 7.39 5.4 7.69 1 2
 foreach {x1 x2} {-4.5 -2.5 2.5 4.5} {
     rect m2   $x1 $y_mid $x2 7.75
@@ -302,7 +314,7 @@ rect m7 -12.0 43.09 -10.0 67.5
 # Supply network
 # =============================================================================
 # ---- vcc_lb rail, TopMetal1 across the cell ----
-rect m6 -256.0 23.0 176.0 26.0
+rect m6 -290.8 23.0 210.8 26.0
 
 # ---- vcc rail and its three feeds ----
 rect m7 -195.0 150.0 124.2 154.0
@@ -369,23 +381,23 @@ rect m5 152.0 20.2 155.5 28.0
 # =============================================================================
 # Output: coll pin, Rsh and Co
 # =============================================================================
-rect m6 158.0 -2.0 168.0 4.1
-land     158.0 -2.0 168.0 2.3
-pin coll m7 158.0 -2.0 168.0 2.3
+rect m6 192.8 -2.0 202.8 4.1
+land     192.8 -2.0 202.8 2.3
+pin coll m7 192.8 -2.0 202.8 2.3
 
-place rppd_rsh 172.0 6.0
-head 172.0 173.0 5.57 -1 7
-head 172.0 173.0 10.43 1 7
-rect m7 158.0 2.0 173.5 4.97
-rect m7 171.5 11.03 173.5 25.7
-rect m6 171.5 23.0 176.0 26.0
-rect via6 171.5 23.3 173.5 25.7
+place rppd_rsh 206.8 6.0
+head 206.8 207.8 5.57 -1 7
+head 206.8 207.8 10.43 1 7
+rect m7 192.8 2.0 208.3 4.97
+rect m7 206.3 11.03 208.3 25.7
+rect m6 206.3 23.0 210.8 26.0
+rect via6 206.3 23.3 208.3 25.7
 
-cap 7 179.6 -8.4
-land 178.6 -9.4 180.6 -7.4
-rect m7 158.0 -9.4 180.6 -2.0
-rect m5 183.2 -12.0 186.0 -9.0
-box values 183.2 -12.0 186.0 -9.0
+cap 7 214.4 -8.4
+land 213.4 -9.4 215.4 -7.4
+rect m7 192.8 -9.4 215.4 -2.0
+rect m5 218.0 -12.0 220.8 -9.0
+box values 218.0 -12.0 220.8 -9.0
 label rfout c m5
 port make
 
@@ -401,7 +413,7 @@ set steer_y    {7.3 7.7}
 set steer_n_y  {8.1 8.5}
 set off_rail   {-5.2 -4.4}
 set on_rail    {-6.6 -5.8}
-set switch_x  -236.0
+set switch_x  -270.8
 
 proc source {x rail} {
     lassign $rail y1 y2
@@ -430,9 +442,12 @@ proc drain {x1 x2 line} {
     rect m2   [expr {$xm - 0.3}] [expr {$yt - 0.2}] $::line_east($line) [expr {$yt + 0.2}]
 }
 
-set groups {3 3 2 3 2 2 2 2}
-set group 0
-foreach size $groups {
+# Switch width follows the line's unit count in the row, 1 um a unit.
+foreach {line collector slots} $lines {
+    set units($line) [llength $slots]
+}
+foreach group {0 1 2 3 4 5 6 7} {
+    set size $units(b_o$group)
     set x0 [expr {$switch_x + 8.0 * $group}]
     set y0 [expr {$gate_y - $size - 0.45}]
     pmos $size 1 $x0               $y0
@@ -454,90 +469,90 @@ foreach size $groups {
     gate [expr {$x0 + 6.585}] $steer_n_y
     pin steer$group   m2 [expr {$x0 + 0.5}] [lindex $steer_y 0]   [expr {$x0 + 4.95}] [lindex $steer_y 1]
     pin steer_n$group m2 [expr {$x0 + 2.5}] [lindex $steer_n_y 0] [expr {$x0 + 6.95}] [lindex $steer_n_y 1]
-    incr group
 }
 
 # ---- Pfix, gate on the substrate tap above the block ----
-set x0 -170.5
-pmos 6.5 2 $x0 [expr {$gate_y - 6.95}]
+set x0 -205.3
+set finger [expr {$units(b_f) / 2.0}]
+pmos $finger 2 $x0 [expr {$gate_y - $finger - 0.45}]
 source [expr {$x0 + 0.33}] $on_rail
 source [expr {$x0 + 1.35}] $on_rail
 drain  [expr {$x0 + 0.84}] [expr {$x0 + 0.84}] b_f
 rect m1 [expr {$x0 + 0.84}] $gate_y [expr {$x0 + 1.1}] 9.3
-ptap -170.8 9.2 -168.0 10.2
+ptap -205.6 9.2 -202.8 10.2
 
 # ---- rails, well and its tie ----
-rect m2 -248.0 [lindex $off_rail 0] -163.0 [lindex $off_rail 1]
-rect m2 -256.0 [lindex $on_rail 0]  -166.5 [lindex $on_rail 1]
-rect nwell -242.5 -7.2 -165.8 6.9
-rect nsd   -240.0 -6.7 -167.0 -5.7
-rect m1    -240.0 -6.7 -167.0 -5.7
-rect nsc   -239.8 -6.5 -167.2 -5.9
-rect via1  -239.8 -6.5 -167.2 -5.9
+rect m2 -282.8 [lindex $off_rail 0] -197.8 [lindex $off_rail 1]
+rect m2 -290.8 [lindex $on_rail 0]  -201.3 [lindex $on_rail 1]
+rect nwell -277.3 -7.2 -200.6 6.9
+rect nsd   -274.8 -6.7 -201.8 -5.7
+rect m1    -274.8 -6.7 -201.8 -5.7
+rect nsc   -274.6 -6.5 -202.0 -5.9
+rect via1  -274.6 -6.5 -202.0 -5.9
 
 # ---- off level: Roff_t, Roff_b, Nfoot, Phold ----
-nmos 8 -250.0 [expr {$gate_y - 8.32}]
-ptap -253.0 -1.5 -251.5 4.0
-place rppd_roffb -247.5 -3.0
-place rppd_rofft -245.0 -3.0
-pmos 10 2 -242.0 [expr {$gate_y - 10.45}]
+nmos 8 -284.8 [expr {$gate_y - 8.32}]
+ptap -287.8 -1.5 -286.3 4.0
+place rppd_roffb -282.3 -3.0
+place rppd_rofft -279.8 -3.0
+pmos 10 2 -276.8 [expr {$gate_y - 10.45}]
 
-rect m1 -247.48 -5.2 -247.02 -3.13
-rect via1 -247.35 -5.1 -247.15 -4.5
-rect m1 -244.98 -5.2 -244.52 -3.13
-rect via1 -244.85 -5.1 -244.65 -4.5
-rect via1 -244.85 -1.62 -244.65 -1.42
-rect m2   -245.0 -1.7 -244.5 -1.3
-rect via2 -244.85 -1.62 -244.65 -1.42
-rect m3   -245.01 -6.6 -244.49 -1.3
-rect via2 -244.85 -6.5 -244.65 -5.9
+rect m1 -282.28 -5.2 -281.82 -3.13
+rect via1 -282.15 -5.1 -281.95 -4.5
+rect m1 -279.78 -5.2 -279.32 -3.13
+rect via1 -279.65 -5.1 -279.45 -4.5
+rect via1 -279.65 -1.62 -279.45 -1.42
+rect m2   -279.8 -1.7 -279.3 -1.3
+rect via2 -279.65 -1.62 -279.45 -1.42
+rect m3   -279.81 -6.6 -279.29 -1.3
+rect via2 -279.65 -6.5 -279.45 -5.9
 
 # foot: Roff_b to the Nfoot drain; vss on the Nfoot source
-rect m1 -249.47 1.93 -247.02 2.23
-rect m1 -249.98 -3.0 -249.72 0.5
-pin vss m1 -250.3 -3.0 -249.5 -2.0
+rect m1 -284.27 1.93 -281.82 2.23
+rect m1 -284.78 -3.0 -284.52 0.5
+pin vss m1 -285.1 -3.0 -284.3 -2.0
 
 # Phold: outer strips on vcc_lb, centre strip on the off rail
-source -241.67 $on_rail
-source -240.65 $on_rail
-rect m1   -241.16 [lindex $off_rail 0] -240.90 [expr {$gate_y - 1.0}]
-rect via1 -241.13 -5.1 -240.93 -4.5
+source -276.47 $on_rail
+source -275.45 $on_rail
+rect m1   -275.96 [lindex $off_rail 0] -275.70 [expr {$gate_y - 1.0}]
+rect via1 -275.93 -5.1 -275.73 -4.5
 
 # band: Nfoot and Phold gates
-rect m1 -249.725 $gate_y -249.465 [lindex $steer_y 1]
-rect via1 -249.695 7.4 -249.495 7.6
-rect m1 -241.0 $gate_y -240.74 [lindex $steer_y 1]
-rect via1 -240.97 7.4 -240.77 7.6
-pin band m2 -249.8 [lindex $steer_y 0] -240.6 [lindex $steer_y 1]
+rect m1 -284.525 $gate_y -284.265 [lindex $steer_y 1]
+rect via1 -284.495 7.4 -284.295 7.6
+rect m1 -275.8 $gate_y -275.54 [lindex $steer_y 1]
+rect via1 -275.77 7.4 -275.57 7.6
+pin band m2 -284.6 [lindex $steer_y 0] -275.4 [lindex $steer_y 1]
 
 # vcc_lb from the rail down the west edge to the on rail and to Rdump
-rect m7 -256.0 -170.0 -252.0 26.0
-rect via6 -256.0 23.3 -252.0 25.7
-stack -255.8 -7.0 -252.2 -5.0 2 7
+rect m7 -290.8 -170.0 -286.8 26.0
+rect via6 -290.8 23.3 -286.8 25.7
+stack -290.6 -7.0 -287.0 -5.0 2 7
 
 # ---- off: Coff ----
-stack -165.0 -5.6 -163.0 -3.6 2 7
-rect m7 -165.0 -30.0 -163.0 -3.6
-rect m7 -210.0 -30.0 -163.0 -28.0
-cap 72 -213.4 -63.4
-land -210.0 -30.0 -190.0 -28.0
+stack -199.8 -5.6 -197.8 -3.6 2 7
+rect m7 -199.8 -30.0 -197.8 -3.6
+rect m7 -244.8 -30.0 -197.8 -28.0
+cap 72 -248.2 -63.4
+land -244.8 -30.0 -224.8 -28.0
 
 # ---- dump: Cdump1, Cdump2 and Rdump ----
-stack -160.5 1.3 -158.5 3.3 3 7
-rect m7 -160.5 -108.0 -158.5 3.3
-cap 55 -221.9 -131.9
-cap 55 -161.9 -131.9
-land -240.0 -108.0 -200.0 -106.0
-land -180.0 -108.0 -140.0 -106.0
-rect m7 -249.9 -108.0 -140.0 -106.0
-rect m5 -250.0 -103.8 -176.8 -100.0
-rect m5 -176.8 -38.6 -155.5 -30.0
+stack -195.3 1.3 -193.3 3.3 3 7
+rect m7 -195.3 -108.0 -193.3 3.3
+cap 55 -256.7 -131.9
+cap 55 -196.7 -131.9
+land -274.8 -108.0 -234.8 -106.0
+land -214.8 -108.0 -174.8 -106.0
+rect m7 -284.7 -108.0 -174.8 -106.0
+rect m5 -284.8 -103.8 -211.6 -100.0
+rect m5 -211.6 -38.6 -190.3 -30.0
 
-place rppd_rdump -250.0 -166.5
-head -250.0 -230.0 -165.57  1 7
-head -250.0 -230.0 -166.93 -1 7
-rect m7 -249.9 -164.97 -247.9 -106.0
-rect m7 -256.0 -169.53 -230.1 -167.53
+place rppd_rdump -284.8 -166.5
+head -284.8 -264.8 -165.57  1 7
+head -284.8 -264.8 -166.93 -1 7
+rect m7 -284.7 -164.97 -282.7 -106.0
+rect m7 -290.8 -169.53 -264.9 -167.53
 
 select top cell
 puts "cascode_lb: [box values]"

@@ -14,13 +14,13 @@ module gain_control_tb;
   function automatic int units(input int band, input int group);
     case (group)
       //                 LB   HB
-      0: return band == LB ? 13 : 15;
-      1: return band == LB ?  3 :  4;
+      0: return band == LB ? 16 : 15;
+      1: return band == LB ?  4 :  4;
       2: return band == LB ?  3 :  3;
-      3: return band == LB ?  2 :  3;
+      3: return band == LB ?  4 :  3;
       4: return band == LB ?  3 :  3;
       5: return band == LB ?  2 :  3;
-      6: return band == LB ?  2 :  2;
+      6: return band == LB ?  3 :  2;
       7: return band == LB ?  2 :  2;
       8: return band == LB ?  2 :  2;
       default: return 0;

@@ -30,15 +30,15 @@ xle1   emit1 vss_in coil l=32p  fc=33g
 xsplit split pri_lb pri_hb en_lb en_hb vss_in vss lna_split
 
 * ---- low band ----
-* Lo resonates the output node: the array's 32 output-side collectors and the
-* drawn output bus along the array row, about 100 fF of the cell's extraction.
+* Lo resonates the output node: the array's 39 output-side collectors and the
+* drawn output bus along the array row, about 120 fF of the cell's extraction.
 xnet_lb  vcc_in pri_lb sec_lb vb4_lb coupled_coils lp=380p ls=380p k=-0.41 fc=28g
 xcas_lb  pri_lb sec_lb vb4_lb emit4_lb coll_lb rfout_lb vcc vss_lb vss_in vss vcc_in vcc_lb
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7
 + steer_n0 steer_n1 steer_n2 steer_n3 steer_n4 steer_n5 steer_n6 steer_n7
 + band_lb_line cascode_lb
 xle4_lb  emit4_lb vss_lb coil l=400p fc=28g
-xlo_lb   vcc_lb coll_lb  coil l=155p fc=28g
+xlo_lb   vcc_lb coll_lb  coil l=133p fc=28g
 
 * ---- high band ----
 xnet_hb  vcc_in pri_hb sec_hb vb4_hb coupled_coils lp=400p ls=330p k=-0.3 fc=39g

@@ -10,7 +10,7 @@ from model import steering
 from model.blocks import ModelError
 
 NETLISTS = Path(__file__).resolve().parents[1] / "build" / "netlists"
-COUNTS   = {"lb": [32, 29, 26, 24, 21, 19, 17, 15, 13],
+COUNTS   = {"lb": [39, 35, 32, 28, 25, 23, 20, 18, 16],
             "hb": [37, 33, 30, 27, 24, 21, 19, 17, 15]}
 
 

@@ -287,13 +287,14 @@ C {devices/lab_pin.sym} 1880 1040 0 0 {name=l926 sig_type=std_logic lab=steer_n4
 C {devices/lab_pin.sym} 1880 1060 0 0 {name=l927 sig_type=std_logic lab=steer_n5}
 C {devices/lab_pin.sym} 1880 1080 0 0 {name=l928 sig_type=std_logic lab=steer_n6}
 C {devices/lab_pin.sym} 1880 1100 0 0 {name=l929 sig_type=std_logic lab=steer_n7}
-T {32 units of Nx=1 share Q4's 4 mA at 0.125 mA
-each. 32 units keep every state within
-0.2 dB of its step, and Nx=1 keeps the
-output node near 90 fF. Each unit draws
-its own mismatch. Its substrate ties go
-to vss_lb: 32 collectors put about 45 fF
-of collector-substrate capacitance on the
+T {39 units of Nx=1 share Q4's 4 mA in state 0,
+about 0.1 mA each. With 32 units one mismatch
+sample of ten missed the 0.5 dB state error,
+and Nx=1 keeps the collector capacitance
+low. Each unit draws its own mismatch.
+Its substrate ties go to vss_lb: 39
+collectors put about 55 fF of
+collector-substrate capacitance on the
 output node, and that current through the
 vss pin closed a loop near 66 GHz} 2160 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2600 700 0 0 {name=Roff_t

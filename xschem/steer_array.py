@@ -3,7 +3,7 @@
 # =============================================================================
 """Run from the project root: python3 xschem/steer_array.py
 
-The arrays hold 102 (low band) and 118 (high band) devices on 16 control pins
+The arrays hold 124 (low band) and 118 (high band) devices on 16 control pins
 each, so their schematics and symbols are written from the unit table below
 rather than drawn by hand.
 """
@@ -15,16 +15,16 @@ HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
 # ---- unit table ----
 # npn13G2 units of Nx=1, always-on units and then the eight switched groups.
 # Group k moves to the dump side in every state from k on. The low band holds
-# 32, 29, 26, 24, 21, 19, 17, 15, 13 output-side units in states 0 to 8, the
+# 39, 35, 32, 28, 25, 23, 20, 18, 16 output-side units in states 0 to 8, the
 # high band 37, 33, 30, 27, 24, 21, 19, 17, 15. Plain rounding of N*10^(-n/20)
 # reads up to 0.5 dB low, as the output swing reaches the output-side bases
 # through their collector-base capacitance and the dumped current couples back
-# through the dump node, so the counts lean to the higher gain. At 39 GHz one
-# unit of 32 is 0.3 to 0.6 dB, too coarse for 1 dB steps, so the high band
-# has 37.
+# through the dump node, so the counts lean to the higher gain. With 32 units
+# the kit's 10 % area draw of each instance put a mismatch sample past 0.5 dB
+# of state error in either band, so the low band has 39 and the high band 37.
 #            fixed   groups
 UNITS = {
-    "lb": (13, [3, 3, 2, 3, 2, 2, 2, 2]),
+    "lb": (16, [4, 3, 4, 3, 2, 3, 2, 2]),
     "hb": (15, [4, 3, 3, 3, 3, 2, 2, 2]),
 }
 

@@ -21,7 +21,7 @@ rfin --Cdc--L1--+--L2--+--[Q1]--split--+--[Q2 CB]--Lp|Ls--[Q4]-[Q5]--Lo--Co-- rf
 band_lb, band_hb, gain[3:0] --[gain_control]--> band lines, steer[7:0]
 band lines --[band_switch]--> en_lb, en_hb, replica sources on and off
 iref --[bias_mirror]--> vb1, vb4_lb, vb4_hb
-Q5 = 32 (LB) or 37 (HB) steering units, each sending its share to the output or the dump node
+Q5 = 39 (LB) or 37 (HB) steering units, each sending its share to the output or the dump node
 ```
 
 Each stage returns its current to a ground pin of its own: vss_in for the
