@@ -422,4 +422,26 @@ against 0.5 dB. The CI run just before read 0.439 dB at worst. The LB array
 itself was not changed, but the redrawn cell moved the extracted devices
 that the fixed-seed draws fall on. The LB array keeps 32 units and up to
 0.28 dB of nominal error at typ, the same margin that failed the HB array
-(section 39). The row is on signoff/pending and not yet mended.
+(section 39). The LB array grew to 39 output-side units (16 fixed, groups
+4, 3, 4, 3, 2, 3, 2, 2, 62 HBTs on a common-centroid row whose slot zero
+stays empty, as 62 units cannot all sum to zero with it), which brought the
+nominal errors within 0.14 dB and the worst of 10 samples to 0.38 dB at typ.
+Lo went from 155 to 133 pH to keep the gain peak at 27.5 GHz, and the LB gain
+at typ fell from 18.4 to 17.3 dB, of which about half comes from the 39
+devices themselves (steps_lb and sp_lb, single ``signoff sim`` runs with
+every cell extracted; attempt record of the LB state error in mismatch).
+State 8 at slow rose from 5.40 to 5.48 dB with it, which section 41 took
+back.
+
+41. Replica emitter resistor left behind the emitter coil again
+===============================================================
+
+When the LB Le4 fell from 500 to 400 pH (section 33), RE4L stayed at six
+times the 500 pH coil's 8.8 Ohm, so the replica no longer tracked Q4's
+emitter drop and Q4 ran at 4.3 mA in place of 4 mA at typ. The schematic's
+note still named the 500 pH coil. With the margin rows of the NF, Le4 fell
+again, to 300 pH, and RE4L now follows it at six times 5.3 Ohm (0.95 um in
+place of 1.78 um, schematic and drawn cell). The LB state 8 at slow went
+from 5.40 to 5.00 dB with the 32-unit array and reads 5.08 dB with the
+39-unit array (steps_lb at slow, single ``signoff sim`` runs with every cell
+extracted, attempt records of the LB NF margin).
