@@ -28,4 +28,6 @@ Result
   -9.87 dB (fast), and the input P1dB at typ with both coils smaller
   (300 pH LB, 150 pH HB, RE4L not yet retracked) read -20.61 dBm against
   -20.62 dBm. Adopted in commit ced75e2. These runs hold the 32-unit LB
-  array.
+  array. With the 39-unit array merged (commit 571081e), state 8 at slow
+  reads 5.08 dB and the state error in mismatch 0.387 dB at worst (steps_lb,
+  single signoff sim runs, every cell extracted).
