@@ -464,3 +464,107 @@ the fixes were built with the gain steps.
        cascode's pin and a 10 Ohm feed from its rail. A tenfold dump
        capacitor moved state 8 by 0.03 dB.
      - rows state_error_lb and state_error_hb
+
+8. Findings on the drawn IP and the plan for the input port
+===========================================================
+
+The whole IP, every analog cell drawn and extracted and the decoder through
+the OpenROAD flow, was read again from a clean clone of commit b634d08, and
+the plan for the input port was read by calculation against the landed
+netlists. R42 to R46 were repaired with the noise margin. R47 to R51 are
+findings on the input port's protection (section 14 of the architecture),
+which is not built yet. They stay open for that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - A 'tool:' row said that signoff runs a no_corners command bench at
+       every corner where it should run once. signoff runs a command bench
+       once for each corner and sample of its rows, and no_corners only
+       excuses a bench that prints the same at every corner.
+     - Low
+     - The logic row is judged at typ with its reason, as the flow rows
+       are, and the 'tool:' row is gone (commit aa78326). Failure note 27
+       says what was wrong.
+     - pending list printed by CI
+   * - R43
+     - The datasheet named one run while its sections 6 and 8 held figures
+       of an earlier one (HB gain 16.7 to 18.4 dB and S22 -4.0 to -4.7 dB
+       where later runs read 12.5 to 17.9 dB and -2.6 to -3.4 dB).
+     - Medium
+     - Every figure table of the datasheet is written by benches/sheet.py
+       from one run's folder into doc/tables and included in the text,
+       the run named where each table is introduced (``make datasheet``).
+       A figure that is missing or garbled stops it, and nothing is
+       written.
+     - tests/test_sheet.py on a small run folder in tests/cases; the
+       datasheet regenerated from the CI run
+   * - R44
+     - README.md had no table of results.
+     - Low
+     - README's results table (every binding, stretch and gain-state row
+       with its limit, worst figure, corner, source and run) is written by
+       the same generator between two markers.
+     - tests/test_sheet.py; README
+   * - R45
+     - CI took 41 minutes on 8 cores, 245 CPU minutes, against 30, most
+       of it in the P1dB, function, gain-change and codes transients.
+     - Medium
+     - See the failure notes on CI time for each cut, its before and
+       after, and the waveforms it was checked against.
+     - CI time of the final run, section 12 of the datasheet
+   * - R46
+     - State 8 at slow sat 0.10 dB (LB, 5.40 dB) and 0.14 dB (HB,
+       5.86 dB) inside the specification's NF limits.
+     - High
+     - A noise budget by element from the steps benches (benches/budget.py,
+       datasheet section 5.5), and rows of the project's own at 5.1 dB (LB)
+       and 5.6 dB (HB). The LB Q4 emitter coil went from 400 to 300 pH
+       with its replica resistor retracked, which put state 8 at slow at
+       5.08 dB with the 39-unit array. The HB row is unmet after three
+       recorded attempts: a smaller HB coil that met it put the HB state
+       error in mismatch at 0.56 dB.
+     - rows nf_margin_lb and nf_margin_hb; signoff/pending; attempt
+       records
+   * - R47
+     - A 500 pH shunt coil at Q = 10 at rfin is noisy at 358 K at slow and
+       takes state 8 beyond the NF limits, and a 2 nH choke puts about
+       1.2 V on Q1's base at a 2 ns HBM edge.
+     - High
+     - Open: the protection is budgeted against state 8 at slow with its
+       noise at the corner's temperature, and added only after the gain
+       states hold 0.4 dB of margin.
+     - not built
+   * - R48
+     - An unshielded pad adds 0.08 to 0.57 dB of NF through its substrate.
+     - Medium
+     - Open: a slotted Metal1 shield under the pad, tied to vss_in.
+     - not built
+   * - R49
+     - A protection coil's capacitance to substrate, which no bench
+       includes, would resonate the pad network in band.
+     - Medium
+     - Open: the protection's geometry stated once, its capacitance in
+       every RF bench and its DC resistance in the HBM bench.
+     - not built
+   * - R50
+     - A shunt coil absorbed into the match turns the specification's
+       two-section ladder into a five-element network.
+     - Medium
+     - Open: the match stays a two-section ladder, and the protection
+       acts as a choke or as pad capacitance.
+     - not built
+   * - R51
+     - An unpowered IP can stall the kit's self-heating network at -40 C,
+       and the fixture keeps the iref mirror's supply at vdd.
+     - Low
+     - Open: the HBM bench's fixture holds vcc and the mirror's supply at
+       0 V and is run at slow_cold before it is given rows.
+     - not built
