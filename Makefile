@@ -131,7 +131,14 @@ model: netlists layouts
 SHEET_RUN = $(if $(filter command line,$(origin RUN)),$(RUN),build/signoff/erraband)
 COMMIT   ?= $(shell git rev-parse --short HEAD)
 
+# With no run in the default folder, the sign-off run is made first. Its
+# verdict goes into the tables' headers, so a run that ends FAIL is still read.
 datasheet:
+	@if [ "$(SHEET_RUN)" = build/signoff/erraband ] && [ ! -f $(SHEET_RUN)/report.json ]; then \
+	  echo "no sign-off run in $(SHEET_RUN): running signoff run $(CONFIG) first"; \
+	  $(MAKE) --no-print-directory netlists layouts || exit 1; \
+	  signoff run $(CONFIG) | tee build/erraband.verdict.txt; \
+	fi
 	$(PYTHON) -m benches.sheet $(SHEET_RUN) $(COMMIT)
 
 clean:

@@ -56,8 +56,9 @@ last line of SIGNOFF PASS from `signoff run` is signed off. The datasheet's
 summary (section 1.1) lists every row from the same run.
 
 The table is written by `make datasheet` from the folder that `make check`
-leaves (build/signoff/erraband), and `make datasheet RUN=FOLDER COMMIT=HASH`
-reads another run. Only the text between the two markers is replaced.
+leaves (build/signoff/erraband), which it makes first with `signoff run` when
+there is none, and `make datasheet RUN=FOLDER COMMIT=HASH` reads another run.
+Only the text between the two markers is replaced.
 
 <!-- results: written by make datasheet, edit benches/sheet.py rather than this table -->
 No run has been written into this table yet.
@@ -82,6 +83,7 @@ make crossings          # shortest benches at the crossings, outside CI
 make pex                # extracted IP against its schematic, typical corner, states 0 and 8
 make model BAND=hb CORNER=slow STATE=8   # model against the transistors in one state, with a plot
 make figures            # datasheet plots in doc/figures
+make datasheet          # datasheet and README tables from the sign-off run
 make logic              # decoder testbench on the RTL and on its gates
 make flow               # decoder placed and routed by the OpenROAD flow
 ```
@@ -104,4 +106,4 @@ what it uses first.
 | model | Behavioural model: stage admittances, coupled-coil equations, Friis and IIP3 |
 | rtl | The gain decoder in SystemVerilog and its testbench |
 | flow | The OpenROAD flow's configuration and constraints for the decoder |
-| doc | Datasheet, design review, crossings, failure notes and figures |
+| doc | Datasheet, its generated tables, design review, crossings, failure notes, attempt records and figures |
