@@ -64,7 +64,7 @@ band centre and sit outside the drawn core.
     band lines --[band_switch]--> en_lb, en_hb, replica sources on and off
     iref --[bias_mirror]--> vb1, vb4_lb, vb4_hb
     vcc --4 Ohm || 4 Ohm--> vcc_in (Lp of both bands)    vcc --2 Ohm--> vcc_lb, vcc_hb (Lo, arrays)
-    Q5: 32 (LB) or 37 (HB) steering units, each sending its share of Q4's current
+    Q5: 39 (LB) or 37 (HB) steering units, each sending its share of Q4's current
     to the output or to the dump node, as steer sets them
 
 3. Ports
@@ -187,14 +187,14 @@ The supply currents in the table come from the codes bench of the |run|
 A 4-bit code on gain[3:0] sets the gain n dB below code 0 for n = 0 to 8, so
 that an element can follow an array's amplitude taper, and codes 9 to 15 act
 as 8. The gain is stepped after Q4, by current steering: Q5 of each cascode is
-an array of npn13G2 units of Nx = 1 whose emitters share Q4's collector, 32
-in the LB array and 37 in the HB array. Thirteen (LB) or fifteen (HB) units
+an array of npn13G2 units of Nx = 1 whose emitters share Q4's collector, 39
+in the LB array and 37 in the HB array. Sixteen (LB) or fifteen (HB) units
 always feed the output. The others are unit pairs in eight groups, each pair with one collector on the output node and one on a dump
 node of its own, and exactly one of the two conducting. Group k moves to the
 dump side in every state from k on. The input stage, the split pair and the
 interstage network see the same bias and impedances in every state, so the
-input match holds, and the output node always carries the same 32
-output-side collectors, so the phase holds to first order.
+input match holds, and the output node always carries the same 39 (LB) or
+37 (HB) output-side collectors, so the phase holds to first order.
 
 5.1 Decoder
 -----------
@@ -270,13 +270,13 @@ The array's design values are given below.
    * - Item
      - Value
    * - Units
-     - LB: 32 npn13G2 of Nx = 1, each a separate instance, 13 always on
-       the output side, 19 in groups of 3, 3, 2, 3, 2, 2, 2, 2 with
-       dump-side partners (51 HBTs). HB: 37 units, 15 always on the output
+     - LB: 39 npn13G2 of Nx = 1, each a separate instance, 16 always on
+       the output side, 23 in groups of 4, 3, 4, 3, 2, 3, 2, 2 with
+       dump-side partners (62 HBTs). HB: 37 units, 15 always on the output
        side, 22 in groups of 4, 3, 3, 3, 3, 2, 2, 2 (59 HBTs)
    * - Current density
-     - 0.13 mA a unit (LB, Q4 at 4.3 mA) and 0.17 mA (HB, Q4 of Nx = 10 at
-       5.35 mA), at typ (model bench)
+     - about 0.10 mA a unit (LB, Q4 of Nx = 6 at about 4 mA) and 0.17 mA
+       (HB, Q4 of Nx = 10 at 5.35 mA), at typ
    * - On level
      - vcc_lb or vcc_hb, through a PMOS switch of 1 um a unit
    * - Off level
@@ -303,7 +303,11 @@ units the HB array needs. At 32 units its states missed their steps by up to
 0.27 dB at typ and one of 10 mismatch samples read 0.64 dB against 0.5 dB,
 while at 37 units the nominal error is 0.14 dB and the worst sample 0.41 dB
 (steps_hb at typ with every cell extracted, attempt records of the HB state
-error in mismatch). The array's substrate
+error in mismatch). The LB array held 32 units until one of 10 samples read
+0.519 dB in the release run of commit 65f1628. At 39 units its nominal
+errors are within 0.15 dB and the worst of 10 samples reads 0.39 dB at typ
+(steps_lb, a single ``signoff sim`` run of commit 571081e with every cell
+extracted, attempt record of the LB state error in mismatch). The array's substrate
 ties go to the cascode's own pin: with them on vss, the 32 output-side
 collectors returned about 45 fF of collector-substrate current through the
 bias domain and the HB path read mu 0.61 near 66 GHz at fast (sp_hb, a
@@ -321,10 +325,10 @@ state 0 less n dB, and the phase is S21's at band centre against state 0.
 
 .. include:: tables/gain_states.rst
 
-S11 moves by at most 0.3 dB over the states in any corner: the highest in any
-state is -9.8 dB (LB, fast) and -11.6 dB (HB, slow). The supply current changes
-by under 0.001% over the states, and the on bases of each array stay within
-0.03 mV of each other (operating points of the steps benches).
+S11 moves by at most 0.3 dB over the states in any corner, and the supply
+current by under 0.001% (steps benches, table above and rows below). The on
+bases of each array stay within 0.03 mV of each other (operating points of
+the steps benches).
 
 The rows of the project's own on the gain states are given below with their
 worst figures over the corners, from the |run| (|source|, the model row
@@ -332,16 +336,14 @@ from the model).
 
 .. include:: tables/gain_state_rows.rst
 
-The HB array holds 37 output-side units against 32 in the LB array. At 32
-its nominal states read up to 0.27 dB high at typ and the worst mismatch
-sample 0.64 dB, and at 37 the nominal error is 0.14 dB at typ and the worst
-sample 0.41 dB (section 5.2). The larger array costs the HB path about
-0.9 dB of gain and widens its phase spread at slow to 4.4 deg. The NF rises
-by 0.76 to 1.38 dB (LB) and 0.71 to 1.25 dB (HB) from state 0 to state 8, through the partition noise of the
-steering and the output node's own noise. The HB path takes more current in
-Q4 (Nx = 10) and a heavier primary load than the LB path to keep its state 8
-within the 6 dB limit at slow, and the LB path takes a 400 pH emitter coil on
-Q4 for the same reason (failure notes, section 33).
+The arrays hold 39 (LB) and 37 (HB) output-side units, each count set by
+its state error in mismatch (section 5.2). The larger arrays cost the LB path
+about 1.2 dB and the HB path about 0.9 dB of gain. The NF rises from state 0
+to state 8 through the partition noise of the steering and the output
+node's own noise (section 5.5). The HB path takes more current in Q4
+(Nx = 10) and a heavier primary load than the LB path to keep its state 8
+within the 6 dB limit at slow. The LB Q4 takes a 300 pH emitter coil, which
+puts more gain ahead of the array than the earlier 400 pH (section 5.5).
 
 .. image:: figures/steps_lb_typ.png
 
@@ -357,6 +359,94 @@ time the output envelope (a one-period sliding DFT) until it stays within
 so the supply current cannot show the change. Each steering line is a PMOS of
 1 um a unit into 0.3 pF a unit, and the off level's divider holds about
 0.6 kOhm behind 7.8 pF.
+
+5.5 Noise budget
+----------------
+
+In gain states 0 and 8 the steps benches also run a one-point .noise at
+band centre (28 GHz LB, 39 GHz HB) with ngspice's contribution of every
+element. benches/budget.py refers each element's output noise to the source
+and groups the elements by block, and the shares of the noise factor F add
+up to F - 1 within 1 %, the source counting 1. State 8 at the slow corner
+has the least margin, so the budget is given there. Before the changes of
+this section, the steps benches of commit 1b12cee read the following
+(single ``signoff sim`` runs at slow, every cell extracted). The figures
+agree with those taken from the CI run of commit b634d08.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Contributor
+     - LB state 0
+     - LB state 8
+     - HB state 0
+     - HB state 8
+   * - F (NF in dB)
+     - 2.52 (4.02)
+     - 3.47 (5.40)
+     - 2.89 (4.60)
+     - 3.84 (5.85)
+   * - Q1
+     - 0.679
+     - 0.679
+     - 0.752
+     - 0.751
+   * - Active split device
+     - 0.214
+     - 0.214
+     - 0.421
+     - 0.419
+   * - Ladder coils L1, L2, Lsh, Le1
+     - 0.389
+     - 0.389
+     - 0.366
+     - 0.366
+   * - Interstage network
+     - 0.055
+     - 0.056
+     - 0.042
+     - 0.037
+   * - Q4 and Le4
+     - 0.034
+     - 0.034
+     - 0.070
+     - 0.060
+   * - Steering array HBTs
+     - 0.080
+     - 0.858
+     - 0.141
+     - 0.881
+   * - Switches and resistors of the cascode cell
+     - 0.049
+     - 0.115
+     - 0.055
+     - 0.166
+   * - Lo
+     - 0.018
+     - 0.106
+     - 0.026
+     - 0.145
+   * - Bias, ground network and the other band
+     - 0.007
+     - 0.013
+     - 0.014
+     - 0.019
+
+The array's partition noise 2qI·f(1-f) is most of what state 8 adds, and it
+weighs at the input as I/|H|^2, with H the current at Q4's collector per
+volt of source EMF. Less current in Q4 lowered H as well, since Q4's
+transconductance is not set by its emitter coil alone, and a smaller coil
+raised H at the same current. The LB coil went from 400 to 300 pH with the
+replica resistor that tracks its DC resistance, which cut the array's share
+in state 8 from 0.86 to 0.62 with the 39-unit array. In the high band a
+coil small enough to meet 5.6 dB (150 pH, 5.59 dB) deepened state 8 beyond
+the state error's row in mismatch, so the HB path is unchanged and its
+margin row stands on signoff/pending with three recorded attempts (failure
+notes, section 41, and the attempt records of the NF margin). The budget of
+the |run| is given below (|source|).
+
+.. include:: tables/noise_budget.rst
 
 6. Electrical characteristics
 =============================
@@ -571,7 +661,7 @@ size and own row.
      - 0.81 V
      - slow_cold
    * - cascode_lb
-     - 445.4 x 324.0 um
+     - 511.8 x 324.0 um
      - State 8 against state 0 at 28 GHz, Lo on coll
      - -8.5 to -7.5 dB
      - -8.48 dB
@@ -602,7 +692,7 @@ these cells.
 9.1 Cascodes
 ------------
 
-Each cascode places its array HBTs (51 in the LB cell, 59 in the HB cell)
+Each cascode places its array HBTs (62 in the LB cell, 59 in the HB cell)
 on one row, 5.8 um (LB) and 6.7 um (HB) apart, in an order where the
 output-side units of the fixed line and of every group line sum to the row's
 centre, so the conducting output area of every state is centred. Each base's
@@ -613,8 +703,8 @@ metal. The output bus runs the length of the row on TopMetal1, clear of the
 common emitter node, because coupling from the output back to that node is
 positive feedback round the common-base array: each fF deepens state 8 by
 about 0.05 dB. About 0.15 fF a unit of it sits inside the kit's npn13G2 cell.
-The bus adds about 100 fF (LB) and 120 fF (HB) to the output node, which Lo
-resonates (155 pH and 65 pH). The coil terminals are pins on TopMetal2.
+The bus adds about 120 fF to the output node in each cell, which Lo
+resonates (133 pH LB, 65 pH HB). The coil terminals are pins on TopMetal2.
 
 .. image:: figures/layout_cascode_lb.png
 
@@ -645,7 +735,7 @@ platform's grid on the top metals does not fit a core this small.
 ``make pex`` prints the extracted IP's typical figures beside the
 schematic's, in gain states 0 and 8 of both bands. The schematic cells carry
 no wiring estimate, while Lo is tuned for the drawn output buses, so the
-schematic's output node sits about 100 fF light and off its band. In the run
+schematic's output node sits about 120 fF light and off its band. In the run
 on a fresh clone of commit 8ff7e04, extraction raised the gain by 3.7 dB (LB) and
 5.3 dB (HB) in state 0 and by 3.4 and 4.7 dB in state 8, moved each NF by at
 most +0.20 dB, lowered the LB and HB S11 by 1.0 and 1.8 dB and brought the HB
@@ -695,9 +785,9 @@ every step of the P1dB staircases holds a flat envelope.
   0.1 dB to spare in the worst of 10 samples (0.41 dB at typ, 0.44 dB at
   slow, steps_hb single runs). The kit's one area draw per instance sets
   that spread, and 10 samples estimate it to about 25 %.
-- The drawn cascodes are 445 x 324 um (LB) and 571 x 255 um (HB), mostly
+- The drawn cascodes are 512 x 324 um (LB) and 571 x 255 um (HB), mostly
   MIM. Their output buses run the length of the array row and add about
-  100 fF to the output node, so Lo is 155 pH (LB) and 65 pH (HB) and its
+  120 fF to the output node, so Lo is 133 pH (LB) and 65 pH (HB) and its
   parallel resistance at Q = 10 is low. The output match, which no row
   limits, reaches -3.5 dB (HB, slow). The wire resistance of the long
   emitter and output buses was not extracted, and current density was not
@@ -862,7 +952,7 @@ table below gives each change from that design with its reason.
        parallel behind their bumps, which cost the HB path 2.5 dB of
        rejection at fast (sp_hb on the schematic, section 3.1).
    * - The gain steps in 1 dB states by current steering in the cascode,
-       Q5 of each band being an array of 32 (LB) or 37 (HB) units.
+       Q5 of each band being an array of 39 (LB) or 37 (HB) units.
      - Array tapering needs gain steps that leave the input match and the
        phase alone, which steering after Q4 does.
    * - The control logic is the kit's standard cells on vcc.
