@@ -98,8 +98,8 @@ rect via2   23.05 9.5   40.9 10.6
 rect metal2 23.2 10.95 42.6 11.45
 rect metal2 41.6  8.4  42.6 11.45
 rect via1   23.4 11.12 33.0 11.32
-rect metal2 23.2 12.47 33.2 13.02
-rect via1   23.4 12.63 33.0 12.83
+rect metal2 23.2 13.3  33.2 13.85
+rect via1   23.4 13.46 33.0 13.66
 
 # RE4H: vss head straight down to the bus
 rect metal2 44.4  8.4  54.4 11.45
@@ -113,7 +113,7 @@ rect via1   44.6 12.84 54.2 13.04
 set yq 18.0
 foreach {qx rb rb_length vb emit_bottom} {
      7.0 rppd_rb1  3.225 vb1     9.4
-    28.2 rppd_rb4l 2.185 vb4_lb 12.47
+    28.2 rppd_rb4l 2.185 vb4_lb 13.3
     49.4 rppd_rb4h 2.200 vb4_hb 12.68
 } {
     place npn13G2_nx1 $qx $yq

@@ -37,7 +37,7 @@ xcas_lb  pri_lb sec_lb vb4_lb emit4_lb coll_lb rfout_lb vcc vss_lb vss_in vss vc
 + steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7
 + steer_n0 steer_n1 steer_n2 steer_n3 steer_n4 steer_n5 steer_n6 steer_n7
 + band_lb_line cascode_lb
-xle4_lb  emit4_lb vss_lb coil l=300p fc=28g
+xle4_lb  emit4_lb vss_lb coil l=400p fc=28g
 xlo_lb   vcc_lb coll_lb  coil l=133p fc=28g
 
 * ---- high band ----

@@ -152,15 +152,15 @@ T {6 x (R_feed + Ls
 Q4 base drop} 2020 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 440 0 0 {name=RE4L
 w=10u
-l=0.95u
+l=1.78u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=31.6}
+value=53.3}
 T {6 x the DC resistance of Le4
-(300 pH, 5.3 ohm), so the replica's
+(500 pH, 8.8 ohm), so the replica's
 emitter drop tracks Q4's} 2550 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3020 300 0 0 {name=RF4L
 w=2u
