@@ -433,15 +433,34 @@ every cell extracted; attempt record of the LB state error in mismatch).
 State 8 at slow rose from 5.40 to 5.48 dB with it, which section 41 took
 back.
 
-41. Replica emitter resistor left behind the emitter coil again
-===============================================================
+41. IIP3 lost with a smaller Q4 emitter coil
+============================================
 
-When the LB Le4 fell from 500 to 400 pH (section 33), RE4L stayed at six
-times the 500 pH coil's 8.8 Ohm, so the replica no longer tracked Q4's
-emitter drop and Q4 ran at 4.3 mA in place of 4 mA at typ. The schematic's
-note still named the 500 pH coil. With the margin rows of the NF, Le4 fell
-again, to 300 pH, and RE4L now follows it at six times 5.3 Ohm (0.95 um in
-place of 1.78 um, schematic and drawn cell). The LB state 8 at slow went
-from 5.40 to 5.00 dB with the 32-unit array and reads 5.08 dB with the
-39-unit array (steps_lb at slow, single ``signoff sim`` runs with every cell
-extracted, attempt records of the LB NF margin).
+For the NF margin rows the LB Q4 emitter coil went from 400 to 300 pH, and
+the replica emitter resistor RE4L followed it to six times its DC resistance
+(RE4L had stayed at six times a 500 pH coil since section 33, so Q4 ran at
+4.3 mA in place of 4 mA). State 8 at slow fell from 5.48 to 5.08 dB with the
+39-unit array, but the model bench then read the LB IIP3 at -11.35 dBm at
+typ against the stretch row's -10 dBm (it had read -8.12 dBm), as less
+degeneration and more gain ahead of Q4 let the cascode set the intercept.
+At fast the IIP3 had only 0.76 dB of margin, so no coil small enough for
+the NF margin keeps it. The change was reverted (commit 0444efa), and RE4L
+stays at six times a 500 pH coil, which its note now says (attempt records
+of the LB NF margin, attempts 2 and 4).
+
+42. HB state error in mismatch moved by another cell's device count
+===================================================================
+
+MP1 drawn with 21 in place of 15 fingers, for more current in Q1, read the
+HB state error at 0.557 dB in sample 9 of 10 at typ, against 0.330 dB on the
+commit before it, with the same nominal error (0.140 dB). The extraction
+writes each finger as a device, and the six more devices ahead of the HB
+cascode in the netlist moved the fixed-seed draws that every later device
+takes, so the HB array's units drew other area factors. About a quarter
+more current (against 40 % with 21 fingers) was then had from the 15
+fingers at L = 0.21 um in place of 0.3 um, which keeps the mirror row's
+footprint and its device count, and the HB state error read 0.340 dB at
+worst. The HB array's row therefore
+holds in the draws of this netlist and missed in one other set of 10, so
+about one sample in 20 of the 37-unit array lies beyond 0.5 dB at typ.
+That margin is recorded in the datasheet's limits of the design.

@@ -228,22 +228,22 @@ rect via2   43.0   20.5  44.3   20.9
 # =============================================================================
 set yp 27.0
 set mirror {w 4.8 l 0.3 topc 1 botc 0 conn_gates 1}
-mos mp1  sg13_lv_pmos 0 14.5  $yp {*}$mirror nf 15
+mos mp1  sg13_lv_pmos 0 14.5  $yp {*}$mirror nf 15 l 0.21
 mos mpd  sg13_lv_pmos 0 25.62 [expr {$yp + 0.18}] w 4.62 l 0.3 nf 2 topc 1 botc 0 conn_gates 1
 mos mp4l sg13_lv_pmos 0 27.9  $yp {*}$mirror nf 16
 mos mp4h sg13_lv_pmos 0 39.7  $yp {*}$mirror nf 16
 
-# strips at a 0.68 um pitch, drains on even ones
-proc strips {x0 count parity y1 y2} {
+# strips at the fingers' pitch, drains on even ones
+proc strips {x0 count parity y1 y2 {pitch 0.68}} {
     for {set i $parity} {$i < $count} {incr i 2} {
-        set x [expr {$x0 + 0.36 + 0.68 * $i}]
+        set x [expr {$x0 + 0.36 + $pitch * $i}]
         rect via1 $x $y1 [expr {$x + 0.2}] $y2
     }
 }
 
 # vcc bus over the sources
 rect metal2 14.5 30.0 51.5 31.9
-strips 14.5  16 1 30.05 31.85
+strips 14.5  16 1 30.05 31.85 0.59
 strips 25.62  3 1 30.05 31.85
 strips 27.9  17 1 30.05 31.85
 strips 39.7  17 1 30.05 31.85
@@ -252,7 +252,7 @@ strips 39.7  17 1 30.05 31.85
 rect metal2 14.7 27.45 24.8 29.55
 rect metal2 28.1 27.45 39.5 29.55
 rect metal2 39.9 27.45 51.3 29.55
-strips 14.5 16 0 27.5 29.5
+strips 14.5 16 0 27.5 29.5 0.59
 strips 27.9 17 0 27.5 29.5
 strips 39.7 17 0 27.5 29.5
 rect metal2 15.0 25.64 20.5 27.55

@@ -49,16 +49,16 @@ T {L=0.3: about a third of the gate
 capacitance of L=0.5, so the mirror
 settles well inside 20 ns} 440 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 0 0 0 {name=MP1
-l=0.3u
+l=0.21u
 w=72u
 ng=15
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {ng=15: 0.625 mA,
-Q1 density on Nx=1} 1310 -40 0 0 0.2 0.2 {}
-T {output fingers W=4.8 L=0.3,
-L above minimum for low CLM} 1310 10 0 0 0.2 0.2 {}
+T {ng=15 at L=0.21: about 0.78 mA,
+Q1 density on Nx=1, for Q1's noise} 1310 -40 0 0 0.2 0.2 {}
+T {W=4.8 a finger; the shorter L keeps
+the row's footprint and finger count} 1310 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 120 0 0 {name=MS1
 l=0.13u
 w=20u
@@ -159,9 +159,9 @@ spiceprefix=X
 b=0
 m=1
 value=53.3}
-T {6 x the DC resistance of Le4
-(500 pH, 8.8 ohm), so the replica's
-emitter drop tracks Q4's} 2550 410 0 0 0.2 0.2 {}
+T {6 x the DC resistance of a 500 pH
+Le4 (8.8 ohm); with Le4 at 400 pH
+Q4 runs at about 4.3 mA} 2550 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3020 300 0 0 {name=RF4L
 w=2u
 l=1.29u
