@@ -23,7 +23,9 @@ xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 g3_drive supply vss_in v
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save i(vsupply) v(supply) v(xfixture.vcc)
-tran 5p 205n 0 5p
+* No tone is applied, so the step is set by the supply edges alone. 20 ps
+* still puts about ten points across each 0.2 ns bump of vcc at a code change.
+tran 20p 205n 0 20p
 set wr_singlescale
 set wr_vecnames
 let supply_ma = -1000 * i(vsupply)
