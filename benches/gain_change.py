@@ -10,12 +10,13 @@ from rf.report import BANDS
 from rf.sparams import ReaderError
 
 # ---- timing shared with the decks ----
-T_DOWN   = 8e-9      # state 0 to state 8
-T_UP     = 33e-9     # state 8 back to state 0
-T_END    = 58e-9
-SETTLED  = 5e-9      # settled window before each next edge and the end
-STEP     = 50e-12    # envelope grid
-BAND_DB  = 0.1
+T_UP      = 1.5e-9     # state 8, settled from the operating point, to state 0
+T_DOWN    = 11.5e-9    # state 0 back to state 8
+T_END     = 32.5e-9
+REFERENCE = 1e-9       # settled window before each edge
+LAST      = 1e-9       # the envelope must stay in its band this long before the end
+STEP      = 50e-12     # envelope grid
+BAND_DB   = 0.1
 
 
 def envelope(t, v, frequency, start, stop):
@@ -46,6 +47,27 @@ def settling_time(t, v, frequency, edge, stop, settled):
     return float(grid[outside[-1]] - edge)
 
 
+def drift_db(t, v, frequency, stop):
+    """Change of the amplitude from the first to the second half of the window before stop."""
+    half = np.floor(REFERENCE * frequency / 2 + 1e-6) / frequency
+    first = tone.tone_amplitude(t, v, frequency, stop - REFERENCE, stop - REFERENCE + half)
+    second = tone.tone_amplitude(t, v, frequency, stop - half, stop)
+    return float(20 * np.log10(second / first))
+
+
+def unsettled(up, down, drifts):
+    """Reference windows that drift or that settling runs into, and settling past the end."""
+    # The drift limit bounds a tail of about 1 ns to 0.02 dB. A slower tail
+    # escapes it, which is why state 8 is taken from the operating point.
+    late = [f"{name} drifts {value:+.3f} dB across its reference window"
+            for name, value in drifts.items() if abs(value) > BAND_DB / 10]
+    if T_UP + up > T_DOWN - REFERENCE:
+        late.append(f"state 0 is read before the change to it settles ({up * 1e9:.2f} ns)")
+    if T_DOWN + down > T_END - LAST:
+        late.append(f"the change to state 8 has not settled by the end ({down * 1e9:.2f} ns)")
+    return late
+
+
 def figures(data, frequency):
     try:
         t, out = data["time"], data["out"]
@@ -55,17 +77,22 @@ def figures(data, frequency):
         raise ReaderError(f"run ends at {t[-1] * 1e9:g} ns, before {T_END * 1e9:g} ns")
     end = min(T_END, t[-1])
 
-    # settled amplitudes of the three segments
-    before = tone.tone_amplitude(t, out, frequency, T_DOWN - SETTLED, T_DOWN)
-    low = tone.tone_amplitude(t, out, frequency, T_UP - SETTLED, T_UP)
-    after = tone.tone_amplitude(t, out, frequency, end - SETTLED, end)
-    if min(before, low, after) <= 0:
+    # settled amplitudes of the two states
+    low = tone.tone_amplitude(t, out, frequency, T_UP - REFERENCE, T_UP)
+    high = tone.tone_amplitude(t, out, frequency, T_DOWN - REFERENCE, T_DOWN)
+    if min(low, high) <= 0:
         raise ReaderError("no tone at the output")
 
-    down = settling_time(t, out, frequency, T_DOWN, T_UP, low)
-    up = settling_time(t, out, frequency, T_UP, end, after)
+    # a failed operating point would also start state 8 off its rest
+    drifts = {"state 8 at the start": drift_db(t, out, frequency, T_UP),
+              "state 0": drift_db(t, out, frequency, T_DOWN)}
+    up = settling_time(t, out, frequency, T_UP, T_DOWN, high)
+    down = settling_time(t, out, frequency, T_DOWN, end, low)
+    late = unsettled(up, down, drifts)
+    if late:
+        raise ReaderError("; ".join(late))
     return {
-        "gain_drop_db": float(20 * np.log10(before / low)),
+        "gain_drop_db": float(20 * np.log10(high / low)),
         "settle_down_ns": down * 1e9,
         "settle_up_ns": up * 1e9,
         "settle_ns": max(down, up) * 1e9,

@@ -233,13 +233,17 @@ def test_main_fails_silently_on_missing_state(tmp_path, monkeypatch, capsys):
 
 
 # ---- synthetic gain change --------------------------------------------------------
-def stepped_tone(frequency, tau_down, tau_up, end=gain_change.T_END, step=2e-12):
+def stepped_tone(frequency, tau_down, tau_up, end=gain_change.T_END, step=2e-12, drift_db=0.0,
+                 dip=None):
+    """State 8 at 0.4 from the start, state 0 at 1 after T_UP, state 8 again after T_DOWN."""
     t = np.linspace(0.0, end, int(round(end / step)) + 1)
-    amplitude = np.ones_like(t)
-    down = (t >= gain_change.T_DOWN) & (t < gain_change.T_UP)
-    amplitude[down] = 0.4 + 0.6 * np.exp(-(t[down] - gain_change.T_DOWN) / tau_down)
-    up = t >= gain_change.T_UP
+    amplitude = np.full_like(t, 0.4) * 10 ** (drift_db * t / gain_change.T_UP / 20)
+    up = (t >= gain_change.T_UP) & (t < gain_change.T_DOWN)
     amplitude[up] = 1.0 - 0.6 * np.exp(-(t[up] - gain_change.T_UP) / tau_up)
+    down = t >= gain_change.T_DOWN
+    amplitude[down] = 0.4 + 0.6 * np.exp(-(t[down] - gain_change.T_DOWN) / tau_down)
+    if dip is not None:
+        amplitude[(t >= dip[0]) & (t < dip[1])] *= 0.95
     return t, 0.5 + 0.1 * amplitude * np.sin(2 * np.pi * frequency * t)
 
 
@@ -256,7 +260,7 @@ def band_crossings(tau_down, tau_up):
     return down, up
 
 
-@pytest.mark.parametrize("tau_down, tau_up", [(2e-9, 1e-9), (1e-9, 2e-9)])
+@pytest.mark.parametrize("tau_down, tau_up", [(2e-9, 1e-9), (1e-9, 0.5e-9), (3e-9, 0.8e-9)])
 def test_settling_of_known_exponentials(tau_down, tau_up):
     frequency = BANDS["lb"]["own"]
     t, v = stepped_tone(frequency, tau_down, tau_up)
@@ -269,9 +273,23 @@ def test_settling_of_known_exponentials(tau_down, tau_up):
     assert values["settle_ns"] == pytest.approx(max(down, up) * 1e9, abs=step_ns)
 
 
+# state 0 opens its window at 10.5 ns
+@pytest.mark.parametrize("tau_down, tau_up, drift_db, dip, message", [
+    (5e-9, 1e-9, 0.0, None, "not settled by the end"),
+    (1e-9, 3e-9, 0.0, None, "state 0 drifts"),
+    (1e-9, 0.5e-9, 0.0, (10.55e-9, 10.6e-9), "read before the change"),
+    (1e-9, 1e-9, 0.05, None, "state 8 at the start drifts"),
+])
+def test_unsettled_gain_change_is_void(tau_down, tau_up, drift_db, dip, message):
+    frequency = BANDS["hb"]["own"]
+    t, v = stepped_tone(frequency, tau_down, tau_up, step=4e-12, drift_db=drift_db, dip=dip)
+    with pytest.raises(ReaderError, match=message):
+        gain_change.figures({"time": t, "out": v}, frequency)
+
+
 def test_main_reads_high_band_file(tmp_path, monkeypatch, capsys):
     frequency = BANDS["hb"]["own"]
-    t, v = stepped_tone(frequency, 1e-9, 1e-9, step=4e-12)
+    t, v = stepped_tone(frequency, 1e-9, 0.5e-9, step=4e-12)
     write_tran(tmp_path / "gain_change_hb.txt", t, v)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     gain_change.main(["gain_change", "hb"])
