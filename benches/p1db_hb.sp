@@ -19,7 +19,7 @@ xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 0 supply vss_in vss_lb v
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(rfout_hb) v(vss_hb)
-tran 1p 40n 0 1p
+tran 1p 11n 0 1p
 set wr_singlescale
 set wr_vecnames
 let out = v(rfout_hb) - v(vss_hb)
