@@ -464,3 +464,27 @@ worst. The HB array's row therefore
 holds in the draws of this netlist and missed in one other set of 10, so
 about one sample in 20 of the 37-unit array lies beyond 0.5 dB at typ.
 That margin is recorded in the datasheet's limits of the design.
+
+43. CI time in the transient benches
+====================================
+
+CI took 41 minutes on 8 cores (245 CPU minutes) against the planned 30,
+most of it in the transient benches, whose cost follows the simulated time
+at a 1 ps step. The P1dB staircase held 26 steps of 1.5 ns, of which only
+the reference and the two steps around the 1 dB point enter the figure, and
+the codes bench stepped at 5 ps although it drives no tone. The P1dB
+benches now run the -60 dBm reference and 2 dB steps from -26 to -10 dBm,
+each held 1 ns, for 11 ns in place of 40 ns, and the codes bench steps at
+20 ps. Reading the waveforms showed two faults of the benches. Each P1dB
+window ran 0.1 ns into the next step's ramp and read gain_small_db 0.010 dB
+(LB) and 0.022 dB (HB) high, and the windows now end where the next ramp
+begins. The change into gain state 8 has a tail of about 11 ns, so the
+gain_change reference, read 20 to 25 ns after the edge, still sat 0.02 to
+0.04 dB above the settled amplitude and the settling read 1.0 to 2.5 ns
+short (LB at typ 6.85 against 7.85 ns). The gain_change decks now start in
+state 8, take its settled amplitude from the operating point and run
+32.5 ns in place of 58 ns. In single ``signoff sim`` runs at typ and
+slow_cold (drawn cells extracted), the CPU time per run fell from 459 to
+662 s to 197 to 253 s (p1db), from 411 to 433 s to 217 to 251 s
+(gain_change) and from 270 to 279 s to 76 to 89 s (codes), 55 % less over
+these three benches.
