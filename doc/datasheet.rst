@@ -342,8 +342,8 @@ about 1.2 dB and the HB path about 0.9 dB of gain. The NF rises from state 0
 to state 8 through the partition noise of the steering and the output
 node's own noise (section 5.5). The HB path takes more current in Q4
 (Nx = 10) and a heavier primary load than the LB path to keep its state 8
-within the 6 dB limit at slow. The LB Q4 takes a 300 pH emitter coil, which
-puts more gain ahead of the array than the earlier 400 pH (section 5.5).
+within the 6 dB limit at slow, and the LB path takes a 400 pH emitter coil
+on Q4 for the same reason (failure notes, section 33).
 
 .. image:: figures/steps_lb_typ.png
 
@@ -435,16 +435,26 @@ agree with those taken from the CI run of commit b634d08.
 
 The array's partition noise 2qI·f(1-f) is most of what state 8 adds, and it
 weighs at the input as I/|H|^2, with H the current at Q4's collector per
-volt of source EMF. Less current in Q4 lowered H as well, since Q4's
-transconductance is not set by its emitter coil alone, and a smaller coil
-raised H at the same current. The LB coil went from 400 to 300 pH with the
-replica resistor that tracks its DC resistance, which cut the array's share
-in state 8 from 0.86 to 0.62 with the 39-unit array. In the high band a
-coil small enough to meet 5.6 dB (150 pH, 5.59 dB) deepened state 8 beyond
-the state error's row in mismatch, so the HB path is unchanged and its
-margin row stands on signoff/pending with three recorded attempts (failure
-notes, section 41, and the attempt records of the NF margin). The budget of
-the |run| is given below (|source|).
+volt of source EMF. Q1 is the largest term in every state. Five changes
+were tried against the margin rows of 5.1 dB (LB) and 5.6 dB (HB), and
+their records are kept with the failure notes (sections 41 and 42):
+
+- Less current in Q4 lowered H as well, since Q4's transconductance is not
+  set by its emitter coil alone, and the high band got worse.
+- A smaller Q4 emitter coil raised H at the same current and met both
+  rows (5.08 dB LB with 300 pH, 5.59 dB HB with 150 pH), but it put the LB
+  IIP3 below its stretch row, whose margin at fast was 0.76 dB, and
+  deepened the HB state 8 beyond the state error's row in mismatch.
+- More current in Q1 lowers Q1's share and raises the IIP3 in both bands.
+  Q1's mirror fingers at L = 0.21 um in place of 0.3 um give about a
+  quarter more current (19.0 mW LB and 20.3 mW HB at typ, single
+  ``signoff sim`` run of the function bench) and took state 8 at slow from
+  5.48 to 5.35 dB (LB, with the 39-unit array) and from 5.85 to 5.73 dB
+  (HB).
+
+The last change is built, and both margin rows stand on signoff/pending
+with their best figures. The budget of the |run| is given below
+(|source|).
 
 .. include:: tables/noise_budget.rst
 

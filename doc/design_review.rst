@@ -526,11 +526,11 @@ which is not built yet. They stay open for that work.
      - High
      - A noise budget by element from the steps benches (benches/budget.py,
        datasheet section 5.5), and rows of the project's own at 5.1 dB (LB)
-       and 5.6 dB (HB). The LB Q4 emitter coil went from 400 to 300 pH
-       with its replica resistor retracked, which put state 8 at slow at
-       5.08 dB with the 39-unit array. The HB row is unmet after three
-       recorded attempts: a smaller HB coil that met it put the HB state
-       error in mismatch at 0.56 dB.
+       and 5.6 dB (HB). A quarter more current in Q1 moved state 8 at slow
+       to 5.35 dB (LB) and 5.73 dB (HB). Smaller Q4 emitter coils met both
+       rows but cost the LB IIP3 stretch row and the HB state error in
+       mismatch, so both rows stand on signoff/pending after five (LB) and
+       four (HB) recorded attempts, and R47 stays blocked.
      - rows nf_margin_lb and nf_margin_hb; signoff/pending; attempt
        records
    * - R47
