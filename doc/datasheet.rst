@@ -352,10 +352,12 @@ on Q4 for the same reason (failure notes, section 33).
 5.4 Gain change
 ---------------
 
-The gain_change benches start from the operating point in state 0 with a
--40 dBm tone at band centre, switch to state 8 at 8 ns and back at 33 ns, and
-time the output envelope (a one-period sliding DFT) until it stays within
-0.1 dB of its settled amplitude. Steering holds the supply current constant,
+The gain_change benches start from the operating point in state 8 with a
+-40 dBm tone at band centre, switch to state 0 at 1.5 ns and back to state 8
+at 11.5 ns, and time the output envelope (a one-period sliding DFT) until it
+stays within 0.1 dB of its settled amplitude. The settled amplitude of state
+8 is the one that the run starts from, because the change into state 8 has
+a tail of about 11 ns (failure notes, section 43). Steering holds the supply current constant,
 so the supply current cannot show the change. Each steering line is a PMOS of
 1 um a unit into 0.3 pF a unit, and the off level's divider holds about
 0.6 kOhm behind 7.8 pF.
@@ -476,14 +478,17 @@ almost lossless reactances, so the source-side mu' above gives the real
 margin: 1.16 near 73 GHz at slow and slow_cold. Before the LB cascode's
 output bus was moved clear of the array's emitter node, the magnitude of S22 in the LB path
 rose just above 1 from 70 to 80 GHz at fast (mu 0.998 at 80 GHz, single
-``signoff sim`` run, failure notes, section 32). The P1dB staircases stop
-at -10 dBm and each run may take 60 minutes.
+``signoff sim`` run, failure notes, section 32). The P1dB staircases hold a
+-60 dBm reference step and then 2 dB steps from -26 to -10 dBm, each for
+1 ns and read over its last 0.5 ns, and a run whose read step drifts by
+more than 0.02 dB over its window is void.
 
 S22 is the highest output match over the active band, and the gain peak is
 the frequency of the highest S21 from 1 to 80 GHz (figures s22_max_db and
 gain_peak_ghz of the sp benches, which no row reads). No row of the
-specification limits the output match, which reaches -3.5 dB (HB, slow)
-with Lo and Co tuned for gain across the drawn output bus. S12 is below
+specification limits the output match, whose highest value over each band
+is given in section 6.1, with Lo and Co tuned for gain across the drawn
+output bus. S12 is below
 -47.6 dB from 1 to 80 GHz in both modes at every corner, with its highest
 values inside the active band (read from the run's Touchstone files, not a
 row).
