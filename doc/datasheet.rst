@@ -159,10 +159,9 @@ fast (schematic, failure notes, section 13). The feeds cost about 9 mV of
 Q4's VCE at slow_cold (schematic cascodes, before the gain steps).
 
 With ideal returns S12 stayed below -75 dB, so the mu rows said little. With
-this network and every cell extracted, S12 stays below -47.6 dB from 1 to
-80 GHz and peaks inside the active band, -51.5 to -53.9 dB (LB) and -47.7 to
--48.6 dB (HB) over the corners (CI run, read from its Touchstone files, not a
-row). With the schematic cascodes it reached -37.0 dB near 79 GHz (CI run of
+this network and every cell extracted, S12 peaks inside the active band
+and stays below about -47 dB from 1 to 80 GHz at every corner (section 6,
+read from the run's Touchstone files, not a row). With the schematic cascodes it reached -37.0 dB near 79 GHz (CI run of
 commit 76cd054), and before the gain steps -21.1 dB at 80 GHz (CI run of
 commit 73c221f). mu stays above 1 from 1 to 80 GHz in both modes, and a slip
 that returns Q1's emitter to vss_lb is caught by the S11 rows (section 12).
@@ -475,7 +474,7 @@ Touchstone files, and the other figures from what the benches printed.
 
 mu itself has its minimum at 1 GHz in every corner, where both ports are
 almost lossless reactances, so the source-side mu' above gives the real
-margin: 1.16 near 73 GHz at slow and slow_cold. Before the LB cascode's
+margin, about 1.15 near 73 GHz at worst. Before the LB cascode's
 output bus was moved clear of the array's emitter node, the magnitude of S22 in the LB path
 rose just above 1 from 70 to 80 GHz at fast (mu 0.998 at 80 GHz, single
 ``signoff sim`` run, failure notes, section 32). The P1dB staircases hold a
@@ -537,9 +536,9 @@ over the transistors in one state. Every figure below is from the |run|
 
 .. include:: tables/model.rst
 
-The HB network's Cp (25.8 fF at typ) is as large as the capacitance at its
-secondary (26.1 fF, with Q4 of Nx = 10), so its odd pole lies below its even
-pole. The poles are lossless
+The HB network's Cp is about as large as the capacitance at its secondary
+(both about 26 fF at typ, with Q4 of Nx = 10), so its two poles lie close
+together. The poles are lossless
 natural frequencies of the network with the stage capacitances, and the
 loaded passband peaks lower. The plots below compare the model's S21 with the
 whole circuit's at typical.
@@ -616,10 +615,9 @@ its limits, are given below against the transistors (|run|, model bench).
 
 .. include:: tables/model_states.rst
 
-The largest gain errors over the states are 0.37, 0.32, 0.32 and 0.29 dB (LB)
-and 0.39, 0.42, 0.46 and 0.12 dB (HB) at typ, slow, slow_cold and fast, and
-the largest NF errors 0.25 dB (LB) and 0.07 dB (HB). State 0 carries most of
-it (0.35 dB for HB at slow_cold). The output bus's 7 fF to the array's
+The largest gain errors over the states at every corner are the rows
+model_states_lb and model_states_hb (section 5.3), and state 0 carries most
+of them. The output bus's 7 fF to the array's
 emitter node is positive feedback round the common-base array, and the
 steering equation leaves it out. The NF of state 8 is within 0.25 dB, so
 the partition noise and the output node's own noise account for the rise of
@@ -793,13 +791,20 @@ every step of the P1dB staircases holds a flat envelope.
   -21.1 dBm. The model's IIP3 meets -10 dBm at every corner.
 - The model's IIP3 is quasi-static and leaves out the output swing. Its
   gain states leave out the drawn output bus's coupling to the array's
-  emitter node, and its HB states sit up to 0.46 dB above the transistors
-  at slow_cold against 0.5 dB (model bench, single run after the HB array
-  grew to 37 units).
+  emitter node, and its HB states sit up to about 0.45 dB above the
+  transistors at slow_cold against 0.5 dB (row model_states_hb).
 - The HB gain states in mismatch are held by the 37-unit array with about
-  0.1 dB to spare in the worst of 10 samples (0.41 dB at typ, 0.44 dB at
-  slow, steps_hb single runs). The kit's one area draw per instance sets
-  that spread, and 10 samples estimate it to about 25 %.
+  0.15 dB to spare in the worst of 10 samples at typ (0.34 dB, steps_hb,
+  single ``signoff sim`` run of commit 5592ac8). The kit's one area draw per
+  instance sets that spread, and 10 samples estimate it to about 25 %. A
+  drawn bias mirror with six more devices moved the fixed-seed draws of
+  every later cell, and in that set one sample of 10 read 0.557 dB (failure
+  notes, section 42), so about one sample in 20 lies beyond the row.
+- Neither NF margin row of the project's own is met: state 8 at slow reads
+  about 5.35 dB (LB) and 5.73 dB (HB) against 5.1 and 5.6 dB, so the input
+  port's protection (design review, R47) has no room yet. The smaller Q4
+  emitter coils that met them cost the LB IIP3 and the HB state error in
+  mismatch (section 5.5).
 - The drawn cascodes are 512 x 324 um (LB) and 571 x 255 um (HB), mostly
   MIM. Their output buses run the length of the array row and add about
   120 fF to the output node, so Lo is 133 pH (LB) and 65 pH (HB) and its
