@@ -131,12 +131,14 @@ def plot_startup(folder, corner, out):
                          zorder=0)
         axis.grid(True, linewidth=0.5, alpha=0.6)
         axis.tick_params(labelsize=8)
-    labels = [(RAMP_END, " supply ramp ends", "tab:red"),
-              (BAND_CHANGE, " band change", "tab:purple")]
-    labels += [(t0, f" {band.upper()} window", "dimgray") for band, (t0, _, _) in WINDOWS.items()]
-    for time, text, colour in labels:
+    # window labels end at the window, as the LB window closes at the band change
+    labels = [(RAMP_END, " supply ramp ends", "tab:red", "left"),
+              (BAND_CHANGE, " band change", "tab:purple", "left")]
+    labels += [(t0, f"{band.upper()} window ", "dimgray", "right")
+               for band, (t0, _, _) in WINDOWS.items()]
+    for time, text, colour, align in labels:
         supply.text(time * 1e9, 0.04, text, transform=supply.get_xaxis_transform(),
-                    fontsize=8, color=colour)
+                    fontsize=8, color=colour, horizontalalignment=align)
 
     out_hb.set_xlabel("Time (ns)")
     out_hb.set_xlim(0, ns[-1])

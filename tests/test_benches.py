@@ -9,32 +9,75 @@ from rf.sparams import ReaderError
 
 
 def supply(tau, start, final=10.0, ripple=0.3):
-    t = np.arange(0, 61e-9, 1e-12)
+    t = np.arange(0, function.WINDOWS["lb"][1] + 1e-12, 1e-12)
     rise = np.where(t > start, 1 - np.exp(-(t - start) / tau), 0.0)
     return t, final * rise + ripple * np.sin(2 * np.pi * 28e9 * t)
+
+
+def startup(t, current, final=10.0):
+    return function.settling_time(t, current, function.RAMP_END, function.WINDOWS["lb"][1], final)
 
 
 @pytest.mark.parametrize("tau", [1e-9, 3e-9])
 def test_settling_time_of_an_exponential(tau):
     # within 2% after tau * ln(50), ripple at 28 GHz averaged out
     t, current = supply(tau, function.RAMP_END)
-    found = function.settling_time(t, current, function.RAMP_END, function.WINDOWS["lb"])
-    assert found == pytest.approx(tau * np.log(50), abs=0.1e-9)
+    assert startup(t, current) == pytest.approx(tau * np.log(50), abs=0.1e-9)
 
 
 def test_settling_time_counts_a_late_dip():
     t, current = supply(1e-9, function.RAMP_END)
     current[(t > 20e-9) & (t < 21e-9)] *= 0.5
-    found = function.settling_time(t, current, function.RAMP_END, function.WINDOWS["lb"])
-    assert found == pytest.approx(16e-9, abs=0.3e-9)
+    assert startup(t, current) == pytest.approx(16e-9, abs=0.3e-9)
+
+
+def test_settling_time_beyond_the_limit_is_measured():
+    # 28 ns, past the 20 ns row, is timed before the window opens
+    tau = 28e-9 / np.log(50)
+    t, current = supply(tau, function.RAMP_END)
+    found = startup(t, current)
+    assert found == pytest.approx(28e-9, abs=0.1e-9)
+    assert function.unsettled(settled(startup_ns=found * 1e9)) == []
+
+
+def test_settling_time_against_the_rest():
+    # a reference read 1.5% high on a slow tail cuts the settling short
+    t, current = supply(1e-9, function.RAMP_END)
+    tail = np.exp(-np.clip(t - function.RAMP_END, 0, None) / 10e-9)
+    current = current * (1 + 0.05 * tail)
+    assert startup(t, current) == pytest.approx(10e-9 * np.log(2.5), abs=0.3e-9)
+    assert startup(t, current, final=10.15) < startup(t, current) - 3e-9
+
+
+def settled(**changes):
+    values = {"startup_ns": 14.0, "switch_ns": 4.0, "rest_lb_pct": 0.05, "rest_hb_pct": -0.05}
+    values.update(changes)
+    return values
 
 
 def test_window_before_settling_is_flagged():
-    late = function.unsettled({"startup_ns": 23.0, "switch_ns": 4.0})
+    late = function.unsettled(settled(startup_ns=58.0))
     assert len(late) == 1 and "start-up" in late[0]
-    late = function.unsettled({"startup_ns": 14.0, "switch_ns": 25.0})
+    late = function.unsettled(settled(switch_ns=49.0))
     assert len(late) == 1 and "band change" in late[0]
-    assert function.unsettled({"startup_ns": 14.0, "switch_ns": 4.0}) == []
+    assert function.unsettled(settled()) == []
+
+
+@pytest.mark.parametrize("band", ["lb", "hb"])
+def test_window_off_the_operating_point_is_flagged(band):
+    late = function.unsettled(settled(**{f"rest_{band}_pct": 0.5}))
+    assert len(late) == 1 and band.upper() in late[0]
+
+
+def test_operating_points_are_read(tmp_path):
+    names = " supply supply_ma ic_q1_ma ilo_lb ilo_hb\n"
+    (tmp_path / "op_lb.txt").write_text(names + " 1.5 11.06 4.917 4.308 0.0\n")
+    (tmp_path / "op_hb.txt").write_text(" supply supply_ma ic_q1_ma ilo_lb\n 1.5 12.11 4.917 0.0\n")
+    with pytest.raises(ReaderError, match="ilo_hb"):
+        function.read_points(tmp_path)
+    (tmp_path / "op_hb.txt").write_text(names + " 1.5 12.11 4.917 0.0 5.345\n")
+    points = function.read_points(tmp_path)
+    assert points["lb"]["supply_ma"] == 11.06 and points["hb"]["ilo_hb"] == 5.345
 
 
 # ---- codes bench ----
