@@ -759,16 +759,21 @@ the same detuning.
 ============================
 
 The function bench ramps vcc from 0 in 5 ns through 0.5 nH, holds a -40 dBm
-tone at 28 GHz in low-band mode, changes band at 33 ns and holds a 39 GHz
-tone. The supply current settles within 2% at most 15.5 ns after the ramp
-(typ) and 6.2 ns after the band change (slow_cold), against a budget of 20 ns,
-and each window opens 22 ns after its event. Start-up takes longer than
-before the gain steps (8.7 ns), as the off levels and the steering bases'
-bypasses charge through their dividers and switches. The plot is drawn from
-the CI run's typical corner. The waveforms of the function, P1dB and
-gain_change benches of the CI run were read at typ and slow_cold: each
-window opens after the supply current and the outputs have settled, and
-every step of the P1dB staircases holds a flat envelope.
+tone at 28 GHz in low-band mode, changes band at 65 ns and holds a 39 GHz
+tone to 116 ns. After the transient it takes an operating point of each
+mode, whose supply current is the settled value that start-up and the band
+change are timed against (within 2 %). The figures of each mode are read in
+its last 3 ns, and a run whose window lies more than 0.3 % from its
+operating point is void. The bias settles with a tail of about 10 ns, partly
+HBT self-heating, so start-up misses the specification's 20 ns (row startup
+in section 1.1, on signoff/pending), while the band change settles within
+about 6.5 ns. Until the bench was corrected it read start-up against a
+window 22 ns after the ramp, still 1.6 to 2.5 % above the settled current,
+and passed on a wrong figure (failure notes, section 44). The waveforms of
+the function, P1dB and gain_change benches were read at typ and slow_cold
+for this bench timing (single ``signoff sim`` runs), and every step of the
+P1dB staircases holds a flat envelope before it is read. The plot is drawn
+from the |run|'s typical corner.
 
 .. image:: figures/startup_typ.png
 

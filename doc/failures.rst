@@ -488,3 +488,26 @@ slow_cold (drawn cells extracted), the CPU time per run fell from 459 to
 662 s to 197 to 253 s (p1db), from 411 to 433 s to 217 to 251 s
 (gain_change) and from 270 to 279 s to 76 to 89 s (codes), 55 % less over
 these three benches.
+
+44. Start-up timed against an unsettled reference
+=================================================
+
+The function bench read its figures before the circuit had settled. After
+the supply ramp the bias current settles with a time constant of about
+10 ns, partly from HBT self-heating, and after a band change the high-band
+output current with one of about 12 ns. The low-band window opened 22 ns
+after the ramp and the high-band window 22 ns after the band change, when
+the supply current was still 1.6 % (typ) to 2.5 % (slow_cold) above its
+final value and the high-band output current about 1 % above it. Start-up
+and band change were timed against those windows, so start-up read 15.5 ns
+at typ in place of about 23 ns, and the row passed on a wrong figure. The
+bench now takes each mode's final currents from an operating point with the
+band pins set to that mode, times start-up and band change against them,
+changes band at 65 ns and reads the windows at 62 to 65 ns and 113 to
+116 ns. A run is void if a window's mean current lies more than 0.3 % from
+its operating point, which has no tone and reads 0.05 to 0.15 % below the
+toned circuit. Start-up then reads 23.15 ns at typ, 28.1 ns at slow_cold
+and 22.7 ns at fast against the specification's 20 ns (single ``signoff
+sim`` runs of the bench, drawn cells extracted, before the Q1 current
+change), so the startup row stands on signoff/pending. The run takes 779 s
+in place of 451 s. No change to the circuit has been tried for it yet.
