@@ -517,8 +517,12 @@ which is not built yet. They stay open for that work.
      - CI took 41 minutes on 8 cores, 245 CPU minutes, against 30, most
        of it in the P1dB, function, gain-change and codes transients.
      - Medium
-     - See the failure notes on CI time for each cut, its before and
-       after, and the waveforms it was checked against.
+     - The P1dB staircase holds ten 1 ns steps (11 ns in place of 40 ns),
+       the gain-change decks start in state 8 (32.5 ns in place of 58 ns)
+       and the codes bench steps at 20 ps, each checked against its
+       waveforms at typ and slow_cold (failure notes, section 43). The same
+       reading found the function bench's windows unsettled, so that bench
+       now runs 116 ns in place of 61 ns (section 44).
      - CI time of the final run, section 12 of the datasheet
    * - R46
      - State 8 at slow sat 0.10 dB (LB, 5.40 dB) and 0.14 dB (HB,
