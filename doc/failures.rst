@@ -509,5 +509,6 @@ its operating point, which has no tone and reads 0.05 to 0.15 % below the
 toned circuit. Start-up then reads 23.15 ns at typ, 28.1 ns at slow_cold
 and 22.7 ns at fast against the specification's 20 ns (single ``signoff
 sim`` runs of the bench, drawn cells extracted, before the Q1 current
-change), so the startup row stands on signoff/pending. The run takes 779 s
+change), and 24.05, 26.1, 29.35 and 23.7 ns at typ, slow, slow_cold and
+fast after it, so the startup row stands on signoff/pending. The run takes 779 s
 in place of 451 s. No change to the circuit has been tried for it yet.
