@@ -17,12 +17,12 @@ output stage with its own 50 Ohm output. Every gain device is an npn13G2, and
 each stack of two HBTs runs from 1.5 V (1.35 to 1.65 V, -40 to 85 C). A 4-bit
 gain code steps the gain down by 1 dB a state over 8 dB, by steering part of
 the active cascode's current into a dump node, for an array's taper. The
-IP draws 16.8 mW (LB) and 18.1 mW (HB) at typical. Each stage returns its
+IP draws 18.7 mW (LB) and 20.3 mW (HB) at typical. Each stage returns its
 current to a ground pin of its own, and every figure below assumes the die's
 ground network of section 3.1 between those pins and the reference.
 
 Unless a table says otherwise, figures come from ``bash .ci/run`` on a clean
-clone of commit b8d51b3 on 2026-12-23, written "the CI run" below
+clone of commit 6ef71e9 on 2026-12-24, written "the CI run" below
 (``signoff run signoff/erraband.toml`` inside ``make check``), with all six
 drawn cells (lna_input, lna_split, band_switch, bias_mirror, cascode_lb and
 cascode_hb) simulated from their extracted layouts, the coils as lumped
@@ -30,8 +30,9 @@ models and the decoder as its standard cells' transistors. This source is
 written "extracted IP" below. signoff labels these rows "met on the
 schematic", because the decoder's gates are simulated from the kit's SPICE
 netlists and not from an extraction of the routed layout. The plots in
-doc/figures were drawn from the CI run's files with the plotters that
-``make figures`` (figures.mk) calls, except where a plot names its own run.
+doc/figures were drawn by ``make figures`` (figures.mk) from its own
+``signoff sim`` runs of the same commit, except where a plot names its own
+run.
 
 1.1 Summary
 -----------
@@ -773,7 +774,7 @@ and passed on a wrong figure (failure notes, section 44). The waveforms of
 the function, P1dB and gain_change benches were read at typ and slow_cold
 for this bench timing (single ``signoff sim`` runs), and every step of the
 P1dB staircases holds a flat envelope before it is read. The plot is drawn
-from the |run|'s typical corner.
+by ``make figures`` from its own run of the function bench at typ.
 
 .. image:: figures/startup_typ.png
 
