@@ -174,7 +174,7 @@ The band pins select the mode as shown below, and the gain code acts in every
 mode that has a path on. Every code is safe at gain states 0 and 8: the
 highest collector-emitter voltage of an off HBT is 1.21 V (row
 off_device_vce, typ) and the largest reverse emitter-base voltage of any HBT
-is 0.74 V (row reverse_veb, in low-band mode at fast), both from an
+is 0.73 V (row reverse_veb, at fast), both from an
 operating point in each code and state of the codes bench in the CI run.
 The supply currents in the table come from the codes bench of the |run|
 (|source|).
@@ -507,8 +507,8 @@ sweep point inside the band and at both band edges.
 =====================
 
 S21, S11 and NF against frequency in each mode at every corner are plotted
-below, drawn from the sp_lb and sp_hb runs of the CI run (extracted IP) with
-the plotter that ``make figures`` calls.
+below, drawn by ``make figures`` from its own sp_lb and sp_hb runs of the
+same commit (extracted IP).
 
 .. image:: figures/sp_lb_corners.png
 
@@ -678,7 +678,7 @@ size and own row.
      - 511.8 x 324.0 um
      - State 8 against state 0 at 28 GHz, Lo on coll
      - -8.5 to -7.5 dB
-     - -8.48 dB
+     - -8.38 dB
      - slow
    * - cascode_hb
      - 570.8 x 254.5 um
@@ -687,13 +687,13 @@ size and own row.
      - -8.34 dB
      - fast
 
-The figures come from ``signoff run --release`` on each cell's configuration
-at commit 49c0e5c, and for cascode_hb after its array grew to 37 units (section
-5.2) from the same command on the commit that grew it. Every one of the six
-ended SIGNOFF PASS with zero
-DRC errors, an LVS match and its planted layout fault (band_switch and both
-cascodes) caught by LVS. The kit's density and antenna rules were not run on
-these cells.
+The figures come from ``signoff run`` on each cell's configuration in the CI
+run of commit 6ef71e9, which also changed cascode_lb (39 units) and
+bias_mirror (Q1's mirror at L = 0.21 um) since the release runs of commit
+49c0e5c. Every one of the six ended SIGNOFF PASS with zero DRC errors, an
+LVS match and its planted layout fault (band_switch and both cascodes)
+caught by LVS. The kit's density and antenna rules were not run on these
+cells.
 
 .. image:: figures/layout_lna_input.png
 
@@ -781,8 +781,8 @@ by ``make figures`` from its own run of the function bench at typ.
 11. Limits of the design
 ========================
 
-- The input P1dB misses the stretch row's -20 dBm in both bands (-21.36 dBm
-  LB and -22.05 dBm HB at fast, CI run).
+- The input P1dB misses the stretch row's -20 dBm in both bands (-21.75 dBm
+  LB and -22.40 dBm HB at fast, CI run).
   Three attempts in each band locate the compression in the front stage. A
   lighter output load (Rsh 0.64 kOhm LB, 255 Ohm HB) and more degeneration in
   the HB cascode (Le4 350 pH) moved it by under 0.1 dB while the gain fell by
@@ -825,8 +825,8 @@ by ``make figures`` from its own run of the function bench at typ.
   under 0.1 mV of base drop is not tracked.
 - mu approaches 1 below 10 GHz at every corner (1.0001 at worst), where both
   ports are nearly lossless reactances.
-- The LB S11 spreads in mismatch to -7.6 dB over the 10 samples at fast
-  (nominal -10.1 dB, CI run; -7.7 dB before the gain steps), which
+- The LB S11 spreads in mismatch to -8.9 dB over the 10 samples at fast
+  (nominal -10.4 dB, CI run; -7.7 dB before the gain steps), which
   the rows s11_lb_mismatch and s11_hb_mismatch now hold at -6 dB. The cause
   is Q1's own area draw. The kit draws one area factor for each npn13G2
   instance whatever its Nx, and Q1 is one instance of Nx = 8, so it takes the
@@ -840,7 +840,7 @@ by ``make figures`` from its own run of the function bench at typ.
   moved S11 by 0.75 dB. Drawing Q1 as four instances of Nx = 2 narrowed the
   spread to 1.6 dB in a trial on the extracted netlist, but it needs a new
   layout of lna_input and was not adopted.
-- The lowest VCE of Q1 or Q4 over the tone's swing is 0.394 V at slow_cold
+- The lowest VCE of Q1 or Q4 over the tone's swing is 0.397 V at slow_cold
   (function bench, CI run), at the 0.4 V edge of the range the kit's HBT
   model was fitted over, so the slow_cold figures rest partly on
   extrapolation.
@@ -857,9 +857,9 @@ by ``make figures`` from its own run of the function bench at typ.
 12. Sign-off status
 ===================
 
-In the CI run every configuration ended as given below, and every binding
-row of the specification is met at every corner with every cell extracted.
-The run took 83 minutes on 8 cores.
+In the CI run (``bash .ci/run`` on a clean clone of commit 6ef71e9 with an
+empty HOME, 28.6 minutes on 8 cores, exit 0) every configuration ended as
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -868,30 +868,22 @@ The run took 83 minutes on 8 cores.
    * - Configuration
      - Verdict of ``signoff run``
    * - erraband
-     - SIGNOFF OPEN: 50 of 52 rows met, faults 5 of 5 caught. The two open
-       rows are the stretch targets ip1db_lb_target and ip1db_hb_target,
-       each unmet and recorded as out of reach with three attempts
-       (section 11)
+     - SIGNOFF OPEN: 49 of 54 rows met, faults 5 of 5 caught. The five
+       open rows stand on signoff/pending: startup (24.05 to 29.35 ns
+       against 20 ns, section 10), nf_margin_lb and nf_margin_hb (the
+       project's 0.4 dB NF margin, section 5.5), and the stretch targets
+       ip1db_lb_target and ip1db_hb_target, recorded as out of reach with
+       three attempts each (section 11)
    * - band_switch, bias_mirror, cascode_lb, cascode_hb, lna_input, lna_split
      - SIGNOFF PASS
 
-Two changes followed that commit and were not in the CI run. The bias
-mirror's three switches were redrawn as two 10 um fingers each, within the
-kit's PCell range, and the datasheet and its plots were brought to the run.
-``signoff run --release`` on every configuration was then run on a clean
-clone of commit 65f1628, which holds the redrawn bias mirror. The six cell
-configurations ended SIGNOFF PASS. The erraband verdict is given below.
-
-On erraband the release run ended SIGNOFF FAIL, with faults 5 of 5 caught
-and 49 of 52 rows met. The two P1dB targets were unmet as before and
-recorded as out of reach. The third item is state_error_lb_mismatch, 0.519 dB in sample
-6 of 10 at typ against 0.5 dB, where the CI run had read 0.439 dB at worst.
-The redrawn bias mirror changed the extracted netlist, and with it the
-devices that each fixed-seed draw falls on. The LB array still holds 32
-units, whose nominal states read up to 0.28 dB high at typ, so its worst
-sample lands on either side of the limit by the draw, as the HB array's did
-at 32 units (section 5.3). The row stands on signoff/pending, and no
-attempt on the LB array has been made yet.
+Every binding row of the specification in its limits file is met at every
+corner with every cell extracted. The start-up row of the project's own,
+which the specification asks for, is missed since its bench was corrected.
+``signoff run --release`` was last run on a clean clone of commit 65f1628
+(the six cells SIGNOFF PASS, erraband SIGNOFF FAIL on the LB state error in
+mismatch, since met by the 39-unit array) and has not been repeated on this
+commit, where the open rows would fail it again.
 
 The planted faults are listed below with the row that catches each.
 
@@ -902,7 +894,7 @@ The planted faults are listed below with the row that catches each.
    * - Fault
      - Caught by
    * - emitter_coil_decade (Q1's emitter coil ten times too large)
-     - s11_lb (-2.5 dB at fast in the CI run)
+     - s11_lb (-2.45 dB at fast in the CI run)
    * - secondary_reversed (the LB secondary wound the other way)
      - model_lb
    * - emitter_return_lb (Q1's emitter coil returned to vss_lb)
@@ -911,7 +903,8 @@ The planted faults are listed below with the row that catches each.
      - logic (240 failures on the RTL and the gates)
    * - dump_unit_on_output (one LB dump-side unit wired to the output, in
        the drawn cell and its schematic)
-     - state_error_lb (0.71 dB at typ in a single steps_lb run)
+     - state_error_lb (0.57 dB at slow in the CI run, three corners of
+       four beyond 0.5 dB)
    * - band_switch_enable_short (layout, in band_switch's configuration)
      - LVS
    * - cascode_lb bypass_short_strip (layout: the upper tier's base strips
