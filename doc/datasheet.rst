@@ -436,9 +436,9 @@ agree with those taken from the CI run of commit b634d08.
      - 0.019
 
 The array's partition noise 2qI·f(1-f) is most of what state 8 adds, and it
-weighs at the input as I/|H|^2, with H the current at Q4's collector per
-volt of source EMF. Q1 is the largest term in every state. Five changes
-were tried against the margin rows of 5.1 dB (LB) and 5.6 dB (HB), and
+weighs at the input as I over the squared magnitude of H, the current at
+Q4's collector per volt of source EMF. Q1 is the largest term in every
+state. Five changes were tried against the margin rows of 5.1 dB (LB) and 5.6 dB (HB), and
 their records are kept with the failure notes (sections 41 and 42):
 
 - Less current in Q4 lowered H as well, since Q4's transconductance is not
