@@ -523,7 +523,8 @@ which is not built yet. They stay open for that work.
        waveforms at typ and slow_cold (failure notes, section 43). The same
        reading found the function bench's windows unsettled, so that bench
        now runs 116 ns in place of 61 ns (section 44).
-     - CI time of the final run, section 12 of the datasheet
+     - CI run of commit 6ef71e9: 28.6 minutes on 8 cores (datasheet,
+       section 12)
    * - R46
      - State 8 at slow sat 0.10 dB (LB, 5.40 dB) and 0.14 dB (HB,
        5.86 dB) inside the specification's NF limits.
