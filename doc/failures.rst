@@ -487,7 +487,9 @@ state 8, take its settled amplitude from the operating point and run
 slow_cold (drawn cells extracted), the CPU time per run fell from 459 to
 662 s to 197 to 253 s (p1db), from 411 to 433 s to 217 to 251 s
 (gain_change) and from 270 to 279 s to 76 to 89 s (codes), 55 % less over
-these three benches.
+these three benches. With the function bench lengthened to read a settled
+circuit (section 44), ``bash .ci/run`` on a clean clone took 28.6 minutes on
+8 cores (commit 6ef71e9) against 41 minutes (commit b634d08).
 
 44. Start-up timed against an unsettled reference
 =================================================
