@@ -14,12 +14,17 @@ space := $(empty) $(empty)
 # ---- corners, start-up and models for doc/figures ----
 figures: netlists layouts flow
 	@mkdir -p $(FIGURE_RUNS) $(FIGURES)
+	# A missed row (start-up is on the pending list) still leaves its run's
+	# files, so the plots are drawn; a run that left no files stops the plotter.
 	signoff sim $(CONFIG) sp_lb sp_hb --corner $(subst $(space),$(comma),$(CORNERS)) \
-	  --samples 0 -j $(FIGURE_CORES) --out $(FIGURE_RUNS)/sp
+	  --samples 0 -j $(FIGURE_CORES) --out $(FIGURE_RUNS)/sp \
+	  || echo "note: the sp runs missed rows; their plots are drawn all the same"
 	signoff sim $(CONFIG) function --corner typ --samples 0 -j $(FIGURE_CORES) \
-	  --out $(FIGURE_RUNS)/function
+	  --out $(FIGURE_RUNS)/function \
+	  || echo "note: the function run missed rows; its plot is drawn all the same"
 	signoff sim $(CONFIG) steps_lb steps_hb --corner typ --samples 0 -j $(FIGURE_CORES) \
-	  --out $(FIGURE_RUNS)/steps
+	  --out $(FIGURE_RUNS)/steps \
+	  || echo "note: the steps runs missed rows; their plots are drawn all the same"
 
 	$(PYTHON) -m benches.datasheet corners $(FIGURE_RUNS)/sp/spec lb $(FIGURES)/sp_lb_corners.png
 	$(PYTHON) -m benches.datasheet corners $(FIGURE_RUNS)/sp/spec hb $(FIGURES)/sp_hb_corners.png
