@@ -52,15 +52,176 @@ repeat the specification's limits and the project's own.
 2. Results
 ==========
 
-The table gives the worst figure over the four crossings, from the ``make
-crossings`` run of 2026-12-22 on commit 36ba68e, which ended SIGNOFF PASS.
-Every bench held the die's ground network, the stage ground pins and the
-split supply. The four drawn cells were simulated from their extracted
-layouts, the cascodes and coils from the schematic. An earlier run with an
+The table below gives the worst figure over the four crossings from the
+``make crossings`` run of 2026-12-24 on a clean clone of commit 8bd05a4
+(the circuit of the CI run of commit 6ef71e9), with every drawn cell
+extracted, the die's ground network, the stage ground pins and the split
+supply. It ended SIGNOFF FAIL on one row. Start-up reads 21.2 to 27.2 ns
+against 20 ns, as at the locked corners, since the function bench times it
+against each mode's settled operating point (failure notes, section 44).
+The row stands on signoff/pending for the crossings as for the IP. Every
+other row is met, and no crossing is worse than the locked corners by
+enough to become a row of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 13 18 19 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Range over the crossings
+     - Status
+   * - gain_lb
+     - at least 12 dB
+     - 16.83 dB
+     - slow_mos_bcs
+     - 16.83 to 18.19 dB
+     - met
+   * - gain_hb
+     - at least 10 dB
+     - 14.85 dB
+     - slow_mos_bcs
+     - 14.85 to 17.49 dB
+     - met
+   * - nf_lb
+     - at most 5.5 dB
+     - 3.028 dB
+     - slow_mos_bcs
+     - 2.634 to 3.028 dB
+     - met
+   * - nf_hb
+     - at most 6 dB
+     - 3.161 dB
+     - slow_mos_bcs
+     - 2.888 to 3.161 dB
+     - met
+   * - s11_lb
+     - at most -6 dB
+     - -13.21 dB
+     - slow_mos_bcs
+     - -14.28 to -13.21 dB
+     - met
+   * - s11_hb
+     - at most -6 dB
+     - -11.57 dB
+     - slow_mos_bcs
+     - -14.99 to -11.57 dB
+     - met
+   * - rejection_lb
+     - at least 6 dB
+     - 20.44 dB
+     - slow_mos_bcs
+     - 20.44 to 29.66 dB
+     - met
+   * - rejection_hb
+     - at least 6 dB
+     - 19.48 dB
+     - fast_mos_wcs
+     - 19.48 to 19.82 dB
+     - met
+   * - mu_lb
+     - at least 1
+     - 1
+     - fast_hot_low
+     - 1 to 1
+     - met
+   * - mu_hb
+     - at least 1
+     - 1
+     - slow_cold_high
+     - 1 to 1
+     - met
+   * - function
+     - at least 0 dB
+     - 4.624 dB
+     - slow_mos_bcs
+     - 4.624 to 5.686 dB
+     - met
+   * - startup
+     - at most 20 ns
+     - 27.2 ns
+     - slow_cold_high
+     - 21.2 to 27.2 ns
+     - missed
+   * - band_change
+     - at most 20 ns
+     - 6.4 ns
+     - fast_mos_wcs
+     - 4.4 to 6.4 ns
+     - met
+   * - standby_current
+     - at most 0.15 mA
+     - 0.0835 mA
+     - fast_mos_wcs
+     - 0.0823 to 0.0835 mA
+     - met
+   * - off_device_vce
+     - at most 1.6 V
+     - 1.211 V
+     - fast_hot_low
+     - 1.187 to 1.211 V
+     - met
+   * - vcc_overshoot
+     - at most 50 mV
+     - 34.88 mV
+     - fast_mos_wcs
+     - 24.46 to 34.88 mV
+     - met
+   * - reverse_veb
+     - at most 1 V
+     - 0.7048 V
+     - slow_cold_high
+     - 0.5274 to 0.7048 V
+     - met
+   * - state_error_lb
+     - at most 0.5 dB
+     - 0.1791 dB
+     - slow_mos_bcs
+     - 0.1476 to 0.1791 dB
+     - met
+   * - phase_spread_lb
+     - at most 5 deg
+     - 1.591 deg
+     - slow_mos_bcs
+     - 1.124 to 1.591 deg
+     - met
+   * - nf_states_lb
+     - at most 5.5 dB
+     - 3.882 dB
+     - slow_mos_bcs
+     - 3.579 to 3.882 dB
+     - met
+   * - state_error_hb
+     - at most 0.5 dB
+     - 0.2613 dB
+     - slow_mos_bcs
+     - 0.2032 to 0.2613 dB
+     - met
+   * - phase_spread_hb
+     - at most 5 deg
+     - 1.813 deg
+     - slow_cold_high
+     - 0.9874 to 1.813 deg
+     - met
+   * - nf_states_hb
+     - at most 6 dB
+     - 4.05 dB
+     - slow_mos_bcs
+     - 3.713 to 4.05 dB
+     - met
+
+3. Earlier runs
+===============
+
+The ``make crossings`` run of 2026-12-22 on commit 36ba68e, before the gain
+steps and with the cascodes and coils from the schematic, ended SIGNOFF
+PASS with the results below. Its start-up figures were read against a
+reference that had not settled. An earlier run with an
 ideal ground, before the ground pins, also met every row (worst S11
 -11.1 dB LB and -9.8 dB HB, gain 20.6 dB LB and 16.1 dB HB, all at
-slow_mos_bcs). No block stopped working and no row was missed, so no
-crossing became a row of the locked configuration.
+slow_mos_bcs).
 
 .. list-table::
    :header-rows: 1
