@@ -31,8 +31,8 @@ written "extracted IP" below. signoff labels these rows "met on the
 schematic", because the decoder's gates are simulated from the kit's SPICE
 netlists and not from an extraction of the routed layout. The plots in
 doc/figures were drawn by ``make figures`` (figures.mk) from its own
-``signoff sim`` runs of the same commit, except where a plot names its own
-run.
+``signoff sim`` runs on a clean clone of commit 36b7a5a, whose circuit is
+that of the CI run, except where a plot names its own run.
 
 1.1 Summary
 -----------
@@ -507,8 +507,8 @@ sweep point inside the band and at both band edges.
 =====================
 
 S21, S11 and NF against frequency in each mode at every corner are plotted
-below, drawn by ``make figures`` from its own sp_lb and sp_hb runs of the
-same commit (extracted IP).
+below, drawn by ``make figures`` from its own sp_lb and sp_hb runs
+(extracted IP, section 1).
 
 .. image:: figures/sp_lb_corners.png
 
