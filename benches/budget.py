@@ -11,7 +11,6 @@ from rf.sparams import ReaderError
 
 SOURCE_OHM = 50.0
 STATES = (0, 8)
-CORNERS = ("typ", "slow", "slow_cold", "fast")
 BAND_DEVICE = {"lb": "xq2", "hb": "xq3"}
 
 # Shares must add up to F - 1 within this, or a contribution was lost
