@@ -18,9 +18,9 @@ rload_hb rfout_hb vss_hb 50
 xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 g3_drive supply vss_in vss_lb vss_hb
 + erraband_fixture
 
-* rshunt gives the off stack's inner nodes a path at rest. Without it the
-* operating point of code 11 at full supply does not converge.
-.option method=gear reltol=1e-4 rshunt=1e12
+* No shunt on any node: an off stack's inner node left to leakage must show
+* its own level. The raised iteration limits let code 11 at full supply converge.
+.option method=gear reltol=1e-4 itl1=1000 itl6=1000
 .control
 save i(vsupply) v(supply) v(xfixture.vcc)
 * No tone is applied, so the step is set by the supply edges alone. 20 ps
