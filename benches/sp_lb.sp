@@ -10,8 +10,9 @@ v2      rfout_lb vss_lb dc 0 ac 0 portnum 2 z0 50
 rterm   rfout_hb vss_hb 50 noisy=0
 xfixture rfin rfout_lb rfout_hb lb_drive hb_drive 0 0 0 0 supply vss_in vss_lb vss_hb erraband_fixture
 
-* rshunt gives the inactive cascode's inner nodes a path at rest, which the
-* operating point at the slow corner needs with the steering arrays in place.
+* rshunt, 1 TOhm on every node, steadies the operating point at the slow
+* corner with the steering arrays in place. The codes bench, which reads the
+* off devices, sets none.
 .option sparse rshunt=1e12
 .control
 sp lin 317 1e9 80e9

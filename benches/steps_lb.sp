@@ -15,8 +15,8 @@ rterm    rfout_hb vss_hb 50 noisy=0
 xfixture rfin rfout_lb rfout_hb lb_drive hb_drive g0_drive g1_drive g2_drive g3_drive supply
 + vss_in vss_lb vss_hb erraband_fixture
 
-* rshunt gives the off stack's inner nodes a path at rest, as in the codes
-* bench. Without it a state's operating point can fail at the slow corner.
+* rshunt, 1 TOhm on every node, steadies each state's operating point at
+* the slow corner. The codes bench, which reads the off devices, sets none.
 .option sparse rshunt=1e12
 .control
 set wr_singlescale

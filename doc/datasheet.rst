@@ -44,7 +44,8 @@ from the run's values.csv and checked against signoff's own table of the
 run. "Extracted IP" means the simulated circuit with every drawn cell
 extracted, the coils lumped and the decoder as its standard cells'
 transistors. Stretch rows gate nothing, and a row that is missed
-stands on signoff/pending with its attempts.
+stands on signoff/pending with its attempts. The IIP3 rows are the model's
+figures, and the circuit itself misses that stretch row (section 11).
 
 .. include:: tables/summary.rst
 
@@ -171,13 +172,22 @@ that returns Q1's emitter to vss_lb is caught by the S11 rows (section 12).
 =============
 
 The band pins select the mode as shown below, and the gain code acts in every
-mode that has a path on. Every code is safe at gain states 0 and 8: the
-highest collector-emitter voltage of an off HBT is 1.21 V (row
-off_device_vce, typ) and the largest reverse emitter-base voltage of any HBT
-is 0.73 V (row reverse_veb, at fast), both from an
-operating point in each code and state of the codes bench in the CI run.
-The supply currents in the table come from the codes bench of the |run|
-(|source|).
+mode that has a path on. Every code is safe at gain states 0 and 8. The
+highest collector-emitter voltage of an off HBT is 1.24 V (row
+off_device_vce, at typ), across Q1 in standby. The off Q4 of the inactive
+band, and of both bands in standby, reads at most 0.93 V (LB, at fast),
+since Rmid holds its collector a VBE below the on level (section 5.2). The
+largest reverse emitter-base voltage of any HBT is 0.73 V (row reverse_veb,
+at fast), across the off Q3 in low-band mode. These figures come from an
+operating point in each code and state of the codes bench in the CI run,
+with no shunt on any node.
+
+Over the whole supply and temperature range the off Q4 reads at most
+1.13 V and Q1 in standby at most 1.51 V, both at ff, 1.65 V and 85 C. They
+come from one ``signoff sim`` sweep of the codes bench at typ, slow and fast,
+each at 1.35 and 1.65 V and at -40, 27 and 85 C, on the circuit of the CI
+run with every cell extracted. The supply currents in the table come from
+the codes bench of the |run| (|source|).
 
 .. include:: tables/band_codes.rst
 
@@ -291,6 +301,10 @@ The array's design values are given below.
      - The divider's foot opens on the band line and a PMOS lifts the off
        level to the on level, so every base sits at the on level and the
        divider draws no current
+   * - Common emitter node
+     - Rmid, an rppd of 0.5 x 190 um (about 98 kOhm), to the cascode's pin.
+       With the band off it carries about 8 uA and holds the node a VBE
+       below the on level, so the off Q4 does not depend on leakage
 
 Quantisation and the array's own loss set the counts. With 32 equal units
 plain rounding of 32·10^(-n/20) lands every state within 0.18 dB of its
@@ -719,6 +733,10 @@ positive feedback round the common-base array: each fF deepens state 8 by
 about 0.05 dB. About 0.15 fF a unit of it sits inside the kit's npn13G2 cell.
 The bus adds about 120 fF to the output node in each cell, which Lo
 resonates (133 pH LB, 65 pH HB). The coil terminals are pins on TopMetal2.
+Rmid lies along the row, turned a quarter, below the lower bypass tier (LB)
+or between that tier and the base tracks (HB). Its head on the common
+emitter node is reached on Metal3 through the row's empty centre slot (LB)
+or on Metal4 past the row's east end (HB), and neither cell grew.
 
 .. image:: figures/layout_cascode_lb.png
 
@@ -794,10 +812,12 @@ by ``make figures`` from its own run of the function bench at typ.
   signoff/pending. Earlier LB figures were -36.7 dBm in the first circuit,
   -21.3 dBm after the gain was brought to its budget, -20.9 dBm with the
   drawn core and -21.2 dBm with the die's ground, and LB Q4 of Nx = 8 read
-  -21.1 dBm. The model's IIP3 meets -10 dBm at every corner.
-- The model's IIP3 is quasi-static and leaves out the output swing. Its
-  gain states leave out the drawn output bus's coupling to the array's
-  emitter node, and its HB states sit up to about 0.45 dB above the
+  -21.1 dBm. The model's IIP3 meets -10 dBm at every corner, but the
+  circuit itself misses -10 dBm in both bands in a two-tone transient,
+  because the quasi-static model leaves out the output swing. The transient
+  P1dB with the usual 9.6 dB points to about -12 dBm at fast.
+- The model's gain states leave out the drawn output bus's coupling to the
+  array's emitter node, and its HB states sit up to about 0.45 dB above the
   transistors at slow_cold against 0.5 dB (row model_states_hb).
 - The HB gain states in mismatch are held by the 37-unit array with about
   0.15 dB to spare in the worst of 10 samples at typ (0.34 dB, steps_hb,
@@ -840,6 +860,13 @@ by ``make figures`` from its own run of the function bench at typ.
   moved S11 by 0.75 dB. Drawing Q1 as four instances of Nx = 2 narrowed the
   spread to 1.6 dB in a trial on the extracted netlist, but it needs a new
   layout of lna_input and was not adopted.
+- In standby Q1's collector, the split node, has no path of the circuit's
+  own. Q2 and Q3 hold their bases high, and the node rests where their
+  emitter junctions supply only Q1's leakage, so Q1's collector-emitter
+  voltage rises with temperature, to 1.51 V at ff, 1.65 V and 85 C against
+  the 1.6 V of off_device_vce (section 4). With ngspice's gmin at 1e-15 in
+  place of 1e-12, a single run of the codes deck at that crossing with the
+  cells' schematics read 1.52 V, while the off Q4 read 1.126 V in both.
 - The lowest VCE of Q1 or Q4 over the tone's swing is 0.397 V at slow_cold
   (function bench, CI run), at the 0.4 V edge of the range the kit's HBT
   model was fitted over, so the slow_cold figures rest partly on

@@ -573,3 +573,31 @@ which is not built yet. They stay open for that work.
      - Open: the HBM bench's fixture holds vcc and the mirror's supply at
        0 V and is run at slow_cold before it is given rows.
      - not built
+
+9. Findings on the landed IP
+============================
+
+The landed IP was read again against its rows and its documents. Both
+findings below were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R52
+     - An off Q4's collector was left to leakage, 1.61 V at fast. The codes
+       bench's shunt hid it.
+     - Low
+     - Rmid, 98 kOhm from mid to each cascode's pin, and no shunt in the
+       codes bench.
+     - row off_device_vce
+   * - R53
+     - The documents listed the model's IIP3 as met, as if the circuit's.
+     - Low
+     - The summary, README and section 11 say that the circuit misses it.
+     - datasheet

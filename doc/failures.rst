@@ -514,3 +514,24 @@ sim`` runs of the bench, drawn cells extracted, before the Q1 current
 change), and 24.05, 26.1, 29.35 and 23.7 ns at typ, slow, slow_cold and
 fast after it, so the startup row stands on signoff/pending. The run takes 779 s
 in place of 451 s. No change to the circuit has been tried for it yet.
+
+45. Off Q4 left to junction leakage
+===================================
+
+In the inactive band and in standby, Q4's base is held at vss while every
+base of that band's steering array sits at the on level. The array's common
+emitter node, Q4's collector, then had no path of the circuit's own and rose
+until the array's emitter junctions carried only the off Q4's leakage, a few
+tens of mV below vcc_lb, so the off Q4 held nearly the whole supply. The
+codes bench hid it, since its operating points set ``rshunt=1e12``, whose
+1.2 to 1.6 pA from that node pulled it 0.25 to 0.4 V low and let the row
+off_device_vce read 1.208 V. Without the shunt the off Q4 read 1.611 V at
+fast in standby, over the row's 1.6 V (a single ``signoff sim`` run of the
+codes bench, every cell extracted). Each cascode now has Rmid, an rppd of
+0.5 x 190 um (about 98 kOhm) from mid to its own ground pin, which carries
+about 8 uA and holds mid a VBE below the on level whatever the leakage. The
+off Q4 then reads 0.63 to 0.93 V over the four corners, and the codes bench
+sets no shunt on any node. In standby Q1 now sets the row. Its collector,
+the split node, is likewise left to leakage under Q2 and Q3, whose bases
+are held high, and reads 1.24 V at typ and 1.51 V at ff, 1.65 V and 85 C
+(section 11 of the datasheet).

@@ -451,6 +451,23 @@ stack 6 7   -128.0 -62.0 -124.0 -58.0
 pin vb4 metal7 -128.0 -62.0 -124.0 -58.0
 rect metal5 -145.0 -62.8 -135.0 -34.4
 
+# =============================================================================
+# Rmid, from the common node to the B sheet
+# =============================================================================
+# The body lies turned a quarter in the gap between the B2 plates and the
+# base tracks, under the base lines. Its east head rises on Metal4 past the
+# row's end to the mid bus, its west head climbs to the B sheet.
+box values 0 0 0 0
+getcell rppd_rmid 90 child 0 0 parent 25.9 -37.0
+rect  metal1 215.9 -38.31 218.56 -36.19
+stack 1 4    216.5 -38.25 218.5 -36.25
+rect  metal4 215.0 -1.1 216.6 0.2
+rect  metal4 216.0 -38.25 216.6 0.2
+
+rect  metal1 23.24 -38.31 25.9 -36.19
+stack 1 5    23.3 -38.25 25.3 -36.25
+rect  metal5 23.3 -38.25 25.3 -34.0
+
 # ---- ground pin ----
 pin vss_hb metal5 -226.6 -20.0 -224.6 -10.0
 

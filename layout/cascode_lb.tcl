@@ -554,6 +554,21 @@ head -284.8 -264.8 -166.93 -1 7
 rect m7 -284.7 -164.97 -282.7 -106.0
 rect m7 -290.8 -169.53 -264.9 -167.53
 
+# =============================================================================
+# Rmid, from the common node to the plane under the row
+# =============================================================================
+# The body runs east below the tier C plates, turned a quarter. Its west head
+# rises on Metal3 through the empty centre slot to the mid bus, its east head
+# climbs to the plane's corner.
+place rppd_rmid 0.5 -45.0 90
+rect  m1 -2.1 -46.31 0.5 -44.19
+stack -2.1 -46.25 -0.1 -44.25 1 3
+rect  m3 -1.4 -44.3 -0.8 [expr {$y_mid + 0.9}]
+
+rect  m1 190.5 -46.31 193.1 -44.19
+stack 191.1 -46.25 193.1 -44.25 1 5
+rect  m5 188.5 -46.31 193.1 -38.0
+
 select top cell
 puts "cascode_lb: [box values]"
 gds write build/gds/cascode_lb.gds

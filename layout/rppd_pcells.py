@@ -29,6 +29,7 @@ RESISTORS = {
         ("rppd_rofft",      0.5,   1.2),
         ("rppd_roffb",      0.5,   4.8),
         ("rppd_rdump",     20.0,   0.5),
+        ("rppd_rmid",       0.5, 190.0),
     ],
     "cascode_hb": [
         ("rppd_rfin",      42.1,   0.5),
@@ -39,6 +40,7 @@ RESISTORS = {
         ("rppd_roff_t",     0.5,   1.2),
         ("rppd_roff_b",     0.5,   4.8),
         ("rppd_rdump",     20.0,   0.5),
+        ("rppd_rmid",       0.5, 190.0),
     ],
 }
 

@@ -56,7 +56,8 @@ last line of SIGNOFF PASS from `signoff run` is signed off. The datasheet's
 summary (section 1.1) lists every row from the same run, the other rows of
 the project's own among them. Of those, start-up misses its 20 ns (24 to
 29 ns over the corners) and stands on signoff/pending, as do the two NF margin
-rows and the two P1dB targets.
+rows and the two P1dB targets. The IIP3 rows are the model's figures, and
+the circuit itself misses that stretch row (datasheet, section 11).
 
 The table is written by `make datasheet` from the folder that `make check`
 leaves (build/signoff/erraband), which it makes first with `signoff run` when
