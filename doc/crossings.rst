@@ -61,7 +61,13 @@ against 20 ns, as at the locked corners, since the function bench times it
 against each mode's settled operating point (failure notes, section 44).
 The row stands on signoff/pending for the crossings as for the IP. Every
 other row is met, and no crossing is worse than the locked corners by
-enough to become a row of its own.
+enough to become a row of its own. The four rows of the codes bench
+(standby_current, off_device_vce, vcc_overshoot and reverse_veb) come
+instead from one ``signoff sim`` run of that bench at the four crossings on
+commit b903c28, whose cascodes hold the off Q4's collector with Rmid and
+whose codes bench sets no shunt on any node (failure notes, section 45).
+There the off Q4 reads at most 0.93 V, and Q1 in standby sets
+off_device_vce.
 
 .. list-table::
    :header-rows: 1
@@ -153,21 +159,21 @@ enough to become a row of its own.
      - met
    * - standby_current
      - at most 0.15 mA
-     - 0.0835 mA
-     - fast_mos_wcs
-     - 0.0823 to 0.0835 mA
+     - 0.102 mA
+     - fast_hot_low
+     - 0.1007 to 0.102 mA
      - met
    * - off_device_vce
      - at most 1.6 V
-     - 1.211 V
+     - 1.213 V
      - fast_hot_low
-     - 1.187 to 1.211 V
+     - 1.207 to 1.213 V
      - met
    * - vcc_overshoot
      - at most 50 mV
-     - 34.88 mV
+     - 34.87 mV
      - fast_mos_wcs
-     - 24.46 to 34.88 mV
+     - 24.45 to 34.87 mV
      - met
    * - reverse_veb
      - at most 1 V

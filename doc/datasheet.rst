@@ -302,9 +302,11 @@ The array's design values are given below.
        level to the on level, so every base sits at the on level and the
        divider draws no current
    * - Common emitter node
-     - Rmid, an rppd of 0.5 x 190 um (about 98 kOhm), to the cascode's pin.
-       With the band off it carries about 8 uA and holds the node a VBE
-       below the on level, so the off Q4 does not depend on leakage
+     - Rmid1 and Rmid2 in series to the cascode's pin, rppd of 0.5 um
+       width and 190 um in all (about 98 kOhm). With the band off they
+       carry about 8 uA and hold the node a VBE below the on level, so the
+       off Q4 does not depend on leakage. Rmid1 (14 um LB, 5 um HB) is drawn
+       at the node, so that Rmid2's capacitance sits behind it
 
 Quantisation and the array's own loss set the counts. With 32 equal units
 plain rounding of 32·10^(-n/20) lands every state within 0.18 dB of its
@@ -733,10 +735,11 @@ positive feedback round the common-base array: each fF deepens state 8 by
 about 0.05 dB. About 0.15 fF a unit of it sits inside the kit's npn13G2 cell.
 The bus adds about 120 fF to the output node in each cell, which Lo
 resonates (133 pH LB, 65 pH HB). The coil terminals are pins on TopMetal2.
-Rmid lies along the row, turned a quarter, below the lower bypass tier (LB)
-or between that tier and the base tracks (HB). Its head on the common
-emitter node is reached on Metal3 through the row's empty centre slot (LB)
-or on Metal4 past the row's east end (HB), and neither cell grew.
+Rmid2 lies along the row, turned a quarter, below the lower bypass tier
+(LB) or between that tier and the base tracks (HB). Rmid1 hangs from the
+common emitter node's bus, in the row's empty centre slot (LB) or just past
+the row's east end (HB), and adds under 1.5 fF of wiring to that node.
+Neither cell grew.
 
 .. image:: figures/layout_cascode_lb.png
 
@@ -871,10 +874,11 @@ by ``make figures`` from its own run of the function bench at typ.
   (function bench, CI run), at the 0.4 V edge of the range the kit's HBT
   model was fitted over, so the slow_cold figures rest partly on
   extrapolation.
-- The crossings (the crossings notes) were run outside CI with the die's
-  ground network, on commit 36ba68e, before the gain steps, and met every
-  row. They were not run again with the steering arrays or the drawn
-  cascodes. DRC density and antenna rules, electromigration and wire
+- The crossings (the crossings notes) were run outside CI by ``make
+  crossings`` on a clean clone of commit 8bd05a4, every drawn cell
+  extracted, and met every row but start-up, which stands on
+  signoff/pending. Only their codes bench was run again after Rmid was
+  added (commit b903c28). DRC density and antenna rules, electromigration and wire
   resistance of the drawn cells (band_switch excepted) were not checked.
 - The decoder is timed on the flow's own parasitics at one RC corner, with
   the 5% derate standing for the RC spread. Its routed layout is not

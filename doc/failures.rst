@@ -527,11 +527,28 @@ codes bench hid it, since its operating points set ``rshunt=1e12``, whose
 1.2 to 1.6 pA from that node pulled it 0.25 to 0.4 V low and let the row
 off_device_vce read 1.208 V. Without the shunt the off Q4 read 1.611 V at
 fast in standby, over the row's 1.6 V (a single ``signoff sim`` run of the
-codes bench, every cell extracted). Each cascode now has Rmid, an rppd of
-0.5 x 190 um (about 98 kOhm) from mid to its own ground pin, which carries
-about 8 uA and holds mid a VBE below the on level whatever the leakage. The
-off Q4 then reads 0.63 to 0.93 V over the four corners, and the codes bench
+codes bench, every cell extracted). Each cascode now has about 98 kOhm of
+rppd (0.5 x 190 um) from mid to its own ground pin, which carries about
+8 uA and holds mid a VBE below the on level whatever the leakage. The off
+Q4 then reads 0.63 to 0.93 V over the four corners, and the codes bench
 sets no shunt on any node. In standby Q1 now sets the row. Its collector,
 the split node, is likewise left to leakage under Q2 and Q3, whose bases
 are held high, and reads 1.24 V at typ and 1.51 V at ff, 1.65 V and 85 C
 (section 11 of the datasheet).
+
+46. Hold resistor's capacitance on the common emitter node
+=========================================================
+
+The first cut of the mend in section 45 drew the 98 kOhm as one straight
+rppd whose mid end was reached by a riser about 40 um long. The kit's
+model puts half of the body's capacitance, about 9 fF, at each terminal,
+and the riser added 6.6 fF (LB) and 7.9 fF (HB) of extracted wiring to
+mid. State 8 at slow then read 5.385 dB (LB) and 5.763 dB (HB) in the CI
+run of commit b903c28, 0.037 and 0.038 dB worse than before, on rows
+that already stand on signoff/pending. The resistor is now two in series.
+Rmid1 (14 um LB, 5 um HB) hangs straight from the mid bus, so that
+Rmid2's capacitance sits behind 7.3 or 2.8 kOhm, and the extracted wiring
+on mid grows by only 0.7 fF (LB) and 1.4 fF (HB). State 8 at slow reads
+5.355 dB (LB) and 5.733 dB (HB), within 0.01 dB of the figures before
+the mend (single ``signoff sim`` run of steps_lb and steps_hb at slow,
+every cell extracted).

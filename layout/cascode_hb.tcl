@@ -452,21 +452,31 @@ pin vb4 metal7 -128.0 -62.0 -124.0 -58.0
 rect metal5 -145.0 -62.8 -135.0 -34.4
 
 # =============================================================================
-# Rmid, from the common node to the B sheet
+# Rmid1 and Rmid2, from the common node to the B sheet
 # =============================================================================
-# The body lies turned a quarter in the gap between the B2 plates and the
-# base tracks, under the base lines. Its east head rises on Metal4 past the
-# row's end to the mid bus, its west head climbs to the B sheet.
+# Rmid1 lies just past the row's east end, between the mid bus and the tap
+# strip, so that Rmid2's capacitance sits behind it and off the common node.
+# Rmid2 lies in the gap between the B2 plates and the base tracks, under the
+# base lines, reached on Metal2 across the tap strip. Both are turned a
+# quarter.
 box values 0 0 0 0
-getcell rppd_rmid 90 child 0 0 parent 25.9 -37.0
-rect  metal1 215.9 -38.31 218.56 -36.19
-stack 1 4    216.5 -38.25 218.5 -36.25
-rect  metal4 215.0 -1.1 216.6 0.2
-rect  metal4 216.0 -38.25 216.6 0.2
+getcell rppd_rmid1 90 child 0 0 parent 219.0 -2.25
+rect  metal1 216.4 -3.31 219.0 0.2
+stack 1 3    216.5 -1.0 218.3 0.1
+rect  metal3 215.0 -1.1 218.4 0.2
 
-rect  metal1 23.24 -38.31 25.9 -36.19
-stack 1 5    23.3 -38.25 25.3 -36.25
-rect  metal5 23.3 -38.25 25.3 -34.0
+rect  metal1 224.0 -3.31 226.3 -1.69
+stack 1 2    224.6 -3.2 226.2 -1.8
+rect  metal2 225.0 -37.5 225.8 -1.8
+
+box values 0 0 0 0
+getcell rppd_rmid2 90 child 0 0 parent 39.5 -37.0
+rect  metal1 224.5 -38.31 226.8 -36.19
+stack 1 2    224.9 -38.2 226.6 -36.3
+
+rect  metal1 36.9 -38.31 39.5 -36.19
+stack 1 5    36.9 -38.25 38.9 -36.25
+rect  metal5 36.9 -38.25 38.9 -34.0
 
 # ---- ground pin ----
 pin vss_hb metal5 -226.6 -20.0 -224.6 -10.0

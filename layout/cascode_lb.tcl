@@ -555,19 +555,22 @@ rect m7 -284.7 -164.97 -282.7 -106.0
 rect m7 -290.8 -169.53 -264.9 -167.53
 
 # =============================================================================
-# Rmid, from the common node to the plane under the row
+# Rmid1 and Rmid2, from the common node to the plane under the row
 # =============================================================================
-# The body runs east below the tier C plates, turned a quarter. Its west head
-# rises on Metal3 through the empty centre slot to the mid bus, its east head
-# climbs to the plane's corner.
-place rppd_rmid 0.5 -45.0 90
-rect  m1 -2.1 -46.31 0.5 -44.19
-stack -2.1 -46.25 -0.1 -44.25 1 3
-rect  m3 -1.4 -44.3 -0.8 [expr {$y_mid + 0.9}]
+# Rmid1 hangs from the mid bus in the empty centre slot, so that Rmid2's
+# capacitance sits behind it and off the common node. Rmid2 runs east below
+# the tier C plates, turned a quarter, and climbs to the plane at its end.
+place rppd_rmid1 -0.25 -19.03
+rect  m1 -1.0 -5.03 1.0 -2.44
+stack -0.9 -3.3 0.9 -2.5 1 3
+rect  m1 -0.4 -44.19 0.4 -19.03
 
-rect  m1 190.5 -46.31 193.1 -44.19
-stack 191.1 -46.25 193.1 -44.25 1 5
-rect  m5 188.5 -46.31 193.1 -38.0
+place rppd_rmid2 0.5 -45.0 90
+rect  m1 -2.1 -46.31 0.5 -44.19
+
+rect  m1 176.5 -46.31 179.1 -44.19
+stack 177.1 -46.25 179.1 -44.25 1 5
+rect  m5 177.1 -46.25 179.1 -38.0
 
 select top cell
 puts "cascode_lb: [box values]"

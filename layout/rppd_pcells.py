@@ -29,7 +29,8 @@ RESISTORS = {
         ("rppd_rofft",      0.5,   1.2),
         ("rppd_roffb",      0.5,   4.8),
         ("rppd_rdump",     20.0,   0.5),
-        ("rppd_rmid",       0.5, 190.0),
+        ("rppd_rmid1",      0.5,  14.0),
+        ("rppd_rmid2",      0.5, 176.0),
     ],
     "cascode_hb": [
         ("rppd_rfin",      42.1,   0.5),
@@ -40,7 +41,8 @@ RESISTORS = {
         ("rppd_roff_t",     0.5,   1.2),
         ("rppd_roff_b",     0.5,   4.8),
         ("rppd_rdump",     20.0,   0.5),
-        ("rppd_rmid",       0.5, 190.0),
+        ("rppd_rmid1",      0.5,   5.0),
+        ("rppd_rmid2",      0.5, 185.0),
     ],
 }
 

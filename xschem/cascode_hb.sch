@@ -377,19 +377,31 @@ C {devices/ipin.sym} 100 1220 0 0 {name=p26 lab=steer_n5}
 C {devices/ipin.sym} 100 1260 0 0 {name=p27 lab=steer_n6}
 C {devices/ipin.sym} 100 1300 0 0 {name=p28 lab=steer_n7}
 C {devices/ipin.sym} 100 1340 0 0 {name=p29 lab=band}
-C {sg13g2_pr/rppd.sym} 4000 700 0 0 {name=Rmid
+C {sg13g2_pr/rppd.sym} 4000 700 0 0 {name=Rmid1
 w=0.5e-6
-l=190e-6
+l=5e-6
 model=rppd
 body=vss_hb
 spiceprefix=X
 b=0
 m=1}
 C {devices/lab_pin.sym} 4000 670 0 1 {name=l960 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 4000 730 0 1 {name=l961 sig_type=std_logic lab=vss_hb}
-T {98 kohm holds mid a Vbe below
+C {devices/lab_pin.sym} 4000 730 0 1 {name=l961 sig_type=std_logic lab=mid_hold}
+C {sg13g2_pr/rppd.sym} 4000 820 0 0 {name=Rmid2
+w=0.5e-6
+l=185e-6
+model=rppd
+body=vss_hb
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 4000 790 0 1 {name=l962 sig_type=std_logic lab=mid_hold}
+C {devices/lab_pin.sym} 4000 850 0 1 {name=l963 sig_type=std_logic lab=vss_hb}
+T {98 kohm in all holds mid a Vbe below
 the on level while the band is off.
 Without it Q4 and the array carry no
 current and leakage lifts mid to
 within tens of mV of vcc, all across
-the off Q4. 8 uA in either mode} 4060 640 0 0 0.2 0.2 {}
+the off Q4. 8 uA in either mode.
+Rmid1, 2.8 kohm, is drawn at mid, so
+that Rmid2's 9 fF sits behind it} 4060 640 0 0 0.2 0.2 {}
