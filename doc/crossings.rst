@@ -64,10 +64,10 @@ other row is met, and no crossing is worse than the locked corners by
 enough to become a row of its own. The four rows of the codes bench
 (standby_current, off_device_vce, vcc_overshoot and reverse_veb) come
 instead from one ``signoff sim`` run of that bench at the four crossings on
-commit b903c28, whose cascodes hold the off Q4's collector with Rmid and
-whose codes bench sets no shunt on any node (failure notes, section 45).
-There the off Q4 reads at most 0.93 V, and Q1 in standby sets
-off_device_vce.
+commit 0e277f3, whose cascodes hold the off Q4's collector with Rmid1 and
+Rmid2 and whose codes bench sets no shunt on any node (failure notes,
+section 45). There the off Q4 reads at most 0.93 V, and Q1 in standby
+sets off_device_vce.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,7 @@ current to a ground pin of its own, and every figure below assumes the die's
 ground network of section 3.1 between those pins and the reference.
 
 Unless a table says otherwise, figures come from ``bash .ci/run`` on a clean
-clone of commit 6ef71e9 on 2026-12-24, written "the CI run" below
+clone of commit 0e277f3 on 2026-12-24, written "the CI run" below
 (``signoff run signoff/erraband.toml`` inside ``make check``), with all six
 drawn cells (lna_input, lna_split, band_switch, bias_mirror, cascode_lb and
 cascode_hb) simulated from their extracted layouts, the coils as lumped
@@ -32,7 +32,9 @@ schematic", because the decoder's gates are simulated from the kit's SPICE
 netlists and not from an extraction of the routed layout. The plots in
 doc/figures were drawn by ``make figures`` (figures.mk) from its own
 ``signoff sim`` runs on a clean clone of commit 36b7a5a, whose circuit is
-that of the CI run, except where a plot names its own run.
+that of the CI run but for Rmid1 and Rmid2 (section 5.2), except where a
+plot names its own run. The two cascode layouts were drawn again by
+layout/gds_png.py from the GDS of the CI run's circuit.
 
 1.1 Summary
 -----------
@@ -704,9 +706,7 @@ size and own row.
      - fast
 
 The figures come from ``signoff run`` on each cell's configuration in the CI
-run of commit 6ef71e9, which also changed cascode_lb (39 units) and
-bias_mirror (Q1's mirror at L = 0.21 um) since the release runs of commit
-49c0e5c. Every one of the six ended SIGNOFF PASS with zero DRC errors, an
+run, whose cascodes carry Rmid1 and Rmid2 (section 5.2). Every one of the six ended SIGNOFF PASS with zero DRC errors, an
 LVS match and its planted layout fault (band_switch and both cascodes)
 caught by LVS. The kit's density and antenna rules were not run on these
 cells.
@@ -737,9 +737,9 @@ The bus adds about 120 fF to the output node in each cell, which Lo
 resonates (133 pH LB, 65 pH HB). The coil terminals are pins on TopMetal2.
 Rmid2 lies along the row, turned a quarter, below the lower bypass tier
 (LB) or between that tier and the base tracks (HB). Rmid1 hangs from the
-common emitter node's bus, in the row's empty centre slot (LB) or just past
-the row's east end (HB), and adds under 1.5 fF of wiring to that node.
-Neither cell grew.
+common emitter node's bus, in the row's empty centre slot (LB) or just
+past the row's east end (HB), and the extracted wiring on that node grows
+by 0.7 fF (LB) and 1.4 fF (HB). Neither cell grew.
 
 .. image:: figures/layout_cascode_lb.png
 
@@ -802,8 +802,8 @@ by ``make figures`` from its own run of the function bench at typ.
 11. Limits of the design
 ========================
 
-- The input P1dB misses the stretch row's -20 dBm in both bands (-21.75 dBm
-  LB and -22.40 dBm HB at fast, CI run).
+- The input P1dB misses the stretch row's -20 dBm in both bands (-21.74 dBm
+  LB and -22.35 dBm HB at fast, CI run).
   Three attempts in each band locate the compression in the front stage. A
   lighter output load (Rsh 0.64 kOhm LB, 255 Ohm HB) and more degeneration in
   the HB cascode (Le4 350 pH) moved it by under 0.1 dB while the gain fell by
@@ -820,15 +820,18 @@ by ``make figures`` from its own run of the function bench at typ.
   because the quasi-static model leaves out the output swing. The transient
   P1dB with the usual 9.6 dB points to about -12 dBm at fast.
 - The model's gain states leave out the drawn output bus's coupling to the
-  array's emitter node, and its HB states sit up to about 0.45 dB above the
-  transistors at slow_cold against 0.5 dB (row model_states_hb).
-- The HB gain states in mismatch are held by the 37-unit array with about
-  0.15 dB to spare in the worst of 10 samples at typ (0.34 dB, steps_hb,
-  single ``signoff sim`` run of commit 5592ac8). The kit's one area draw per
-  instance sets that spread, and 10 samples estimate it to about 25 %. A
-  drawn bias mirror with six more devices moved the fixed-seed draws of
-  every later cell, and in that set one sample of 10 read 0.557 dB (failure
-  notes, section 42), so about one sample in 20 lies beyond the row.
+  array's emitter node, and its HB states sit up to about 0.48 dB above the
+  transistors at slow_cold against 0.5 dB (row model_states_hb, CI run).
+- The HB gain states in mismatch are held by the 37-unit array, whose worst
+  of 10 samples at typ reads 0.454 dB against 0.5 dB (steps_hb, CI run). The
+  kit's one area draw per instance sets that spread, and every device added
+  ahead of the array in the netlist moves the fixed-seed draws that its
+  units take. Of four such sets of 10, two held the row (0.34 and 0.454 dB)
+  and two missed it in one sample each: 0.557 dB with six more bias mirror
+  devices (failure notes, section 42) and 0.711 dB in the CI run of commit
+  b903c28, whose single hold resistor in each cascode added one device
+  (sample 2, which also read 1.8 dB less HB gain). About one sample in 20
+  therefore lies beyond the row.
 - Neither NF margin row of the project's own is met: state 8 at slow reads
   about 5.35 dB (LB) and 5.73 dB (HB) against 5.1 and 5.6 dB, so the input
   port's protection (design review, R47) has no room yet. The smaller Q4
@@ -877,9 +880,10 @@ by ``make figures`` from its own run of the function bench at typ.
 - The crossings (the crossings notes) were run outside CI by ``make
   crossings`` on a clean clone of commit 8bd05a4, every drawn cell
   extracted, and met every row but start-up, which stands on
-  signoff/pending. Only their codes bench was run again after Rmid was
-  added (commit b903c28). DRC density and antenna rules, electromigration and wire
-  resistance of the drawn cells (band_switch excepted) were not checked.
+  signoff/pending. Only their codes bench was run again after Rmid1 and
+  Rmid2 were added (commit 0e277f3). DRC density and antenna rules,
+  electromigration and wire resistance of the drawn cells (band_switch
+  excepted) were not checked.
 - The decoder is timed on the flow's own parasitics at one RC corner, with
   the 5% derate standing for the RC spread. Its routed layout is not
   extracted into the analog benches, which simulate its gates from the kit's
@@ -888,9 +892,12 @@ by ``make figures`` from its own run of the function bench at typ.
 12. Sign-off status
 ===================
 
-In the CI run (``bash .ci/run`` on a clean clone of commit 6ef71e9 with an
-empty HOME, 28.6 minutes on 8 cores, exit 0) every configuration ended as
-given below.
+In the CI run (``bash .ci/run`` on a clean clone of commit 0e277f3 with an
+empty HOME, 43.1 minutes on 8 cores, exit 0) every configuration ended as
+given below. The run took longer than the 28.6 minutes of commit 6ef71e9,
+and longer than the plan's 30 minutes. The function bench alone ran 1079 to
+1368 s a corner, and the hold resistors lengthen it by about a sixth
+(failure notes, section 46). The rest of the difference was not traced.
 
 .. list-table::
    :header-rows: 1
@@ -900,7 +907,7 @@ given below.
      - Verdict of ``signoff run``
    * - erraband
      - SIGNOFF OPEN: 49 of 54 rows met, faults 5 of 5 caught. The five
-       open rows stand on signoff/pending: startup (24.05 to 29.35 ns
+       open rows stand on signoff/pending: startup (23.7 to 29.3 ns
        against 20 ns, section 10), nf_margin_lb and nf_margin_hb (the
        project's 0.4 dB NF margin, section 5.5), and the stretch targets
        ip1db_lb_target and ip1db_hb_target, recorded as out of reach with

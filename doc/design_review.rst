@@ -593,8 +593,8 @@ findings below were repaired.
      - An off Q4's collector was left to leakage, 1.61 V at fast. The codes
        bench's shunt hid it.
      - Low
-     - Rmid, 98 kOhm from mid to each cascode's pin, and no shunt in the
-       codes bench.
+     - 98 kOhm of rppd from mid to each cascode's pin, and no shunt in
+       the codes bench.
      - row off_device_vce
    * - R53
      - The documents listed the model's IIP3 as met, as if the circuit's.

@@ -545,10 +545,16 @@ model puts half of the body's capacitance, about 9 fF, at each terminal,
 and the riser added 6.6 fF (LB) and 7.9 fF (HB) of extracted wiring to
 mid. State 8 at slow then read 5.385 dB (LB) and 5.763 dB (HB) in the CI
 run of commit b903c28, 0.037 and 0.038 dB worse than before, on rows
-that already stand on signoff/pending. The resistor is now two in series.
-Rmid1 (14 um LB, 5 um HB) hangs straight from the mid bus, so that
-Rmid2's capacitance sits behind 7.3 or 2.8 kOhm, and the extracted wiring
-on mid grows by only 0.7 fF (LB) and 1.4 fF (HB). State 8 at slow reads
-5.355 dB (LB) and 5.733 dB (HB), within 0.01 dB of the figures before
-the mend (single ``signoff sim`` run of steps_lb and steps_hb at slow,
-every cell extracted).
+that already stand on signoff/pending. The resistor is now two in series,
+and Rmid1 (14 um, 7.3 kOhm LB, and 5 um, 2.8 kOhm HB) hangs straight from
+the mid bus, so that Rmid2's capacitance sits behind it. The extracted
+wiring on mid grows by 0.7 fF (LB) and 1.4 fF (HB), and state 8 at slow
+reads 5.354 dB (LB) and 5.733 dB (HB) in the CI run of commit 0e277f3,
+within 0.01 dB of the figures before the mend. The HB gain at slow_cold
+fell by about 0.02 dB, and model_states_hb reads 0.4805 dB against 0.5 dB
+(0.4461 dB before). An HB Rmid1 of 29 um (15 kOhm), hung past the tap
+strip's end on an extension of the mid bus, was tried to lighten that
+resistive load. It read 0.4856 dB (a single ``signoff sim`` run of the
+model at slow_cold), so it was not kept. The function bench also runs
+longer with the resistors in place: 1285 s against 1090 s at slow_cold,
+run side by side on one machine. The cause was not traced.
